@@ -1,0 +1,34 @@
+* current: average supply current over 0.2 ms of normal operation, inputs at VCM
+
+.include ../circuit/ota.sp
+.include ../circuit/cmfb.sp
+.include ../circuit/tgate.sp
+.include ../circuit/clkgen.sp
+.include ../circuit/bias.sp
+.include ../circuit/comparator.sp
+.include ../circuit/int_bp.sp
+.include ../circuit/int_lp.sp
+.include ../circuit/biquad.sp
+.include harness.inc
+.include initial.inc
+
+vdd vdd 0 {vdd}
+vtest test_source 0 0
+vsrc src 0 {vdd/2}
+rinp src inp 10k
+rinn src inn 10k
+
+xdut vdd 0 inp inn outp outn vcm ibias clk test cmp biquad
+
+.save i(vdd) v(outp) v(outn)
+.tran 0.2u 0.3m
+
+* The bias reference is drawn from vdd, so the figure holds the 1 uA of IBIAS too.
+.meas tran idd_avg avg i(vdd) from=0.1m to=0.3m
+.meas tran idd_ua param='-idd_avg*1e6'
+
+.control
+set num_threads=1
+run
+.endc
+.end

@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each design failure met while building the biquad, with its cause and the fix taken.
+
+Capacitor ratios
+----------------
+
+- The starting table (Cin = C1 = C3 = 10, C2 = C4 = 51, CQ = 2 + 12 units) gave -0.43 dB at 2 kHz and a gain
+  step of -2.49 dB in the model, against -0.26 dB and -2.75 dB for a Butterworth response. The cause is the
+  damping branch. CQ samples V1 while INT1 holds it in p1, so the damping term carries a delay of one period and
+  the response is not the one that q = CQ/C2 alone suggests. The ratios were fitted in the z-domain model to the
+  Butterworth gains at 2 and 4 kHz. With Cin = C1 = C3 = 9, C2 = C4 = 49 and CQ = 2 + 10 units the model gives
+  -0.29 dB, -3.02 dB and a step of -2.74 dB, and 3657 Hz (35 clocks) in test mode.
+
+OTA and CMFB
+------------
+
+- The first OTA reached 58.8 dB of DC gain, because an lv NMOS in weak inversion has a gm/gds of only about 30 at
+  L = 1.5 um. The bias family was lengthened to L = 4 um, the input pair to 3 um and the second-stage PMOS to
+  2 um, which gave 66 dB.
+- The tail current rises with the input common mode, and with a plain diode as the first-stage load that reached
+  the output with a gain of +2. C2's DC path ties the input common mode to the output common mode, so the .op
+  latched with every output at VSS and the common-mode loop at CMO started at 180 degrees. The tail is now
+  stacked, and the first-stage loop returns three quarters of its sense current into the load gate, so the loop
+  gain is seven times that of a diode.
+- OTA2 holding V2 into the 2 pF ADC load had 63.5 degrees at ff_hot with a 60 kOhm nulling resistor. The
+  resistor was raised to about 104 kOhm, which moves the zero near the output pole and gives 73 degrees.
+- The bench-only 10 GOhm paths across the CMFB capacitors held the sense capacitors at 0 V rather than at
+  VCM - VBN, and the 6 pA of sink-gate leakage moved the output common mode by 19 mV. The stability bench holds
+  VCM - VBN there through 100 MOhm instead.
+
+Whole-circuit benches
+---------------------
+
+- The operating point of the whole circuit failed, or settled on the OTA's second DC state with the outputs near
+  a rail, because the virtual grounds reach VCM only through open switches. The benches give the virtual grounds
+  and the OTA outputs to the .op at VCM with .ic, so the transient starts from the intended state.
+- The comparator's SR latch sat at its metastable point after the .op and drew 51 uA of crowbar current in the
+  NOR gates. The benches give the latch a defined state.
+- With gear integration and reltol = 1e-4 the response bench needed about 8 s of CPU a clock cycle. The default
+  trapezoidal integration and tolerances take about 1.3 s, and the gains agree with the model within 0.02 dB.
+
+Noise
+-----
+
+- The first noise estimate misses the 150 uV limit at every corner (210 uV at tt). The thermal noise of the OTAs
+  is folded by sampling from a noise bandwidth of 1.3 to 4 MHz into fs/2 = 64 kHz, and OTA1's noise in its
+  integrating phase reaches V2 with a gain of about 3.3. The plan's 50 uV for thermal noise leaves that gain
+  out. The folded variance scales roughly as 1/Cc, so a larger Miller capacitor with more first-stage current is
+  the main lever. Not fixed yet.
+
+Test-loop model
+---------------
+
+- The limit-cycle period was first found from repeated edge intervals. A run of three equal 33-clock intervals
+  inside the pattern 33, 33, 33, 32 was taken for the whole cycle, which gave 33 clocks instead of 32.75. The
+  period is now found from the repeat of the whole loop state (V1, V2 and the decisions).
+- Settling of the loop from its .ic was first judged on eight-period sums within 0.2 %. A mixed pattern's sums
+  differ by one clock (0.38 %), so that test could never pass. Settling is now judged in clocks, with a tolerance
+  of two clocks, which is still well inside the 2 % window.
+
+Period counter
+--------------
+
+- Flops with an asynchronous clear that is low from time zero never see its edge in Icarus and stay unknown.
+  The testbench asserts the clear after time zero. In d_cosim a RSTN held low at t = 0 is seen correctly.
+- A synchroniser cleared to ones needs set flops, and Yosys left them unmapped against the kit's library. The
+  chain now holds cmp inverted and clears to zero.
+- The first testbench missed a synchroniser cleared to the wrong level and a one-flop synchroniser. A case with
+  cmp high when test rises, followed by unequal periods, and an exact latency check were added.

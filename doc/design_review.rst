@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. Each finding below was accepted and
+the plan was changed for it. A second review of the plan added case S1. "Covered by" names the bench or test
+that shows the case, or says plainly that nothing covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One switched-capacitor CMFB cannot set both stages of a two-stage OTA. The first-stage common mode
+       floats between two fixed currents, and a 5 % mismatch moves the second-stage current several times.
+     - breaks the circuit
+     - Output CMFB on the second-stage NMOS sinks. The first stage has a continuous loop of its own that holds
+       the mean of its outputs at the gate voltage of a second-stage replica.
+     - stability (cm_pm_deg), startup (both stages' common modes), current
+   * - R2
+     - Switches sized alone at mid-rail leave the input branch at 1.1 us at ss_cold, so HD3 is near -52 dBc.
+     - breaks thd at ss_cold
+     - The whole charging path (source, transmission gate, virtual-ground switch) is sized at VCM + 0.15 V at
+       ss_cold for R C at most 0.38 us.
+     - distortion at ss_cold; benches/blocks switch path bench
+   * - R3
+     - Both integrators sampling on p1 give z^-2 in the loop, a gain step of -1.75 dB and a test Q near 255.
+     - breaks gain_step or dm_phase_margin
+     - INT1 samples on p1 and integrates on p2, INT2 samples V1 on p2 and integrates on p1, each at the fall of
+       the early phase. Loads are listed per phase.
+     - response; the model's difference equations; stability configurations
+   * - R4
+     - CQ drawn from the output and merged with C1 leaves INT1 undamped.
+     - breaks the circuit
+     - CQ samples V1 and feeds INT1.
+     - response (function rows)
+   * - R5
+     - With the switches frozen the .ac and .noise benches have no DC operating point, so any margin can print.
+     - breaks the phase-margin rows
+     - Bench-only DC paths across C2 and C4, and a held reference across the CMFB capacitors. The run fails
+       when a common mode is more than 10 mV from VCM.
+     - stability (checked with a deliberately offset copy)
+   * - R6
+     - A nominal code of 256 (fs/32) ignores the comparator delay and the sampled relay.
+     - breaks test_frequency
+     - Design frequency and expected code come only from the sampled-loop model with the exact decision instant.
+     - oscillation; tests/test_model_testloop.py
+   * - R7
+     - A part that never oscillates, or stops, never returns a code.
+     - breaks the test on bad parts
+     - done rises with code 1023 on saturation, or when no cmp edge comes within 1023 clocks.
+     - counter testbench (stuck and stopped cmp cases)
+   * - R8
+     - GBW was set at ss_cold, but a weak-inversion pair on a fixed reference is slowest at ff_hot.
+     - costs margin
+     - GBW at least 0.5 MHz at ff_hot, slew at least 0.05 V/us, first-stage tail at most 0.5 uA.
+     - stability (GBW printed), benches/ota_char.sp
+   * - R9
+     - supply_current leaves out the counter, whose flops are clocked in normal mode.
+     - the figure is not what the row names
+     - The counter clock is gated by test with the kit's clock-gate cell.
+     - not covered yet: the current bench runs without the counter, because the routed counter's transistor
+       netlist does not exist yet (listed in signoff/pending)
+   * - R10
+     - About 1 s of CPU per clock cycle puts CI at 28 to 45 minutes.
+     - breaks the CI time aim
+     - Response cut to 0.35 + 0.5 ms, oscillation started from the model's limit cycle by .ic.
+     - CI time and bench times recorded in the README
+   * - R11
+     - OTA2 holding V2 with the 2 pF ADC load is the heaviest feedback case and was left out.
+     - costs margin
+     - Every configuration is printed under dm_pm_deg, the hold phase with the ADC load included.
+     - stability
+   * - R12
+     - The noise budget was quoted at tt, but ff_hot with bcs capacitors is the worst corner.
+     - costs margin
+     - Budget at ff_hot.
+     - not covered yet: the noise bench is listed in signoff/pending
+   * - R13
+     - Capacitor area was understated, and C2 and C4 have odd unit counts.
+     - costs margin (area)
+     - Area restated.
+     - not covered yet: no layout exists
+   * - S1
+     - A comparator threshold above about 19 mV keeps the test oscillation from starting from rest (V1 peaks
+       near 19 mV after the first input step and then decays). The CI bench starts on the limit cycle, where
+       such an offset does no harm.
+     - breaks the test on good parts
+     - Comparator offset budgeted at 10 mV (3 sigma). The model shows no start from rest at 20 mV and a start
+       at 15 mV.
+     - benches/blocks comparator offset mismatch run; tests/test_model_testloop.py

@@ -1,0 +1,54 @@
+"""Reader for ngspice wrdata files written with wr_singlescale and wr_vecnames."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read(path):
+    """Return {column name: array}. Complex vectors (two columns of one name) come back complex."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise WaveformError(f"{path}: no data rows")
+    names, rows = lines[0], lines[1:]
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise WaveformError(f"{path}: unparsed row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise WaveformError(f"{path}: rows do not match the {len(names)} named columns")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: a value is not finite")
+
+    columns, index = {}, 0
+    while index < len(names):
+        name = names[index].lower()
+        if index + 1 < len(names) and names[index + 1].lower() == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
+
+
+def column(columns, name):
+    key = name.lower()
+    if key not in columns:
+        raise WaveformError(f"no column {name} (have {', '.join(columns)})")
+    return columns[key]
+
+
+def figure(name, value):
+    """The line that signoff reads as a figure."""
+    if not math.isfinite(value):
+        raise WaveformError(f"{name} is not finite")
+    return f"{name} = {value:.6g}"

@@ -1,0 +1,3 @@
+.PHONY: flow
+flow:
+	flow/run_flow.sh

@@ -1,0 +1,24 @@
+import pytest
+
+from model.capacitors import INT_BP, INT_LP, read_capacitors
+from model.design import VREF_V
+from model.testloop import LoopState, simulate
+
+CAPS = read_capacitors(INT_BP, INT_LP)
+
+
+def oscillates_from_rest(offset, held):
+    run = simulate(CAPS, VREF_V, offset, 2000, LoopState(0.0, 0.0, held))
+    return len(run.rising_edges()) > 20 and abs(run.v1[-200:]).max() > 0.1
+
+
+@pytest.mark.parametrize("offset", [-0.010, 0.010])
+@pytest.mark.parametrize("held", [False, True])
+def test_start_from_rest_within_the_offset_budget(offset, held):
+    assert oscillates_from_rest(offset, held)
+
+
+@pytest.mark.parametrize("offset", [-0.025, 0.025])
+def test_no_start_from_rest_beyond_twenty_millivolts(offset):
+    assert not oscillates_from_rest(offset, False)
+    assert not oscillates_from_rest(offset, True)

@@ -1,0 +1,103 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.periods import counter_parameter
+from model.biquad import Biquad
+from model.capacitors import read_capacitors
+from model import testloop
+from model.testloop import LoopState, limit_cycle, settling_periods, simulate, worst_settling
+
+CASES = Path(__file__).parent / "cases"
+FS = 128e3
+VREF = 0.030
+
+
+@pytest.fixture
+def caps():
+    return read_capacitors(CASES / "capacitors_int_bp.sp", CASES / "capacitors_int_lp.sp")
+
+
+@pytest.fixture
+def cycle(caps):
+    return limit_cycle(caps, VREF)
+
+
+def test_limit_cycle_of_the_drawn_ratios(cycle):
+    assert cycle.pattern == [33, 33, 32]
+    assert cycle.mean_period == pytest.approx(98 / 3)
+    assert cycle.codes == [261, 262]
+    assert cycle.expected_code == 261
+    assert cycle.frequency(FS) == pytest.approx(3918.37, abs=0.01)
+
+
+def test_describing_function_estimates(caps, cycle):
+    test_f0 = Biquad.from_capacitors(caps, FS, test=True).f0()
+    assert cycle.frequency(FS) == pytest.approx(0.97 * test_f0, rel=0.02)
+    fundamental = caps["cin"] / caps["cqa"] * 4 / math.pi * VREF
+    assert cycle.amplitude() == pytest.approx(fundamental, rel=0.05)
+
+
+def test_comparator_sign_and_delay(caps):
+    run = simulate(caps, VREF, clocks=8, start=LoopState(0.05, 0.0, True))
+    assert run.cmp[0] and run.v1[0] > 0.05           # +Vref while the held decision is high
+    assert run.cmp[1] == (run.v1[0] > 0)             # each decision is taken on the V1 held in p1
+
+
+def test_offset_tilts_the_cycle_both_ways(caps):
+    high = limit_cycle(caps, VREF, offset=0.01).run.v1[-400:]
+    low = limit_cycle(caps, VREF, offset=-0.01).run.v1[-400:]
+    assert high.max() < -high.min() - 1e-4
+    assert low.max() > -low.min() + 1e-4
+
+
+def test_ic_state_sits_on_the_cycle(caps, cycle):
+    state = cycle.state_before_rise(3)
+    assert not state.cmp
+    run = simulate(caps, VREF, clocks=400, start=state)
+    edges = run.rising_edges()
+    assert edges[0] == 3
+    intervals = list(np.diff(edges[:7]))
+    assert intervals[:3] == intervals[3:] and sorted(intervals[:3]) == sorted(cycle.pattern)
+    assert settling_periods(caps, VREF, 0.0, state) == 0
+
+
+def test_ic_state_rejects_a_lead_outside_the_low_half(cycle):
+    with pytest.raises(ValueError):
+        cycle.state_before_rise(0)
+    with pytest.raises(ValueError):
+        cycle.state_before_rise(40)
+
+
+def test_skip_of_the_counter_covers_the_settling(caps, cycle):
+    assert worst_settling(caps, VREF, cycle.state_before_rise(3)) <= counter_parameter("SKIP_PERIODS")
+
+
+def test_no_reference_no_oscillation(caps):
+    with pytest.raises(RuntimeError):
+        limit_cycle(caps, 0.0)
+
+
+def test_ratio_moves_the_frequency_with_it(caps, cycle):
+    start = cycle.run.start[-1]
+    higher = limit_cycle(dict(caps, c1=caps["c1"] * 1.02, c3=caps["c3"] * 1.02), VREF, start=start)
+    lower = limit_cycle(dict(caps, c1=caps["c1"] * 0.98, c3=caps["c3"] * 0.98), VREF, start=start)
+    assert higher.frequency(FS) > cycle.frequency(FS) > lower.frequency(FS)
+
+
+@pytest.mark.parametrize("ratios", [(0.98, 1.0, 1.02), (1.02, 1.0, 0.98)])
+def test_spread_takes_both_extremes_in_either_order(caps, monkeypatch, ratios):
+    monkeypatch.setattr(testloop, "SPREAD_VREF", (1.0,))
+    monkeypatch.setattr(testloop, "SPREAD_OFFSET", (0.0,))
+    monkeypatch.setattr(testloop, "SPREAD_DAMPING", (1.0,))
+    monkeypatch.setattr(testloop, "SPREAD_RATIO", ratios)
+    low, high = testloop.frequency_spread(caps, VREF)
+    assert low == pytest.approx(98 / 3 / (100 / 3) - 1, abs=1e-9)
+    assert high == pytest.approx(98 / 3 / 32 - 1, abs=1e-9)
+
+
+def test_settling_from_rest(caps):
+    assert settling_periods(caps, VREF, 0.0, LoopState(0.0, 0.0, False)) == 1
+    assert settling_periods(caps, VREF, 0.0, LoopState(0.0, 0.0, False), tolerance=0.5) > 40
