@@ -24,11 +24,11 @@ xdut vdd 0 inp inn outp outn vcm ibias clk test cmp biquad
 .tran 0.2u 0.3m
 
 * The bias reference is drawn from vdd, so the figure holds the 1 uA of IBIAS too.
-.meas tran idd_avg avg i(vdd) from=0.1m to=0.3m
-.meas tran idd_ua param='-idd_avg*1e6'
-
 .control
 set num_threads=1
 run
+meas tran idd_avg avg i(vdd) from=0.1m to=0.3m
+let idd_ua = -idd_avg * 1e6
+print idd_ua
 .endc
 .end

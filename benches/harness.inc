@@ -1,10 +1,16 @@
 * Bench harness shared by the filter benches: references, clock, test pin and the ADC load
 
+* SIMULATOR
+* A 1 TOhm shunt on every node, well below a switch's junction leakage, keeps the timestep from collapsing
+* after the phase edges at ss_cold.
+.option rshunt=1e12
+
 * REFERENCES
-* VCM follows VDD/2 through 1 kOhm, as the system's reference does; IBIAS is 1 uA with 100 MOhm in parallel.
+* VCM follows VDD/2 through 100 Ohm with 100 pF of decoupling, as the system's reference does; IBIAS is
+* 1 uA with 100 MOhm in parallel.
 evcm vcm_source 0 vdd 0 0.5
-rvcm vcm_source vcm 1k
-cvcm vcm 0 10p
+rvcm vcm_source vcm 100
+cvcm vcm 0 100p
 ibias vdd ibias 1u
 ribias vdd ibias 100meg
 
@@ -16,13 +22,14 @@ rclk clk_source clk 200
 rtest test_source test 1k
 
 * ADC LOAD
-* 2 pF a side taken on p2 of every eighth cycle and reset to VCM between samples
-vadcs adc_sample 0 pulse(0 1 {0.5/fs+100n} 10n 10n {0.5/fs-250n} {8/fs})
-vadcr adc_reset 0 pulse(0 1 {1/fs+100n} 10n 10n {0.5/fs-250n} {8/fs})
-ssamplep outp adcp adc_sample 0 adcswitch
-ssamplen outn adcn adc_sample 0 adcswitch
-sresetp adcp vcm adc_reset 0 adcswitch
-sresetn adcn vcm adc_reset 0 adcswitch
+* 2 pF a side taken on p2 of every eighth cycle and reset to VCM between samples, through transmission gates
+vadcs adc_sample 0 pulse(0 {vdd} {0.5/fs+100n} 10n 10n {0.5/fs-250n} {8/fs})
+vadcsb adc_sample_b 0 pulse({vdd} 0 {0.5/fs+100n} 10n 10n {0.5/fs-250n} {8/fs})
+vadcr adc_reset 0 pulse(0 {vdd} {1/fs+100n} 10n 10n {0.5/fs-250n} {8/fs})
+vadcrb adc_reset_b 0 pulse({vdd} 0 {1/fs+100n} 10n 10n {0.5/fs-250n} {8/fs})
+xsamplep outp adcp adc_sample adc_sample_b vdd 0 tgate
+xsamplen outn adcn adc_sample adc_sample_b vdd 0 tgate
+xresetp adcp vcm adc_reset adc_reset_b vdd 0 tgate
+xresetn adcn vcm adc_reset adc_reset_b vdd 0 tgate
 cadcp adcp 0 2p
 cadcn adcn 0 2p
-.model adcswitch sw vt=0.5 vh=0.1 ron=1k roff=1e12

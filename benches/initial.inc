@@ -3,6 +3,3 @@
 * VCM; otherwise it settles on the OTA's second DC state with the outputs near a rail.
 .ic v(xdut.v1p)={vdd/2} v(xdut.v1n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .ic v(xdut.xint1.vgp)={vdd/2} v(xdut.xint1.vgn)={vdd/2} v(xdut.xint2.wgp)={vdd/2} v(xdut.xint2.wgn)={vdd/2}
-* The comparator's SR latch is given a defined state, because the .op leaves it metastable and drawing
-* crowbar current.
-.ic v(xdut.xcmp.hold)=0 v(xdut.xcmp.holdb)={vdd}

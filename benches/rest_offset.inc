@@ -7,5 +7,5 @@ xint1 VDD VSS INP INN vrefp vrefn OUTP OUTN v1p v1n VCM iota1 TEST CMP cmpb
 + p1 p1b p1e p2 p2b p2e int_bp
 xint2 VDD VSS v1p v1n OUTP OUTN VCM iota2 p1 p1b p1e p2 p2b p2e int_lp
 voffset v1p_offset v1p {offset}
-xcmp VDD VSS v1p_offset v1n ckc ckcb CMP cmpb comparator
+xcmp VDD VSS v1p_offset v1n ckc ckcb TEST CMP cmpb comparator
 .ends biquad_offset

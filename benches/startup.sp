@@ -22,8 +22,6 @@ rinn src inn 10k
 xdut vdd 0 inp inn outp outn vcm ibias clk test cmp biquad
 
 .save v(vdd) v(vcm) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n)
-* Gear integration, because the trapezoidal rule stops with a too small timestep once the supply has risen.
-.option method=gear
 .tran 0.2u 300u
 
 .control

@@ -30,14 +30,52 @@ OTA and CMFB
   VCM - VBN, and the 6 pA of sink-gate leakage moved the output common mode by 19 mV. The stability bench holds
   VCM - VBN there through 100 MOhm instead.
 
+Switches, clock generator, bias and comparator
+----------------------------------------------
+
+- A minimum-length NMOS switch measured 238 kOhm at ss_cold with 0.54 V of gate drive, against 18 kOhm at
+  L = 0.3 um, a reverse short-channel effect. Every NMOS switch uses L = 0.3 um. With that, the worst branch path
+  at VCM + 0.15 V has an R C of 0.051 us at ss_cold, well inside 0.38 us. Note that above mid-rail at ss_cold the
+  transmission gate is led by its PMOS, because the NMOS is off there.
+- Plain 1 um / 4 um mirror units in weak inversion lost about 12 % a mirror to DIBL between the diode's 0.27 V
+  and the outputs' 0.55 V, which gave 0.60 uA on the OTA outputs, a Vref of 34.4 mV and 12 nA into VCM.
+  Self-cascode units brought these to within 2 %, 30.3 mV and 1.3 nA.
+- The first comparator (input pair 4 um / 2 um, latch 2 um / 0.5 um) had an offset sigma of 2.67 mV, 8.4 mV at
+  3 sigma. Latch pairs at W/L = 1 made it worse. The input pair is now 8 um / 2 um in two fingers, with a
+  4 um / 1 um latch, for 1.99 mV at tt.
+- The offset bench first ramped each input by half the span, so the differential ramp was twice the assumed one
+  and the offset read half its value. Each side now ramps by a quarter of the span.
+- A comparator clock held high through p2 left the decided latch's 200 fF of input capacitance on V1 while INT1
+  integrates. CKC is now a pulse of about 10 ns in the non-overlap gap after P1, so V1 is read while it is held.
+
 Whole-circuit benches
 ---------------------
 
 - The operating point of the whole circuit failed, or settled on the OTA's second DC state with the outputs near
   a rail, because the virtual grounds reach VCM only through open switches. The benches give the virtual grounds
   and the OTA outputs to the .op at VCM with .ic, so the transient starts from the intended state.
-- The comparator's SR latch sat at its metastable point after the .op and drew 51 uA of crowbar current in the
-  NOR gates. The benches give the latch a defined state.
+- The comparator's first SR latch sat at its metastable point after the .op and drew 51 uA of crowbar current
+  in the NOR gates. The decision flop that replaced it is cleared while TEST is low.
+- The ADC load was first switched by ideal voltage-controlled switches, and half of the mismatch samples of the
+  response bench stopped with a too small timestep on VCM when a switch toggled. The bench switches the ADC
+  capacitors with transmission gates of the project's own size instead.
+- Any XSPICE instance makes ngspice lower trtol from 7 to 1, which tripled the timepoints of the oscillation bench
+  with the counter in d_cosim. The bench sets xtrtol to 7, the value that every other bench runs at.
+- At ss_cold the transients stopped with "timestep too small" on VCM. Replacing the 0.5 um wide rppd pair of
+  the test reference, whose midpoint is VCM, by ideal resistors removed the stop, so the pair is now 1 um wide
+  with the same resistance. The whole-circuit benches also put a 1 TOhm shunt on every node, far below the
+  leakage of a switch. Gear integration was tried and stopped earlier at ss_cold than the trapezoidal rule.
+- In the whole circuit the comparator's SR latch changed state at decisions that should have kept it, which
+  gave periods of one to eight clocks where the loop itself ran at 35. Both latch outputs dip together at the
+  start of a decision, and with the kick of the input pair on V1 (about 140 mV of common mode) the dip could
+  set and reset the latch at once. The SR latch was replaced by a kit D flip-flop that takes the decision when
+  CKC falls, after regeneration, and is cleared while TEST is low. That also gives CMP a defined low level in
+  normal mode, where the SR latch had been left metastable by the .op.
+- The period measurement first counted every crossing of CMP. It now reads CMP once a clock, just before CLK
+  rises, where CMP holds the decision, so a glitch inside a decision window is not taken for an edge.
+- d_cosim stops with "time reversal" when ngspice steps back after a rejected timepoint, which happened at the
+  CLK edges. The counter is clocked a quarter period after CLK, in a quiet part of p1, and takes CMP on that
+  clock through an XSPICE flip-flop.
 - With gear integration and reltol = 1e-4 the response bench needed about 8 s of CPU a clock cycle. The default
   trapezoidal integration and tolerances take about 1.3 s, and the gains agree with the model within 0.02 dB.
 

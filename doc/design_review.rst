@@ -26,7 +26,8 @@ that shows the case, or says plainly that nothing covers it yet.
      - breaks thd at ss_cold
      - The whole charging path (source, transmission gate, virtual-ground switch) is sized at VCM + 0.15 V at
        ss_cold for R C at most 0.38 us.
-     - distortion at ss_cold; benches/blocks switch path bench
+     - distortion at ss_cold; benches/blocks/switch_rc.sp (0.051 us at ss_cold). Above mid-rail at ss_cold the
+       transmission gate is led by its PMOS, not its NMOS.
    * - R3
      - Both integrators sampling on p1 give z^-2 in the loop, a gain step of -1.75 dB and a test Q near 255.
      - breaks gain_step or dm_phase_margin
@@ -90,6 +91,7 @@ that shows the case, or says plainly that nothing covers it yet.
        near 19 mV after the first input step and then decays). The CI bench starts on the limit cycle, where
        such an offset does no harm.
      - breaks the test on good parts
-     - Comparator offset budgeted at 10 mV (3 sigma). The model shows no start from rest at 20 mV and a start
-       at 15 mV.
-     - benches/blocks comparator offset mismatch run; tests/test_model_testloop.py
+     - Comparator offset held to 10 mV at 3 sigma at every corner. The model shows a start from rest at
+       +-15 mV and none at 20 mV.
+     - the project's row comparator_offset (20 mismatch samples at each corner);
+       tests/test_model_offset_start.py; ``make start-from-rest`` with +-10 mV inserted (outside CI)

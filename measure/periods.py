@@ -34,6 +34,18 @@ def rising_crossings(time, value, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def decision_edges(time, value, threshold, clock_hz, before=100e-9):
+    """Rising edges of the held decision, read once a clock just before CLK rises.
+
+    The comparator's outputs can glitch inside its decision window, so cmp is read where it holds the
+    decision; an edge is the first reading that is high.
+    """
+    instants = np.arange(1, int(time[-1] * clock_hz) + 1) / clock_hz - before
+    instants = instants[instants >= time[0]]
+    high = np.interp(instants, time, value) > threshold
+    return instants[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+
+
 @dataclass
 class Result:
     edges: np.ndarray        # counted rising edges of cmp, s
@@ -62,7 +74,7 @@ def measure(columns, clock_hz, skip, periods):
     # CMP EDGES
     vdd = float(column(columns, "v(vdd)").mean()) if "v(vdd)" in columns else float(cmp.max())
     threshold = vdd / 2
-    edges = rising_crossings(time, cmp, threshold)
+    edges = decision_edges(time, cmp, threshold, clock_hz)
     if edges.size < skip + periods + 1:
         raise WaveformError(f"{edges.size} rising edges of cmp, {skip + periods + 1} needed")
     counted = edges[skip:skip + periods + 1]

@@ -143,3 +143,25 @@ def test_script_prints_the_figures(tmp_path):
     assert float(values["code_error"]) == pytest.approx(0.0, abs=1e-6)
     design = float(values["f_design_hz"])
     assert float(values["freq_error_pct"]) == pytest.approx(100 * (PERIODS * FS / COUNTED - design) / design, abs=1e-3)
+
+
+def test_glitch_inside_a_decision_window_is_not_an_edge(tmp_path):
+    path = waveform(tmp_path / "clean.txt")
+    columns = read(path)
+    time, cmp = columns["time"], columns["v(cmp)"].copy()
+    # A 2 ns pulse 20 ns after a clock's half period, while cmp holds low, as the latch can give.
+    low = np.flatnonzero(cmp < 0.1)
+    glitch_at = time[low[len(low) // 2]]
+    glitch_at = (np.floor(glitch_at * FS) + 0.5) * T + 20e-9
+    extra = np.array([glitch_at - 1e-9, glitch_at, glitch_at + 2e-9, glitch_at + 3e-9])
+    merged = np.union1d(time, extra)
+    glitched = np.interp(merged, time, cmp)
+    glitched[(merged >= glitch_at) & (merged <= glitch_at + 2e-9)] = VDD
+    columns = {"time": merged, "v(cmp)": glitched}
+    columns |= {name: np.interp(merged, time, value) for name, value in read(path).items() if name not in columns}
+    glitch_path = tmp_path / "glitch.txt"
+    names = list(columns)
+    with open(glitch_path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.12e")
+    assert result_of(glitch_path).code_error == result_of(path).code_error == 0

@@ -1,0 +1,68 @@
+Comparator offset, decision time, reset current and input capacitance
+.include circuit/comparator.sp
+
+.param vcm={vdd/2}
+.param span=24m   ; differential, -12 mV to +12 mV
+.param period=1u
+.param ramp_start=2u
+.param ramp_end=62u
+.param source=10k
+.param hold=5p
+
+VDD vdd 0 {vdd}
+VCLOCK vclock 0 {vdd}
+
+* COMPARATOR CLOCK
+* CKC rises at 0.5 us plus whole periods.
+VCK cksrc 0 PULSE(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
+XCKB ckc cksrc vclock 0 sg13g2_buf_2
+XCKN ckcb cksrc vclock 0 sg13g2_inv_2
+
+* INPUT RAMP
+* The inputs come through the integrator's hold capacitance and a source resistance,
+* so that kickback settles as it will on V1.
+VDP dsrcp 0 PWL(0 {vcm-span/4} {ramp_start} {vcm-span/4} {ramp_end} {vcm+span/4} 64.2u {vcm+span/4} 64.21u {vcm-span/4})
+VDN dsrcn 0 PWL(0 {vcm+span/4} {ramp_start} {vcm+span/4} {ramp_end} {vcm-span/4} 64.2u {vcm-span/4} 64.21u {vcm+span/4})
+RSP dsrcp inp {source}
+RSN dsrcn inn {source}
+CHP inp 0 {hold}
+CHN inn 0 {hold}
+
+XDUT vdd 0 inp inn ckc ckcb vdd cmp cmpb comparator
+
+* INPUT CAPACITANCE IN RESET AND AFTER A DECISION
+VPROBE vprobe 0 {vdd}
+VACR acr 0 DC {vcm} AC 1
+XRST vprobe 0 acr vcmref 0 vprobe vprobe rcmp rcmpb comparator
+VACE ace 0 DC {vcm} AC 1
+XEVL vprobe 0 ace vcmref vprobe 0 vprobe ecmp ecmpb comparator
+VREF vcmref 0 {vcm-20m}
+
+.option method=gear reltol=1e-4
+.tran 1n 66u
+
+.control
+set num_threads=1
+op
+ac lin 1 1meg 1meg
+let input_reset_ff = abs(imag(i(vacr))) / (2 * pi * 1meg) * 1e15
+let input_eval_ff = abs(imag(i(vace))) / (2 * pi * 1meg) * 1e15
+print input_reset_ff input_eval_ff
+run
+let vh = 0.5 * v(vdd)[0]
+meas tran flip when v(cmp)=$&vh rise=1 td=2u
+let first_edge = 0.5005u
+let cycle = floor((flip - first_edge) / 1u)
+let sampled = first_edge + cycle * 1u
+let slope = 24m / (62u - 2u)
+if cycle lt 3
+  echo "Error: the comparator flipped before the ramp, so its offset is below -12 mV"
+end
+let offset_mv = (-12m + (sampled - 2u) * slope - slope * 1u / 2) * 1e3
+meas tran late_fall when v(cmp)=$&vh fall=1 td=64.3u
+let decision_ns = (late_fall - 65.0005u) * 1e9
+meas tran reset_avg avg i(vdd) from=63.1u to=63.45u
+let reset_na = -reset_avg * 1e9
+print offset_mv decision_ns reset_na
+.endc
+.end

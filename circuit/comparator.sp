@@ -1,0 +1,40 @@
+* STRONGARM LATCH AND DECISION FLOP
+.subckt comparator VDD VSS INP INN CKC CKCB TEST CMP CMPB
+
+* evaluation, tail and input pair
+XTAIL TAIL CKC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XINP XP INP TAIL VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XINN XN INN TAIL VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* regenerative pair, OUTA falls first when INP is above INN
+XNA OUTA OUTB XP VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNB OUTB OUTA XN VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPA OUTA OUTB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPB OUTB OUTA VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* reset to VDD while CKC is low
+XRA OUTA CKC VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRB OUTB CKC VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRXP XP CKC VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRXN XN CKC VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* The output inverters are skewed to a low threshold (strong NMOS, weak PMOS), so that
+* SETA stays low through the common dip of both latch outputs before they part. SETB only
+* balances the load on OUTB.
+XSNA SETA OUTA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSPA SETA OUTA VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSNB SETB OUTB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSPB SETB OUTB VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* decision flop
+* The decision is taken when CKC falls, after the latch has regenerated. An SR latch on SETA and SETB
+* took the common dip of both latch outputs at the start of a decision for a set and a reset at once,
+* and then settled either way. The flop is cleared while TEST is low, so CMP is low in normal mode.
+XQ CMP CMPB CKCB SETA TEST VDD VSS sg13g2_dfrbp_1
+
+* WIRE LOADS (estimates)
+cwseta SETA VSS 2f
+cwsetb SETB VSS 2f
+cwcmp CMP VSS 10f
+cwcmpb CMPB VSS 10f
+.ends comparator
