@@ -27,14 +27,7 @@ def main(arguments=None):
     parser.add_argument("waveform")
     parser.add_argument("--window", type=float, default=0.7e-3, help="end of the record that is judged, s")
     options = parser.parse_args(arguments)
-    try:
-        figures = activity(wrdata.read(options.waveform), options.window)
-        lines = [wrdata.figure(name, value) for name, value in figures.items()]
-    except ValueError as error:
-        print(f"Error: activity: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return wrdata.report("activity", lambda: activity(wrdata.read(options.waveform), options.window))
 
 
 if __name__ == "__main__":

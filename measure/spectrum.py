@@ -84,15 +84,8 @@ def main(arguments=None):
     parser.add_argument("--start", type=float, default=0.35e-3, help="end of settling, s")
     parser.add_argument("--count", type=int, default=64, help="clock periods in the window")
     options = parser.parse_args(arguments)
-    try:
-        columns = wrdata.read(options.waveform)
-        figures = (response if options.bench == "response" else distortion)(columns, options.start, options.count)
-        lines = [wrdata.figure(name, value) for name, value in figures.items()]
-    except (ValueError, ZeroDivisionError) as error:
-        print(f"Error: {options.bench}: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    measure = response if options.bench == "response" else distortion
+    return wrdata.report(options.bench, lambda: measure(wrdata.read(options.waveform), options.start, options.count))
 
 
 if __name__ == "__main__":

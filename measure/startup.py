@@ -51,13 +51,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform")
     options = parser.parse_args(arguments)
-    try:
-        lines = [wrdata.figure(name, value) for name, value in measure(wrdata.read(options.waveform)).items()]
-    except ValueError as error:
-        print(f"Error: startup: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return wrdata.report("startup", lambda: measure(wrdata.read(options.waveform)))
 
 
 if __name__ == "__main__":

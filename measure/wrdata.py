@@ -1,6 +1,7 @@
 """Reader for ngspice wrdata files written with wr_singlescale and wr_vecnames."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -52,3 +53,14 @@ def figure(name, value):
     if not math.isfinite(value):
         raise WaveformError(f"{name} is not finite")
     return f"{name} = {value:.6g}"
+
+
+def report(bench, compute):
+    """Print the figures that compute() returns, or an error line and a non-zero status when it raises."""
+    try:
+        lines = [figure(name, value) for name, value in compute().items()]
+    except (ValueError, ArithmeticError) as error:
+        print(f"Error: {bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
