@@ -1,9 +1,11 @@
 * Bench harness shared by the filter benches: references, clock, test pin and the ADC load
 
 * SIMULATOR
-* A 1 TOhm shunt on every node, well below a switch's junction leakage, keeps the timestep from collapsing
-* after the phase edges at ss_cold.
-.option rshunt=1e12
+* The default charge tolerance of 10 fC is volts on a standard cell's internal stack node of about 1 fF, so the
+* trapezoidal rule let such floating nodes ring to 3 V, stepped over the comparator's flop in one step, and
+* collapsed the timestep. A charge tolerance of 0.01 fC with gear integration resolves those nodes. The 1 TOhm
+* shunt on every node is well below a switch's junction leakage.
+.option rshunt=1e12 method=gear chgtol=1e-17
 
 * REFERENCES
 * VCM follows VDD/2 through 100 Ohm with 100 pF of decoupling, as the system's reference does; IBIAS is

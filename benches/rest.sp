@@ -13,7 +13,8 @@
 .include initial.inc
 
 vdd vdd 0 {vdd}
-vtest test_source 0 {vdd}
+* TEST rises in the first p1, so the comparator's flop starts cleared, as in the oscillation bench.
+vtest test_source 0 pwl(0 0 0.5u 0 0.51u {vdd})
 vsrc src 0 {vdd/2}
 rinp src inp 10k
 rinn src inn 10k

@@ -11,6 +11,10 @@
 .include ../circuit/biquad.sp
 .include harness.inc
 
+* At ss_cold the VCM node failed to converge at the CLK edge of 101.6 us with the default voltage tolerance of
+* 1 uV. 10 uV, a thousandth of the 10 mV settling window, converges.
+.option vntol=1e-5
+
 * SUPPLY RAMP
 * The ramp starts after 5 us, so the clock driver and references are already running.
 vdd vdd 0 pwl(0 0 5u 0 25u {vdd})

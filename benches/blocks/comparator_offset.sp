@@ -38,7 +38,9 @@ VACE ace 0 DC {vcm} AC 1
 XEVL vprobe 0 ace vcmref vprobe 0 vprobe ecmp ecmpb comparator
 VREF vcmref 0 {vcm-20m}
 
-.option method=gear reltol=1e-4
+* The default charge tolerance of 10 fC let 4 of 60 mismatch runs stop with "timestep too small" inside the
+* clock buffer at a CKC edge; 0.01 fC resolves the cells' internal nodes.
+.option method=gear reltol=1e-4 chgtol=1e-17
 .tran 1n 66u
 
 .control

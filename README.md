@@ -28,6 +28,14 @@ to the Butterworth gains at 2 and 4 kHz.
 
 RESULTS_TABLE
 
+Rows that are not met, and parts that are not built yet, are listed with their reasons in signoff/pending.
+The design figures of the model (`python3 -m model`) from the drawn ratios are a 2 kHz gain of -0.29 dB, a
+4 kHz gain of -3.02 dB, a test-mode frequency of 3657 Hz (35 clock periods) and an expected code of 280.
+
+## Run times
+
+BENCH_TIMES
+
 ## Use
 
 | command | what it does |
