@@ -26,7 +26,7 @@ check: build test signoff
 demo: build
 	$(SIGNOFF) sim signoff/biquad.toml response oscillation --corner tt
 
-# Test mode from rest with the comparator's offset budget inserted in both signs; about 15 minutes a run.
+# Test mode from rest with the comparator's offset budget inserted in both signs; about 30 minutes a run.
 start-from-rest: build
 	$(SIGNOFF) sim signoff/biquad.toml rest --corner tt --at offset=-0.01,0.01
 

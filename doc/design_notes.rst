@@ -112,24 +112,32 @@ Oscillation bench on transistors
   ss_cold and three of the eight mismatch runs of the response bench stopped with "timestep too small" a few
   tens of ns after a CLK edge. Wire loads on the latch nodes, a lower charge tolerance alone, gear integration
   alone and a higher iteration limit (itl4 = 100) did not remove either fault.
-- The cause is the simulator's charge tolerance. Its default of 10 fC is volts on a standard cell's internal
-  stack node of about 1 fF. With the trapezoidal rule the series node of the AND gate that steers the test
-  reference rang to 3 V on a 1.08 V supply when CMP fell, and the comparator's decision flop was stepped over
-  in one step of 1.5 ns, so it took a decision of 1 for a 0. In those runs the StrongARM latch itself decided
-  right in every clock with more than 5 mV on V1. In the gear runs below the latch output held for at least
-  1.8 ns (tt) and 2.3 ns (ss_cold) after the flop's clock rose, so the circuit has its hold margin. Replacing the kit's resistors or
-  the MIM capacitor's 55 mOhm series resistor by ideal parts, the KLU solver, a lower truncation tolerance and
-  a damped trapezoidal rule (xmu = 0.4) each left the stop in place.
+- The main cause found is the simulator's charge tolerance. Its default of 10 fC is volts on a standard cell's
+  internal stack node of about 1 fF. With the trapezoidal rule the series node of the AND gate that steers the
+  test reference rang to 3 V on a 1.08 V supply when CMP fell, and the comparator's decision flop was stepped
+  over in one step of 1.5 ns, so it took a decision of 1 for a 0. In those runs the StrongARM latch itself
+  decided right in every clock with more than 5 mV on V1. In the gear runs below the latch output held for at
+  least 1.8 ns (tt) and 2.3 ns (ss_cold) after the flop's clock rose, so the circuit has its hold margin.
+  Replacing the kit's resistors or the MIM capacitor's 55 mOhm series resistor by ideal parts, the KLU solver,
+  a lower truncation tolerance and a damped trapezoidal rule (xmu = 0.4) each left the stop in place.
 - The whole-circuit benches now run gear integration with a charge tolerance of 0.01 fC. With that, 0.5 ms of
   the oscillation bench ran through at tt and ss_cold with every decision right and the design period of 35
   clocks. It takes about three times the timepoints of the trapezoidal rule, so the 3 ms oscillation run takes
   45 to 80 minutes a corner.
 - In the 3 ms runs with these settings the loop ran at 35 clocks in every period at all three corners, and tt
-  gave 3657 Hz and code 280 against the model's 3657 Hz and 280. Two faults are left. At ss_cold CMP fell for
-  half a clock at a CLK rise, where the decision flop has no clock edge; the counter, which takes CMP a quarter
-  clock after CLK, counted it as an edge, while the measurement, which takes CMP just before CLK rises, did
-  not. Whether the glitch is the circuit's or the simulator's is not known yet. At ff_hot the run stopped with
-  "timestep too small" at 2.28 ms. Both are listed in signoff/pending.
+  gave 3657 Hz and code 280 against the model's 3657 Hz and 280. Two faults are left, both listed in
+  signoff/pending. At ff_hot the run stopped with "timestep too small" at 2.28 ms. At ss_cold CMP fell for
+  half a clock at the CLK rise of clock 15; the counter, which takes CMP a quarter clock after CLK, counted it
+  as an edge, while the measurement, which takes CMP just before CLK rises, did not. In a repeat of the first
+  0.125 ms with more nodes saved, the decision flop's outputs changed state within the first step of 2 ns
+  after the CLK breakpoint while its clock and its clear held still, which points at the simulator rather than
+  the circuit, but that is not proven. The same 0.125 ms with a largest step of 20 ns, and with reltol =
+  1e-4, showed no glitch; neither has been run over the whole 3 ms yet.
+- From rest, with 10 mV of either sign ahead of the comparator (``make start-from-rest``, tt, schematic, run on
+  2026-12-24), the loop started within 20 clocks (-10 mV) and 42 clocks (+10 mV) and ran at 35 clocks, with a
+  differential V1 amplitude of 214 mV. Before that run the start-from-rest bench held TEST high from time zero,
+  which left the decision flop's state to the operating point; TEST now rises after 0.5 us, as in the
+  oscillation bench.
 - The start-up bench stopped at ss_cold with "timestep too small" on VCM at a CLK edge under these settings,
   where the trapezoidal rule had run through. It converges with a voltage tolerance of 10 uV, a thousandth of
   its 10 mV settling window. The comparator's offset bench, which runs gear integration of its own, stopped in

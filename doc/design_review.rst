@@ -70,7 +70,8 @@ that shows the case, or says plainly that nothing covers it yet.
      - About 1 s of CPU per clock cycle puts CI at 28 to 45 minutes.
      - breaks the CI time aim
      - Response cut to 0.35 + 0.5 ms, oscillation started from the model's limit cycle by .ic.
-     - CI time and bench times recorded in the README
+     - CI time and bench times recorded in the README. The aim is missed: with gear integration, which the
+       whole-circuit benches need to run through (doc/design_notes.rst), the clean-clone CI run took 95 minutes
    * - R11
      - OTA2 holding V2 with the 2 pF ADC load is the heaviest feedback case and was left out.
      - costs margin
@@ -80,7 +81,8 @@ that shows the case, or says plainly that nothing covers it yet.
      - The noise budget was quoted at tt, but ff_hot with bcs capacitors is the worst corner.
      - costs margin
      - Budget at ff_hot.
-     - not covered yet: the noise bench is listed in signoff/pending
+     - noise (an estimate from .noise on each OTA plus kT/C, at every corner); the row is not met and is listed
+       in signoff/pending
    * - R13
      - Capacitor area was understated, and C2 and C4 have odd unit counts.
      - costs margin (area)
@@ -94,4 +96,5 @@ that shows the case, or says plainly that nothing covers it yet.
      - Comparator offset held to 10 mV at 3 sigma at every corner. The model shows a start from rest at
        +-15 mV and none at 20 mV.
      - the project's row comparator_offset (20 mismatch samples at each corner);
-       tests/test_model_offset_start.py; ``make start-from-rest`` with +-10 mV inserted (outside CI)
+       tests/test_model_offset_start.py; ``make start-from-rest`` with +-10 mV inserted (outside CI; at tt on
+       the schematic the loop started within 42 clocks at either sign and ran at 35 clocks)
