@@ -64,13 +64,16 @@ Whole-circuit benches
 - At ss_cold the transients stopped with "timestep too small" on VCM. Replacing the 0.5 um wide rppd pair of
   the test reference, whose midpoint is VCM, by ideal resistors removed the stop, so the pair is now 1 um wide
   with the same resistance. The whole-circuit benches also put a 1 TOhm shunt on every node, far below the
-  leakage of a switch. Gear integration was tried and stopped earlier at ss_cold than the trapezoidal rule.
+  leakage of a switch. Gear integration with the default charge tolerance was tried and stopped earlier at
+  ss_cold than the trapezoidal rule (see the oscillation bench notes below for the charge tolerance).
 - In the whole circuit the comparator's SR latch changed state at decisions that should have kept it, which
   gave periods of one to eight clocks where the loop itself ran at 35. Both latch outputs dip together at the
   start of a decision, and with the kick of the input pair on V1 (about 140 mV of common mode) the dip could
   set and reset the latch at once. The SR latch was replaced by a kit D flip-flop that takes the decision when
   CKC falls, after regeneration, and is cleared while TEST is low. That also gives CMP a defined low level in
   normal mode, where the SR latch had been left metastable by the .op.
+  Those runs used the simulator's default charge tolerance, which later proved to step over the decision
+  flop (see the oscillation bench notes), so part of what was seen may have been the simulator's.
 - The period measurement first counted every crossing of CMP. It now reads CMP once a clock, just before CLK
   rises, where CMP holds the decision, so a glitch inside a decision window is not taken for an edge.
 - d_cosim stops with "time reversal" when ngspice steps back after a rejected timepoint, which happened at the
