@@ -26,9 +26,9 @@ check: build test signoff
 demo: build
 	$(SIGNOFF) sim signoff/biquad.toml response oscillation --corner tt
 
-# Test mode from rest with the comparator's offset budget inserted in both signs; about 30 minutes a run.
+# The oscillation bench with the comparator's offset budget inserted in both signs, and with none.
 start-from-rest: build
-	$(SIGNOFF) sim signoff/biquad.toml rest --corner tt --at offset=-0.01,0.01
+	$(SIGNOFF) sim signoff/biquad.toml rest --corner tt --at offset=-0.01,0,0.01
 
 clean:
 	rm -rf build

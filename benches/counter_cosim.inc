@@ -13,14 +13,14 @@ acounter_take counter_cmp_raw counter_clk NULL NULL counter_cmp NULL counter_tak
 .model counter_take d_dff
 
 * COUNTER
-* Vector bits are listed from the most significant: inputs = {cmp, test, rst_n, clk}, outputs = {done, code}.
+* Vector bits are listed from the most significant: inputs = {cmp, test, rst_n, clk}, outputs = {hold, done, code}.
 acounter [counter_cmp counter_test counter_rstn counter_clk]
-+ [counter_done counter_code9 counter_code8 counter_code7 counter_code6 counter_code5
++ [counter_hold counter_done counter_code9 counter_code8 counter_code7 counter_code6 counter_code5
 +  counter_code4 counter_code3 counter_code2 counter_code1 counter_code0] counter_dut
 .model counter_dut d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/period_counter.vvp"]
 
 * OUTPUT BRIDGES
-acounter_out [counter_done counter_code9 counter_code8 counter_code7 counter_code6 counter_code5
+acounter_out [counter_hold counter_done counter_code9 counter_code8 counter_code7 counter_code6 counter_code5
 + counter_code4 counter_code3 counter_code2 counter_code1 counter_code0]
-+ [DONE CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] counter_dac
++ [HOLD DONE CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] counter_dac
 .model counter_dac dac_bridge out_low = 0 out_high = {vdd} t_rise = 10n t_fall = 10n

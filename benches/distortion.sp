@@ -22,7 +22,9 @@ vsn srcn 0 sin({vdd/2} -140m 2k)
 rinp srcp inp 10k
 rinn srcn inn 10k
 
-xdut vdd 0 inp inn outp outn vcm ibias clk test cmp biquad
+* HOLD is high in normal mode, as the counter's output is while TEST is low.
+rhold vdd hold 1k
+xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 
 .save v(outp) v(outn)
 .tran 0.2u 0.86m

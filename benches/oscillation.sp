@@ -1,4 +1,4 @@
-* oscillation: test mode with the comparator and period_counter in the loop, from the model's limit cycle
+* oscillation: test mode from rest with the comparator, its start hold and period_counter in the loop
 
 .include ../circuit/ota.sp
 .include ../circuit/cmfb.sp
@@ -9,25 +9,13 @@
 .include ../circuit/int_bp.sp
 .include ../circuit/int_lp.sp
 .include ../circuit/biquad.sp
-.include harness.inc
-.include counter_cosim.inc
-.include oscillation_ic.inc
+.include test_mode.inc
 
-vdd vdd 0 {vdd}
-* TEST rises in the first p1, so the comparator's flop has been cleared to the model's low decision.
-vtest test_source 0 pwl(0 0 0.5u 0 0.51u {vdd})
-vrstn rstn_source 0 pwl(0 0 1u 0 1.01u {vdd})
-rrstn rstn_source rstn 1k
-vsrc src 0 {vdd/2}
-rinp src inp 10k
-rinn src inn 10k
+xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 
-xdut vdd 0 inp inn outp outn vcm ibias clk test cmp biquad
-
-.save v(vdd) v(cmp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-.save v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
-* 3 ms holds the skipped and the eight counted periods, and done, with about 10 % to spare.
-.tran 0.2u 3m
+* The first cmp rise comes near clock 20 and done near clock 376 (the model's 35-clock period), so 390 clocks
+* leave a margin of about two periods of 36 clocks.
+.tran 0.2u {390/fs}
 
 .control
 set num_threads=1
@@ -37,6 +25,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata oscillation.txt v(vdd) v(cmp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+wrdata oscillation.txt v(vdd) v(cmp) v(hold) v(xdut.cks) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(code5) v(code6) v(code7) v(code8) v(code9)
 .endc
 .end

@@ -1,4 +1,4 @@
-* rest: test mode from rest with an offset ahead of the comparator, counting cmp edges
+* rest: the oscillation bench with a source ahead of the comparator's plus input
 
 .include ../circuit/ota.sp
 .include ../circuit/cmfb.sp
@@ -9,27 +9,20 @@
 .include ../circuit/int_bp.sp
 .include ../circuit/int_lp.sp
 .include rest_offset.inc
-.include harness.inc
-.include initial.inc
+.include test_mode.inc
 
-vdd vdd 0 {vdd}
-* TEST rises in the first p1, so the comparator's flop starts cleared, as in the oscillation bench.
-vtest test_source 0 pwl(0 0 0.5u 0 0.51u {vdd})
-vsrc src 0 {vdd/2}
-rinp src inp 10k
-rinn src inn 10k
+xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad_offset
 
-xdut vdd 0 inp inn outp outn vcm ibias clk test cmp biquad_offset
-
-.save v(cmp) v(xdut.v1p) v(xdut.v1n)
-.tran 0.2u 1.5m
+.tran 0.2u {390/fs}
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata rest.txt v(cmp) v(xdut.v1p) v(xdut.v1n)
+wrdata rest.txt v(vdd) v(cmp) v(hold) v(xdut.cks) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(code5) v(code6) v(code7) v(code8) v(code9)
 .endc
 .end

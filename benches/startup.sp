@@ -23,7 +23,9 @@ vsrc src 0 {vdd/2}
 rinp src inp 10k
 rinn src inn 10k
 
-xdut vdd 0 inp inn outp outn vcm ibias clk test cmp biquad
+* HOLD is high in normal mode, as the counter's output is while TEST is low.
+rhold vdd hold 1k
+xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 
 .save v(vdd) v(vcm) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n)
 .tran 0.2u 300u

@@ -1,9 +1,9 @@
 * belwood-biquad analog macro
 
-.subckt biquad VDD VSS INP INN OUTP OUTN VCM IBIAS CLK TEST CMP
+.subckt biquad VDD VSS INP INN OUTP OUTN VCM IBIAS CLK TEST HOLD CMP
 
 * CLOCKS AND BIAS
-xclk VDD VSS CLK TEST p1 p1b p1e p1eb p2 p2b p2e p2eb ckc ckcb clkgen
+xclk VDD VSS CLK TEST p1 p1b p1e p1eb p2 p2b p2e p2eb ckc cks clkgen
 xbias VDD VSS IBIAS VCM vrefp vrefn iota1 iota2 bias
 
 * FILTER
@@ -12,7 +12,7 @@ xint1 VDD VSS INP INN vrefp vrefn OUTP OUTN v1p v1n VCM iota1 TEST CMP cmpb
 xint2 VDD VSS v1p v1n OUTP OUTN VCM iota2 p1 p1b p1e p2 p2b p2e int_lp
 
 * TEST COMPARATOR
-xcmp VDD VSS v1p v1n ckc ckcb TEST CMP cmpb comparator
+xcmp VDD VSS v1p v1n ckc cks TEST HOLD CMP cmpb comparator
 
 * WIRE LOADS (estimates)
 * Phase lines run across both integrators: about 300 um of Metal2 each.

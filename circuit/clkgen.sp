@@ -18,7 +18,7 @@ XI OUTB IN VDD VSS sg13g2_inv_4
 .ends clkgen_driver
 
 * NON-OVERLAPPING CLOCK GENERATOR
-.subckt clkgen VDD VSS CLK TEST P1 P1B P1E P1EB P2 P2B P2E P2EB CKC CKCB
+.subckt clkgen VDD VSS CLK TEST P1 P1B P1E P1EB P2 P2B P2E P2EB CKC CKS
 
 * cross-coupled gates
 XCI CLKN CLK VDD VSS sg13g2_inv_1
@@ -38,13 +38,15 @@ XD1 P1 HOLD1 VDD VSS clkgen_delay length=480.8u side=11.5u
 XD2 P2 HOLD2 VDD VSS clkgen_delay length=480.8u side=11.5u
 
 * comparator clock
-* CKC is a pulse of one short delay that starts when P1 falls, so the comparator
-* decides and returns to reset inside the non-overlap gap, while V1 is still held,
-* and its evaluated input capacitance never loads V1 during P2.
+* CKC holds the latch in evaluation for three delay units from the fall of P1, inside the non-overlap gap
+* while V1 is held. CKS is a pulse from the first to the second unit of CKC, so the decision store opens and
+* closes while the latch holds its decision, and the store's data changes only after its clock has fallen.
 XTI TESTN TEST VDD VSS sg13g2_inv_1
-XW P1 WINDOW VDD VSS clkgen_delay length=192.3u side=8.11u
+XW P1 WINDOW VDD VSS clkgen_delay length=576.9u side=8.11u
 XWI WINDOWN WINDOW VDD VSS sg13g2_inv_1
 XCG GATE P1 TESTN WINDOWN VDD VSS sg13g2_nor3_1
 XCB CKC GATE VDD VSS sg13g2_buf_2
-XCN CKCB GATE VDD VSS sg13g2_inv_2
+XST1 CKC STORE1 VDD VSS clkgen_delay length=192.3u side=8.11u
+XST2 STORE1 STORE2 VDD VSS clkgen_delay length=192.3u side=8.11u
+XSTP CKS STORE2 STORE1 VDD VSS sg13g2_nor2b_1
 .ends clkgen

@@ -1,5 +1,5 @@
 * STRONGARM LATCH AND DECISION FLOP
-.subckt comparator VDD VSS INP INN CKC CKCB TEST CMP CMPB
+.subckt comparator VDD VSS INP INN CKC CKS TEST HOLD CMP CMPB
 
 * evaluation, tail and input pair
 XTAIL TAIL CKC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -26,11 +26,17 @@ XSPA SETA OUTA VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28
 XSNB SETB OUTB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSPB SETB OUTB VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* decision flop
-* The decision is taken when CKC falls, after the latch has regenerated. An SR latch on SETA and SETB
-* took the common dip of both latch outputs at the start of a decision for a set and a reset at once,
-* and then settled either way. The flop is cleared while TEST is low, so CMP is low in normal mode.
-XQ CMP CMPB CKCB SETA TEST VDD VSS sg13g2_dfrbp_1
+* decision store
+* A NAND set-reset latch holds the decision for one clock. Its set and reset are gated by CKS, which comes
+* after the latch has regenerated and ends before it resets, so the common dip of both latch outputs at the
+* start of a decision never reaches it and CMP changes once a decision at most. An undecided latch leaves
+* both inputs low and CMP as it was. TEST low or HOLD high clears CMP, so it is low in normal mode and
+* through the start hold.
+XCLR CLEARB HOLD TEST VDD VSS sg13g2_nor2b_1
+XSET SETN SETA CKS CLEARB VDD VSS sg13g2_nand3_1
+XRST RSTN SETB CKS VDD VSS sg13g2_nand2_1
+XQ CMP SETN CMPB VDD VSS sg13g2_nand2_1
+XQB CMPB RSTN CMP CLEARB VDD VSS sg13g2_nand3_1
 
 * WIRE LOADS (estimates)
 cwseta SETA VSS 2f

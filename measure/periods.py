@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.decisions import stray_edges  # noqa: E402
 from measure.wrdata import WaveformError, column, figure, read  # noqa: E402
 
 COUNTER_RTL = ROOT / "rtl" / "period_counter.sv"
@@ -53,6 +54,7 @@ class Result:
     periods_clocks: np.ndarray
     code: int
     done_time: float
+    stray_edges: int
 
     @property
     def measured_clocks(self):
@@ -94,15 +96,22 @@ def measure(columns, clock_hz, skip, periods):
         raise WaveformError(f"code bits undefined at {time[sample]:.6g} s")
     code = int(sum(1 << bit for bit, level in enumerate(levels) if level >= 0.8))
 
-    return Result(counted, periods / (counted[-1] - counted[0]), np.diff(counted) * clock_hz, code, done_time)
+    # STRAY EDGES
+    stores = rising_crossings(time, column(columns, "v(xdut.cks)"), threshold)
+    cmp_edges = np.concatenate([rising_crossings(time, cmp, threshold), rising_crossings(time, -cmp, -threshold)])
+    stray = stray_edges(cmp_edges[cmp_edges < done_time], stores)
+
+    return Result(counted, periods / (counted[-1] - counted[0]), np.diff(counted) * clock_hz, code, done_time, stray)
 
 
 def design_frequency():
+    """The model's test frequency from the bench's start: from rest, with the counter's start hold."""
     from model.capacitors import read_capacitors
     from model.design import CLOCK_HZ, OFFSET_V, VREF_V
-    from model.testloop import limit_cycle
+    from model.testloop import LoopState, limit_cycle
 
-    cycle = limit_cycle(read_capacitors(), VREF_V, OFFSET_V)
+    hold = counter_parameter("HOLD_CLOCKS")
+    cycle = limit_cycle(read_capacitors(), VREF_V, OFFSET_V, start=LoopState(0.0, 0.0, False), hold=hold)
     return cycle.frequency(CLOCK_HZ), CLOCK_HZ
 
 
@@ -127,6 +136,8 @@ def main(argv=None):
     print(figure("code", result.code))
     print(figure("freq_error_pct", 100 * (result.freq_hz - design_hz) / design_hz))
     print(figure("code_error", result.code_error))
+    print(figure("stray_cmp_edges", result.stray_edges))
+    print(figure("counted_from_clock", result.edges[0] * clock_hz))
     return 0
 
 

@@ -4,8 +4,11 @@ import sys
 
 from .biquad import Biquad
 from .capacitors import INT_BP, INT_LP, NetlistError, read_capacitors
-from .design import CLOCK_HZ, OFFSET_V, VREF_V
-from .testloop import frequency_spread, limit_cycle, worst_settling
+from .design import CLOCK_HZ, OFFSET_V, START_HOLD_CLOCKS, VREF_V
+from .testloop import LoopState, frequency_spread, limit_cycle, worst_settling
+
+
+REST = LoopState(0.0, 0.0, False)
 
 
 def figure(name, value):
@@ -20,7 +23,7 @@ def main(argv=None):
     parser.add_argument("--vref", type=float, default=VREF_V, help="VREFP - VREFN in V")
     parser.add_argument("--offset", type=float, default=OFFSET_V, help="comparator threshold in V")
     parser.add_argument("--tones", type=float, nargs=2, default=(2e3, 4e3), help="bench tones in Hz")
-    parser.add_argument("--lead", type=int, default=3, help="whole clock periods from the .ic point to the one in whose p1 cmp rises")
+    parser.add_argument("--hold", type=int, default=START_HOLD_CLOCKS, help="decisions kept cleared after TEST rises")
     parser.add_argument("--spread", action="store_true", help="also run the test loop over its spread")
     args = parser.parse_args(argv)
 
@@ -45,7 +48,7 @@ def main(argv=None):
     figure("test_f0_hz", test.f0())
     figure("test_q", test.quality())
     try:
-        cycle = limit_cycle(caps, args.vref, args.offset)
+        cycle = limit_cycle(caps, args.vref, args.offset, start=REST, hold=args.hold)
     except RuntimeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -56,17 +59,11 @@ def main(argv=None):
     figure("code_min", cycle.codes[0])
     figure("code_max", cycle.codes[-1])
     figure("v1_amplitude_v", cycle.amplitude())
-
-    # LIMIT-CYCLE STATE FOR .IC
-    state = cycle.state_before_rise(args.lead)
-    figure("ic_lead_clocks", args.lead)
-    figure("ic_v1_diff_v", state.v1)
-    figure("ic_v2_diff_v", state.v2)
-    figure("ic_cmp", int(state.cmp))
+    figure("first_rise_clock", cycle.edges[0])
     if args.spread:
         try:
             low, high = frequency_spread(caps, args.vref, args.offset)
-            settle = worst_settling(caps, args.vref, state)
+            settle = worst_settling(caps, args.vref, REST, hold=args.hold)
         except RuntimeError as error:
             print(f"error: spread: {error}", file=sys.stderr)
             return 1

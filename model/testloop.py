@@ -25,8 +25,9 @@ class LoopRun:
         return np.flatnonzero(np.diff(decisions) == 1)
 
 
-def simulate(caps, vref, offset=0.0, clocks=4000, start=LoopState(0.0, 0.0, False)):
-    """Test-mode loop: CQ = CQa and the input is +Vref or -Vref as steered by the delayed decision."""
+def simulate(caps, vref, offset=0.0, clocks=4000, start=LoopState(0.0, 0.0, False), hold=0):
+    """Test-mode loop: CQ = CQa and the input is +Vref or -Vref as steered by the delayed decision. The first
+    hold decisions keep the start's decision, as the counter's start hold keeps the comparator cleared."""
     cin, c1, c2, cqa = caps["cin"], caps["c1"], caps["c2"], caps["cqa"]
     a3 = caps["c3"] / caps["c4"]
     v1_out, v2_out, cmp_out = np.empty(clocks), np.empty(clocks), np.empty(clocks, dtype=bool)
@@ -37,7 +38,7 @@ def simulate(caps, vref, offset=0.0, clocks=4000, start=LoopState(0.0, 0.0, Fals
         states.append(LoopState(v1, v2, held))
         u = vref if held else -vref
         v2 = v2 + a3 * v1
-        decision = v1 > offset
+        decision = start.cmp if n < hold else v1 > offset
         v1 = v1 + (cin * u - c1 * v2 - cqa * v1) / c2
         held = decision
         v1_out[n], v2_out[n], cmp_out[n] = v1, v2, decision
@@ -76,16 +77,9 @@ class LimitCycle:
         tail = self.run.v1[self.edges[-len(self.pattern) - 1]:self.edges[-1]]
         return 0.5 * (tail.max() - tail.min())
 
-    def state_before_rise(self, periods=3):
-        """State at the start of the clock period that lies the given periods before the one in which cmp rises."""
-        rise = self.edges[-1]
-        if periods < 1 or periods >= rise or self.run.cmp[rise - periods - 1:rise].any():
-            raise ValueError(f"{periods} periods before the rise is outside the low half of cmp")
-        return self.run.start[rise - periods]
 
-
-def limit_cycle(caps, vref, offset=0.0, clocks=4000, start=LoopState(0.0, 0.0, False)):
-    run = simulate(caps, vref, offset, clocks, start)
+def limit_cycle(caps, vref, offset=0.0, clocks=4000, start=LoopState(0.0, 0.0, False), hold=0):
+    run = simulate(caps, vref, offset, clocks, start, hold)
     length = find_period(run)
     if length is None:
         raise RuntimeError("test loop reached no periodic limit cycle")
@@ -107,10 +101,10 @@ SPREAD_RATIO = (0.97, 0.98, 1.0, 1.02, 1.03)
 SPREAD_DAMPING = (1.0, 1.2, 1.5)
 
 
-def settling_periods(caps, vref, offset, start, tolerance=1.0, clocks=2000):
+def settling_periods(caps, vref, offset, start, tolerance=1.0, clocks=2000, hold=0):
     """Rising edges of cmp to let pass after the start so that every later eight-period sum lies within
     tolerance (in clocks) of eight mean periods of the loop's own limit cycle."""
-    cycle = limit_cycle(caps, vref, offset, clocks=clocks, start=start)
+    cycle = limit_cycle(caps, vref, offset, clocks=clocks, start=start, hold=hold)
     edges = cycle.edges
     target = 8 * cycle.mean_period
     sums = edges[8:] - edges[:-8]
@@ -130,9 +124,9 @@ def spread_cases(caps, vref):
                     yield spread, vref * scale, offset
 
 
-def worst_settling(caps, vref, start, tolerance=2.0, clocks=4000):
+def worst_settling(caps, vref, start, tolerance=2.0, clocks=4000, hold=0):
     """Worst settling over the spread from one start, in periods of cmp."""
-    return max(settling_periods(spread, ref, offset, start, tolerance, clocks)
+    return max(settling_periods(spread, ref, offset, start, tolerance, clocks, hold)
                for spread, ref, offset in spread_cases(caps, vref))
 
 

@@ -3,14 +3,16 @@
 
 module period_counter #(
     parameter int SKIP_PERIODS = 2,    // cmp periods let pass after test rises
-    parameter int PERIODS = 8          // cmp periods counted
+    parameter int PERIODS = 8,         // cmp periods counted
+    parameter int HOLD_CLOCKS = 8      // clocks after test rises with the comparator's decision cleared
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test,
     input  logic       cmp,
     output logic [9:0] code,
-    output logic       done
+    output logic       done,
+    output logic       hold
 );
 
   localparam logic [9:0] FULL = 10'd1023;
@@ -26,6 +28,8 @@ module period_counter #(
   logic [9:0] gap;                     // clocks since test rose or since the last edge
   logic [9:0] count;
   logic counting;
+  logic [$clog2(HOLD_CLOCKS)-1:0] held;  // clocks since test rose, during the hold
+  logic released;
 
   // CLOCK GATE
   sg13g2_lgcp_1 clock_gate (
@@ -46,6 +50,19 @@ module period_counter #(
     else sync_low <= {sync_low[1:0], ~cmp};
 
   assign rise = sync_low[2] & ~sync_low[1];
+
+  // START HOLD
+  // hold comes from a flop, so it cannot glitch while the comparator's decision is cleared by it.
+  always_ff @(posedge gated_clk or negedge clear_n)
+    if (!clear_n) begin
+      held     <= '0;
+      released <= 1'b0;
+    end else if (!released) begin
+      held     <= held + 1'b1;
+      released <= held == HOLD_CLOCKS - 1;
+    end
+
+  assign hold = ~released;
 
   // EDGES AND TIMEOUT
   assign counting = edges > FIRST;

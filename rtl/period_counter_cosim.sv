@@ -3,7 +3,7 @@
 
 module period_counter_cosim (
     input  logic [3:0]  inputs,     // cmp, test, rst_n, clk
-    output logic [10:0] outputs     // done, code[9:0]
+    output logic [11:0] outputs     // hold, done, code[9:0]
 );
 
   period_counter counter (
@@ -12,7 +12,8 @@ module period_counter_cosim (
       .test (inputs[2]),
       .cmp  (inputs[3]),
       .code (outputs[9:0]),
-      .done (outputs[10])
+      .done (outputs[10]),
+      .hold (outputs[11])
   );
 
 endmodule

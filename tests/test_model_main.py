@@ -25,8 +25,7 @@ def test_prints_the_design_figures():
     assert float(values["f_design_hz"]) == pytest.approx(3918.37, abs=0.01)
     assert int(values["expected_code"]) == 261
     assert values["period_pattern_clocks"] == "33 33 32"
-    assert int(values["ic_cmp"]) == 0
-    for name in ("f0_hz", "q", "gain_2k_db", "gain_4k_db", "ic_v1_diff_v", "ic_v2_diff_v"):
+    for name in ("f0_hz", "q", "gain_2k_db", "gain_4k_db", "first_rise_clock"):
         assert name in values
 
 

@@ -1,7 +1,8 @@
+import numpy as np
 import pytest
 
 from model.capacitors import INT_BP, INT_LP, read_capacitors
-from model.design import VREF_V
+from model.design import START_HOLD_CLOCKS, VREF_V
 from model.testloop import LoopState, simulate
 
 CAPS = read_capacitors(INT_BP, INT_LP)
@@ -22,3 +23,16 @@ def test_start_from_rest_within_the_offset_budget(offset, held):
 def test_no_start_from_rest_beyond_twenty_millivolts(offset):
     assert not oscillates_from_rest(offset, False)
     assert not oscillates_from_rest(offset, True)
+
+
+@pytest.mark.parametrize("offset", [x / 2000 for x in range(-6, 7)])
+@pytest.mark.parametrize("held", [False, True])
+def test_start_hold_removes_the_chatter(offset, held):
+    run = simulate(CAPS, VREF_V, offset, 1500, LoopState(0.0, 0.0, held), hold=START_HOLD_CLOCKS)
+    periods = np.diff(run.rising_edges())
+    assert periods.size > 20 and set(periods[2:]) == {35}
+
+
+def test_without_the_hold_a_threshold_near_zero_chatters():
+    run = simulate(CAPS, VREF_V, 0.0, 1500, LoopState(0.0, 0.0, True))
+    assert set(np.diff(run.rising_edges())[-5:]) == {2}

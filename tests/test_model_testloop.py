@@ -53,26 +53,22 @@ def test_offset_tilts_the_cycle_both_ways(caps):
     assert low.max() > -low.min() + 1e-4
 
 
-def test_ic_state_sits_on_the_cycle(caps, cycle):
-    state = cycle.state_before_rise(3)
-    assert not state.cmp
-    run = simulate(caps, VREF, clocks=400, start=state)
-    edges = run.rising_edges()
-    assert edges[0] == 3
-    intervals = list(np.diff(edges[:7]))
-    assert intervals[:3] == intervals[3:] and sorted(intervals[:3]) == sorted(cycle.pattern)
-    assert settling_periods(caps, VREF, 0.0, state) == 0
+def test_start_hold_keeps_the_first_decisions(caps):
+    run = simulate(caps, VREF, offset=-0.1, clocks=20, start=LoopState(0.0, 0.0, False), hold=8)
+    assert not run.cmp[:8].any() and run.cmp[8]      # V1 stays above a -100 mV threshold through the hold
+    assert run.v1[7] < run.v1[0] < 0                  # -Vref integrates through the hold
 
 
-def test_ic_state_rejects_a_lead_outside_the_low_half(cycle):
-    with pytest.raises(ValueError):
-        cycle.state_before_rise(0)
-    with pytest.raises(ValueError):
-        cycle.state_before_rise(40)
+def test_skip_of_the_counter_covers_the_settling_from_rest(caps, monkeypatch):
+    # From rest, half the nominal Vref with a +10 mV threshold does not start; that case is kept below.
+    monkeypatch.setattr(testloop, "SPREAD_VREF", (0.67, 1.0, 1.33, 1.5))
+    rest = LoopState(0.0, 0.0, False)
+    assert worst_settling(caps, VREF, rest, hold=8) <= counter_parameter("SKIP_PERIODS")
 
 
-def test_skip_of_the_counter_covers_the_settling(caps, cycle):
-    assert worst_settling(caps, VREF, cycle.state_before_rise(3)) <= counter_parameter("SKIP_PERIODS")
+def test_half_vref_with_a_high_threshold_does_not_start_from_rest(caps):
+    run = simulate(caps, VREF / 2, offset=0.01, clocks=2000, start=LoopState(0.0, 0.0, False), hold=8)
+    assert run.rising_edges().size < 5
 
 
 def test_no_reference_no_oscillation(caps):

@@ -32,11 +32,16 @@ def waveform(path, code=COUNTED, done_after=3, intervals=INTERVALS, high=HIGH, d
     end = rises[-1] + intervals[-1] * T
     done_time = rises[SKIP + PERIODS] + done_after * T if done else end / 2
 
-    breaks = np.array([point[0] for point in cmp_points] + [done_time, done_time + EDGE])
+    # store clock: a 10 ns pulse 5 ns ahead of each possible cmp change
+    stores = (np.arange(int(end / T)) + 0.5) * T + 295e-9
+    store_points = [(0.0, 0.0)] + [(t, level) for store in stores
+                                   for t, level in ((store, 0.0), (store + 1e-9, VDD), (store + 11e-9, VDD), (store + 12e-9, 0.0))]
+
+    breaks = np.array([point[0] for point in cmp_points + store_points] + [done_time, done_time + EDGE])
     time = np.union1d(np.arange(0, end, 1e-6), breaks)
     cmp = np.interp(time, *zip(*cmp_points)) * scale
     done_level = np.interp(time, [0, done_time, done_time + EDGE, end], [0, 0, VDD, VDD]) if done else 0 * time
-    columns = {"time": time, "v(cmp)": cmp}
+    columns = {"time": time, "v(cmp)": cmp, "v(xdut.cks)": np.interp(time, *zip(*store_points))}
     for bit in range(10):
         columns[f"v(code{bit})"] = done_level * ((code >> bit) & 1)
     columns["v(done)"] = done_level
@@ -64,6 +69,7 @@ def test_known_answer(tmp_path):
     assert result.freq_hz == pytest.approx(PERIODS * FS / COUNTED, rel=1e-6)
     assert result.code == COUNTED
     assert result.code_error == pytest.approx(0.0, abs=1e-6)
+    assert result.stray_edges == 0
 
 
 def test_factor_two_period(tmp_path):

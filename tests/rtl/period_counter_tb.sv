@@ -14,6 +14,7 @@ module period_counter_tb;
   logic cmp = 1'b0;
   logic [9:0] code;
   logic done;
+  logic hold;
 
   int passed = 0;
   int failed = 0;
@@ -31,7 +32,8 @@ module period_counter_tb;
       .test(test),
       .cmp(cmp),
       .code(code),
-      .done(done)
+      .done(done),
+      .hold(hold)
   );
 
   int skip;                          // the counter's own parameters
@@ -43,8 +45,9 @@ module period_counter_tb;
 
   // NO UNKNOWN OUTPUTS
   always @(negedge clk)
-    if (check_x && ($isunknown(code) || $isunknown(done))) begin
-      if (unknown_count < 5) $display("FAIL unknown output at %0.1f us: code %b done %b", $realtime / 1000.0, code, done);
+    if (check_x && ($isunknown(code) || $isunknown(done) || $isunknown(hold))) begin
+      if (unknown_count < 5)
+        $display("FAIL unknown output at %0.1f us: code %b done %b hold %b", $realtime / 1000.0, code, done, hold);
       unknown_count++;
       failed++;
     end
@@ -102,7 +105,7 @@ module period_counter_tb;
   // CASES
   initial begin
     string pattern_file;
-    int file, value, rise_cycle;
+    int file, value, rise_cycle, held_clocks;
 
     skip = dut.SKIP_PERIODS;
     periods = dut.PERIODS;
@@ -122,11 +125,24 @@ module period_counter_tb;
     #100;
     test = 1'b0;
     clocks(4);
-    check("reset clears", code == 0 && done == 0);
+    check("reset clears", code == 0 && done == 0 && hold == 1);
     rst_n = 1'b1;
     check_x = 1'b1;
     clocks(2);
-    check("idle with test low", code == 0 && done == 0);
+    check("idle with test low", code == 0 && done == 0 && hold == 1);
+
+    // start hold: high for the first clocks after test rises, then low until test falls
+    start(1'b0);
+    held_clocks = 0;
+    for (int index = 1; index <= 20; index++) begin
+      @(posedge clk);
+      #1;
+      if (!hold && held_clocks == 0) held_clocks = index;
+    end
+    check("hold falls on the eighth clock", held_clocks == dut.HOLD_CLOCKS && !hold);
+    test = 1'b0;
+    #1;
+    check("hold returns when test falls", hold == 1);
 
     // model limit cycle, with distinct first periods so that a wrong skip count shows
     if (pattern_length > 0) begin
