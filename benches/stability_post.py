@@ -18,9 +18,12 @@ def figures(folder):
     operating = wrdata.read(folder / "stability_op.txt")
     voltage = wrdata.read(folder / "stability_voltage.txt")
     current = wrdata.read(folder / "stability_current.txt")
+    loadg_voltage = wrdata.read(folder / "stability_loadg_voltage.txt")
+    loadg_current = wrdata.read(folder / "stability_loadg_current.txt")
     freq = np.real(wrdata.column(voltage, "frequency"))
-    if not np.array_equal(freq, np.real(wrdata.column(current, "frequency"))):
-        raise loop.LoopError("the two injection runs have different frequency points")
+    for run in (current, loadg_voltage, loadg_current):
+        if not np.array_equal(freq, np.real(wrdata.column(run, "frequency"))):
+            raise loop.LoopError("the injection runs have different frequency points")
     vcm = wrdata.column(operating, "v(vcm)")[0]
 
     lines, errors = [], []
@@ -55,13 +58,23 @@ def figures(folder):
         ti = loop.current_ratio(1.0, i("vcv"))
         cm = loop.margins(freq, loop.middlebrook(tv, ti))
 
+        # FIRST-STAGE COMMON-MODE LOOP, BROKEN AT THE LOAD GATES
+        # With this loop open, the path from X1/X2 through the second stage, C2 and the tail back to X1/X2 is
+        # positive feedback above unity, so the return ratio starts near 180 deg.
+        tv = loop.voltage_ratio(v("lgf", loadg_voltage), v("lgr", loadg_voltage))
+        ti = loop.current_ratio(1.0, wrdata.column(loadg_current, f"i(vlg{suffix})"))
+        loadg = loop.margins(freq, loop.middlebrook(tv, ti), unstable_open_loop=True)
+
         lines += [
             wrdata.figure("dm_pm_deg", dm.phase_margin_deg),
             wrdata.figure("cm_pm_deg", cm.phase_margin_deg),
+            wrdata.figure("loadg_pm_deg", loadg.phase_margin_deg),
             wrdata.figure(f"dm_pm_{label}_deg", dm.phase_margin_deg),
             wrdata.figure(f"cm_pm_{label}_deg", cm.phase_margin_deg),
             wrdata.figure(f"dm_unity_{label}_mhz", dm.unity_hz / 1e6),
             wrdata.figure(f"cm_unity_{label}_mhz", cm.unity_hz / 1e6),
+            wrdata.figure(f"loadg_pm_{label}_deg", loadg.phase_margin_deg),
+            wrdata.figure(f"loadg_unity_{label}_mhz", loadg.unity_hz / 1e6),
             wrdata.figure(f"gbw_{label}_mhz", loop.unity_frequency(freq, ota_gain) / 1e6),
             wrdata.figure(f"dc_gain_{label}_db", 20 * np.log10(abs(ota_gain[0]))),
             wrdata.figure(f"vocm_error_{label}_mv", vocm_error),

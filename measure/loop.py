@@ -87,11 +87,17 @@ def unity_frequency(freq, gain):
     return points[-1][0]
 
 
-def margins(freq, loop_gain):
+def margins(freq, loop_gain, unstable_open_loop=False):
     """DC gain, unity-gain frequency and phase margin of a negative-feedback loop gain T.
 
     T is positive at low frequency. Where |T| falls through unity more than once, the worst phase margin is
     returned, with the frequency at which it occurs.
+
+    With unstable_open_loop, T may also start near 180 deg, as the return ratio of a loop that encloses a
+    positive-feedback loop of gain above unity does (one open-loop pole in the right half plane). Its phase
+    is then counted from -180 deg. Such a loop is stable only if the phase rises towards -90 deg (one
+    counter-clockwise encirclement), which gives a positive margin; a plain positive-feedback loop falls
+    towards -270 deg and gives a negative one.
     """
     freq = _frequency(freq)
     loop_gain = _vector("loop_gain", loop_gain, freq.size)
@@ -101,7 +107,9 @@ def margins(freq, loop_gain):
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase -= 360 * np.round(phase[0] / 360)
     if abs(phase[0]) > 90:
-        raise LoopError(f"loop gain starts at {phase[0]:.0f} deg, so the feedback is not negative")
+        if not unstable_open_loop:
+            raise LoopError(f"loop gain starts at {phase[0]:.0f} deg, so the feedback is not negative")
+        phase -= 360 * np.round((phase[0] + 180) / 360)
 
     points = _crossings(freq, magnitude_db)
     if not points:
