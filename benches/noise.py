@@ -12,10 +12,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import wrdata  # noqa: E402
+from measure import rawfile, wrdata  # noqa: E402
 from model import capacitors, noise  # noqa: E402
 from model.design import CLOCK_HZ  # noqa: E402
 
@@ -31,6 +33,19 @@ BAND_HZ = (100.0, 4000.0)
 
 # Node suffix of each phase configuration
 CONFIGURATIONS = {"1a": "ota1_p2", "1b": "ota1_p1", "2a": "ota2_p1", "2b": "ota2_p2"}
+
+# Contributor groups, by instance name inside the OTA
+OTA_GROUPS = {
+    "pair": ("xm1", "xm2"),
+    "loads": ("xm3", "xm4"),
+    "second_stage": ("xm5", "xm6"),
+    "sinks": ("xm7", "xm8"),
+    "nulling": ("xrp", "xrn"),
+    "cm_loop": ("xm10", "xm13", "xm14", "xm15", "xm16", "xm17", "xm18"),
+    "bias": ("xm0", "xm9a", "xm9b", "xm11", "xm12", "xrvbn"),
+}
+GROUPS = (*OTA_GROUPS, "cmfb", "other")
+GROUP_SUM_TOLERANCE = 0.02             # the groups against the total density
 
 
 class BenchError(RuntimeError):
@@ -149,9 +164,11 @@ def deck_text(caps, header, netlist):
         "setplot previous",
         "wrdata noise_rppd.txt onoise_spectrum",
     ]
+    # With a summary interval of one point, each run also keeps the density of every noise source.
+    lines.append("set filetype=ascii")
     for cfg in CONFIGURATIONS:
-        lines += [f"noise v(outp{cfg},outn{cfg}) vin{cfg} {SWEEP}", "setplot previous",
-                  f"wrdata noise_{cfg}.txt onoise_spectrum inoise_spectrum"]
+        lines += [f"noise v(outp{cfg},outn{cfg}) vin{cfg} {SWEEP} 1", "setplot previous",
+                  f"wrdata noise_{cfg}.txt onoise_spectrum inoise_spectrum", f"write noise_{cfg}_parts.raw"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -223,6 +240,74 @@ def unit_scale(probe):
     return scale
 
 
+# CONTRIBUTORS
+def device_totals(vectors):
+    """Output density (V^2/Hz) of each noise source of a run, without the parts that ngspice also lists."""
+    names = {name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {}
+    for name in names:
+        if any(name[:index] in names for index, char in enumerate(name) if char == "_"):
+            continue
+        totals[name[len("onoise_"):]] = np.asarray(vectors[name], dtype=float) ** 2
+    if not totals:
+        raise BenchError("the noise run kept no density per source")
+    return totals
+
+
+def group_of(source, cfg):
+    path = source.split(".")[1:]
+    if not path or path[0] != f"x{cfg}":
+        return "other"
+    if "xcmfb" in path:
+        return "cmfb"
+    if "xota" in path:
+        inner = [name for name in path[path.index("xota") + 1:] if name != "xcore"]
+        for group, instances in OTA_GROUPS.items():
+            if inner and inner[0] in instances:
+                return group
+    return "other"
+
+
+def group_shares(vectors, cfg, fs, band=BAND_HZ):
+    """Share of each group in the output noise above fs/2 (which folds) and in the band (mostly flicker)."""
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in vectors:
+            raise BenchError(f"the noise run of {cfg} has no {name}")
+    frequency = np.asarray(vectors["frequency"], dtype=float)
+    total = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+    grouped = {group: np.zeros_like(frequency) for group in GROUPS}
+    for source, psd in device_totals(vectors).items():
+        if psd.shape != frequency.shape:
+            raise BenchError(f"{source} has {psd.size} points against {frequency.size}")
+        grouped[group_of(source, cfg)] += psd
+
+    regions = {"folded": frequency >= fs / 2, "band": (frequency >= band[0]) & (frequency <= band[1])}
+    shares = {}
+    for region, inside in regions.items():
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"the sweep has fewer than two points in the {region} region")
+        whole = np.trapezoid(total[inside], frequency[inside])
+        parts = {group: np.trapezoid(psd[inside], frequency[inside]) for group, psd in grouped.items()}
+        if not whole > 0 or abs(sum(parts.values()) / whole - 1) > GROUP_SUM_TOLERANCE:
+            raise BenchError(f"the sources of {cfg} add up to {sum(parts.values()):.3g} V^2 in the {region} region, "
+                             f"not {whole:.3g}")
+        shares[region] = {group: value / whole for group, value in parts.items()}
+    return shares
+
+
+def contributor_lines(shares, read):
+    """Figures of each group: its part of each configuration's folded thermal noise, and its share of the band."""
+    lines, thermal = [], dict.fromkeys(GROUPS, 0.0)
+    for label, share in shares.items():
+        for group in GROUPS:
+            power = read.parts[f"thermal_{label}"] * share["folded"][group]
+            thermal[group] += power
+            lines += [wrdata.figure(f"thermal_{label}_{group}_uvrms", 1e6 * math.sqrt(power)),
+                      wrdata.figure(f"band_{label}_{group}_pct", 100 * share["band"][group])]
+    lines += [wrdata.figure(f"thermal_{group}_uvrms", 1e6 * math.sqrt(power)) for group, power in thermal.items()]
+    return lines
+
+
 # MAIN
 def environment(name):
     value = os.environ.get(name)
@@ -253,6 +338,11 @@ def run():
         spectrum = wrdata.read(folder / f"noise_{cfg}.txt")
         otas[label] = noise.ota_noise(wrdata.column(spectrum, "frequency"), wrdata.column(spectrum, "onoise_spectrum"),
                                       wrdata.column(spectrum, "inoise_spectrum"), CLOCK_HZ)
+    shares = {}
+    for cfg, label in CONFIGURATIONS.items():
+        path = folder / f"noise_{cfg}_parts.raw"
+        shares[label] = group_shares(rawfile.read(path), cfg, CLOCK_HZ)
+        path.unlink()
     read = noise.output_noise(corner_caps, CLOCK_HZ, temp_c, otas, BAND_HZ, ADC_DECIMATION)
     unfolded = noise.output_noise(corner_caps, CLOCK_HZ, temp_c, otas, BAND_HZ)
 
@@ -271,6 +361,7 @@ def run():
             wrdata.figure(f"noise_bandwidth_{label}_mhz", ota.noise_bandwidth() / 1e6),
             wrdata.figure(f"noise_gain_{label}", ota.gain),
         ]
+    lines += contributor_lines(shares, read)
     lines += [wrdata.figure("unit_cap_ff", 1e15 * scale * UNIT), wrdata.figure("rppd_probe_kohm", resistance / 1e3)]
     return lines
 
@@ -278,7 +369,8 @@ def run():
 def main():
     try:
         lines = run()
-    except (BenchError, noise.NoiseError, capacitors.NetlistError, wrdata.WaveformError, ValueError) as error:
+    except (BenchError, noise.NoiseError, capacitors.NetlistError, wrdata.WaveformError, rawfile.RawFileError,
+            ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
