@@ -77,6 +77,35 @@ def test_voltage_ratio_sign():
     assert loop.voltage_ratio(np.array([0.01, 0.02]), np.array([-0.99, -0.98]))[0].real == pytest.approx(99)
 
 
+# LOOP AROUND A POSITIVE-FEEDBACK LOOP
+
+def _unstable_open_loop(freq=FREQ):
+    # One right-half-plane pole at 100 Hz, so T starts at 180 deg and rises towards -90 deg
+    s = 1j * freq
+    return 1e4 / ((s / 100 - 1) * (1 + s / 1e6))
+
+
+def test_unstable_open_loop_margin():
+    figures = loop.margins(FREQ, _unstable_open_loop(), unstable_open_loop=True)
+    assert figures.unity_hz == pytest.approx(0.786e6, rel=0.01)
+    assert figures.phase_margin_deg == pytest.approx(51.8, abs=0.3)
+
+
+def test_unstable_open_loop_refused_by_default():
+    with pytest.raises(loop.LoopError):
+        loop.margins(FREQ, _unstable_open_loop())
+
+
+def test_plain_positive_feedback_reads_negative_margin():
+    figures = loop.margins(FREQ, -two_pole(1e4, 100, 1e6), unstable_open_loop=True)
+    assert figures.phase_margin_deg == pytest.approx(-128.2, abs=0.3)
+
+
+def test_stable_open_loop_unchanged_by_flag():
+    figures = loop.margins(FREQ, two_pole(1e4, 100, 1e6), unstable_open_loop=True)
+    assert figures.phase_margin_deg == pytest.approx(51.8, abs=0.3)
+
+
 # MISSING OR GARBLED INPUT
 
 def test_no_crossing_fails():
