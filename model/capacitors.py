@@ -12,6 +12,7 @@ BP_NAMES = ("in", "1", "2", "qa", "qb")
 LP_NAMES = ("3", "4")
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+INSTANCE = re.compile(r"^xc([a-z0-9]+?)([pn])(?:_\d+)?$")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 
 
@@ -44,33 +45,49 @@ def logical_lines(path):
     return lines
 
 
+def instance_name(instance, names):
+    """(name, side) of an array's unit instance, xc<name><side> or xc<name><side>_<index>; None for others."""
+    match = INSTANCE.match(instance)
+    if match and match.group(1) in names:
+        return match.group(1), match.group(2)
+    return None
+
+
 def read_netlist(path, names):
-    """Capacitance of each named cap_cmim from its p-side instance (xc<name>p), w, l and m."""
+    """Capacitance of each named cap_cmim array in farads: the sum of its p-side instances (w, l and m)."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
-    totals = {name: 0.0 for name in names}
-    found = set()
+    totals = {(name, side): 0.0 for name in names for side in "pn"}
+    found, seen = set(), set()
     for line in logical_lines(path):
         words = line.split()
         instance = words[0].lower()
-        for name in names:
-            if instance != f"xc{name}p":
-                continue
-            if "cap_cmim" not in [word.lower() for word in words]:
-                raise NetlistError(f"{path}: {words[0]} is not a cap_cmim")
-            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            try:
-                width, length = spice_number(params["w"]), spice_number(params["l"])
-            except KeyError:
-                raise NetlistError(f"{path}: {words[0]} has no w or l") from None
-            multiplier = spice_number(params.get("m", "1"))
-            totals[name] += cmim_capacitance(width, length, multiplier)
-            found.add(name)
-    missing = [f"xc{name}p" for name in names if name not in found]
+        key = instance_name(instance, names)
+        if key is None:
+            continue
+        if instance in seen:
+            raise NetlistError(f"{path}: {words[0]} appears twice")
+        seen.add(instance)
+        if "cap_cmim" not in [word.lower() for word in words]:
+            raise NetlistError(f"{path}: {words[0]} is not a cap_cmim")
+        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        try:
+            width, length = spice_number(params["w"]), spice_number(params["l"])
+        except KeyError:
+            raise NetlistError(f"{path}: {words[0]} has no w or l") from None
+        multiplier = spice_number(params.get("m", "1"))
+        totals[key] += cmim_capacitance(width, length, multiplier)
+        found.add(key)
+
+    missing = [f"xc{name}{side}" for side in "pn" for name in names if (name, side) not in found]
     if missing:
         raise NetlistError(f"{path}: no {', '.join(missing)}")
-    return totals
+    for name in names:
+        plus, minus = totals[(name, "p")], totals[(name, "n")]
+        if abs(plus - minus) > 1e-6 * max(plus, minus):
+            raise NetlistError(f"{path}: xc{name}p holds {plus * 1e15:.2f} fF but xc{name}n {minus * 1e15:.2f} fF")
+    return {name: totals[(name, "p")] for name in names}
 
 
 def read_capacitors(int_bp=INT_BP, int_lp=INT_LP):
