@@ -39,7 +39,6 @@ RING_METAL = 0.30       # not wider than 0.3 um, so the Metal1 wide-space rule s
 # CAPACITOR ARRAYS
 UNIT = 8.11             # 100 fF unit, w = l
 UNIT_PITCH = 10.0       # Metal5 plates 0.69 um apart, TopMetal1 plates 2.44 um apart
-ARRAY_ROW_GAP = 3.0     # tab zone under each unit row
 
 # OTA PLACEMENT
 # Device order in the two transistor rows. Pairs are interleaved ABBA so that their gradients cancel;
