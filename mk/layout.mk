@@ -1,0 +1,23 @@
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
+LAYOUT_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_CELLS = build/layout/int_bp.gds build/layout/int_lp.gds
+LAYOUT_SOURCES = layout/integrators.py layout/netlist.py circuit/int_bp.sp circuit/int_lp.sp \
+	circuit/ota.sp circuit/cmfb.sp circuit/tgate.sp
+
+.PHONY: layout check-layout layout-picture
+
+layout: $(LAYOUT_CELLS)
+
+# Both cells come from one run of the script, so the second is made with the first.
+build/layout/int_bp.gds: $(LAYOUT_SOURCES)
+	KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/integrators.py
+
+build/layout/int_lp.gds: build/layout/int_bp.gds
+
+# LU.b and the wide-metal spacing rules, measured by our own script
+check-layout: $(LAYOUT_CELLS)
+	$(PYTHON) layout/rules.py $(LAYOUT_CELLS)
+
+layout-picture: $(LAYOUT_CELLS)
+	KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/snapshot.py
