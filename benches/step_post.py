@@ -15,7 +15,9 @@ FS = 128e3
 PERIOD = 1 / FS
 INT1_SAMPLE = 0.45      # V1 is held in p1, after the integration of the clock before
 INT2_SAMPLE = 0.95      # V2 is held in p2, after the integration in p1 of the same clock
-CIN_CLOCK, C1_CLOCK, CQA_CLOCK, C3_CLOCK = 12, 28, 46, 12
+CIN_CLOCK, C1_CLOCK, CQA_CLOCK, C3_CLOCK = 6, 14, 26, 6
+TEST_CLOCK = 19          # the first clock with TEST high
+CLOCKS = 29
 
 
 class StepError(ValueError):
@@ -57,7 +59,7 @@ def ratios(columns):
 
     v1 = differential("v(v1p)", "v(v1n)")
     v2 = differential("v(v2p)", "v(v2n)")
-    clocks = np.arange(0, 49)
+    clocks = np.arange(0, CLOCKS)
     int1 = np.diff(samples(time, v1, clocks, INT1_SAMPLE))
     int2 = np.diff(samples(time, v2, clocks, INT2_SAMPLE))
 

@@ -410,12 +410,27 @@ def build(drawing, name, files):
         drawing.standard_row(row, logic)
         rows.append(row)
 
-    route(drawing, top, rows, ports)
+    quiet = {top_net for top_net, _, _ in groups.values()}
+    route(drawing, top, rows, ports, quiet)
     return top
 
 
-def route(drawing, top, rows, ports):
-    """One Metal3 track a net in each channel between rows, Metal4 trunks at the left joining the channels."""
+def order(nets, quiet):
+    """Top-plate nets first, then VSS as a shield, then the driven nets; None leaves a track empty."""
+    calm = sorted(net for net in nets if net in quiet)
+    driven = sorted(net for net in nets if net not in quiet and net != "VSS")
+    if "VSS" in nets:
+        return calm + ["VSS"] + driven
+    return calm + ([None] if calm and driven else []) + driven
+
+
+def route(drawing, top, rows, ports, quiet):
+    """One Metal3 track a net in each channel between rows, Metal4 trunks at the left joining the channels.
+
+    A top plate carries the branch charge into a virtual ground, so any coupling from a driven net onto it is
+    an extra branch. Its tracks and trunks are therefore kept together, and a VSS track or trunk (or an empty
+    one) stands between them and the driven nets.
+    """
     channels = [[] for _ in range(len(rows) + 1)]
     for index, row in enumerate(rows):
         for terminal in row.terminals:
@@ -440,13 +455,14 @@ def route(drawing, top, rows, ports):
                     raise LayoutError(f"{row.cell.name}: the stub of {terminal.net} at ({terminal.x:.3f}, "
                                       f"{terminal.y:.3f}) crosses the pad of {other.net} at ({other.x:.3f}, {other.y:.3f})")
 
-    nets_by_channel = [sorted({t.net for _, t in channel}) for channel in channels]
+    nets_by_channel = [order({t.net for _, t in channel}, quiet) for channel in channels]
     channel_of = {}
     for index, nets in enumerate(nets_by_channel):
         for net in nets:
-            channel_of.setdefault(net, []).append(index)
-    trunks = sorted(net for net, where in channel_of.items() if len(where) > 1)
-    trunk_x = {net: -6.0 - index * TRUNK_PITCH for index, net in enumerate(trunks)}
+            if net is not None:
+                channel_of.setdefault(net, []).append(index)
+    trunks = [net for net in order(set(channel_of), quiet) if net is None or len(channel_of[net]) > 1]
+    trunk_x = {net: -6.0 - index * TRUNK_PITCH for index, net in enumerate(trunks) if net is not None}
 
     # stack rows and channels from the top down
     y = 0.0
@@ -464,6 +480,8 @@ def route(drawing, top, rows, ports):
     # tracks and stubs
     for index, channel in enumerate(channels):
         for net in nets_by_channel[index]:
+            if net is None:
+                continue
             ty = track_y[index][net]
             xs = [row_terminal[1].x for row_terminal in channel if row_terminal[1].net == net]
             if net in trunk_x:

@@ -15,7 +15,7 @@ COLUMNS = ["time", "v(inp_source)", "v(inn_source)", "v(fbp_source)", "v(fbn_sou
            "v(lpn_source)", "v(v1p)", "v(v1n)", "v(v2p)", "v(v2n)"]
 
 
-def waveforms(ratios=TRUE, c1_sign=-1, start=5e-3, injection=2e-4, clocks=49):
+def waveforms(ratios=TRUE, c1_sign=-1, start=5e-3, injection=2e-4, clocks=step_post.CLOCKS):
     """Sampled integrators as a discrete model, held between clock edges as the circuit holds them."""
     time = np.arange(0, clocks * PERIOD, PERIOD / 40)
     t = time / PERIOD
@@ -31,7 +31,7 @@ def waveforms(ratios=TRUE, c1_sign=-1, start=5e-3, injection=2e-4, clocks=49):
     y = np.zeros(clocks + 1)
     x[0], y[0] = start, -start
     for n in range(clocks):
-        damping = ratios["cqa"] + (ratios["cqb"] if n < 35 else 0.0)
+        damping = ratios["cqa"] + (ratios["cqb"] if n < step_post.TEST_CLOCK else 0.0)
         x[n + 1] = x[n] * (1 - damping) + injection
         x[n + 1] += ratios["cin"] * DRIVE * (n == step_post.CIN_CLOCK)
         x[n + 1] += c1_sign * ratios["c1"] * DRIVE * (n in (step_post.C1_CLOCK, step_post.CQA_CLOCK))
