@@ -31,6 +31,7 @@ STUB = 0.20             # vertical stubs on Metal2 (from above) and Metal4 (from
 TRACK = 0.30            # Metal3 tracks; kept at 0.3 um so that no wide-metal spacing applies
 TRACK_PITCH = 0.80
 TRUNK_PITCH = 0.80
+QUIET_PITCH = 2.40      # top-plate tracks and trunks, to keep their coupling to each other and to VSS low
 STUB_CLEARANCE = 0.45   # least centre distance of two stubs on one layer in one channel
 DEVICE_GAP = 1.20
 RING = 0.50             # tie ring diffusion width
@@ -462,14 +463,24 @@ def route(drawing, top, rows, ports, quiet):
             if net is not None:
                 channel_of.setdefault(net, []).append(index)
     trunks = [net for net in order(set(channel_of), quiet) if net is None or len(channel_of[net]) > 1]
-    trunk_x = {net: -6.0 - index * TRUNK_PITCH for index, net in enumerate(trunks) if net is not None}
+    trunk_x = {}
+    x = -6.0
+    for net in trunks:
+        if net is not None:
+            trunk_x[net] = x
+        x -= QUIET_PITCH if net in quiet or net is None else TRUNK_PITCH
 
     # stack rows and channels from the top down
     y = 0.0
     track_y = []
     for index, nets in enumerate(nets_by_channel):
-        height = 1.2 + len(nets) * TRACK_PITCH
-        track_y.append({net: snap(y - 0.6 - TRACK_PITCH / 2 - k * TRACK_PITCH) for k, net in enumerate(nets)})
+        tracks = {}
+        position = y - 0.6 - TRACK_PITCH / 2
+        for net in nets:
+            tracks[net] = snap(position)
+            position -= QUIET_PITCH if net in quiet or net is None else TRACK_PITCH
+        track_y.append(tracks)
+        height = y - position + 0.6 - TRACK_PITCH / 2
         y -= height
         if index < len(rows):
             row = rows[index]
