@@ -8,20 +8,27 @@ all: build
 
 include mk/counter.mk
 include mk/flow.mk
+include mk/layout.mk
 
-build: build/period_counter.vvp
+build: build/period_counter.vvp layout
 
 test:
 	$(PYTHON) -m pytest -q
 
-# Each configuration runs whole; SIGNOFF OPEN (all misses pending) exits 0.
+# Each configuration runs whole, all of them at once, because the oscillation bench alone sets the length of
+# the biquad run. SIGNOFF OPEN (all misses pending) exits 0.
 signoff: build
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
-check: build test signoff
+check: build test check-layout signoff
 
 demo: build
 	$(SIGNOFF) sim signoff/biquad.toml response oscillation --corner tt

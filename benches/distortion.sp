@@ -27,6 +27,9 @@ rhold vdd hold 1k
 xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 
 .save v(outp) v(outn)
+* With the trapezoidal rule the run stopped on "timestep too small" at VCM at ss_cold, also with a 10 uV
+* voltage tolerance; gear ran through.
+.option method=gear
 .tran 0.2u 0.86m
 
 .control

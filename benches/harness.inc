@@ -1,11 +1,11 @@
 * Bench harness shared by the filter benches: references, clock, test pin and the ADC load
 
-* SIMULATOR
-* The default charge tolerance of 10 fC is volts on a standard cell's internal stack node of about 1 fF, so the
-* trapezoidal rule let such floating nodes ring to 3 V, stepped over the comparator's flop in one step, and
-* collapsed the timestep. A charge tolerance of 0.01 fC with gear integration resolves those nodes. The 1 TOhm
-* shunt on every node is well below a switch's junction leakage.
-.option rshunt=1e12 method=gear chgtol=1e-17
+* SIMULATOR AND WIRE LOADS
+* cshunt puts 1 fF from every node to ground. It stands for the wiring and junctions that the netlists leave
+* out, the standard cells' inner nodes above all, which otherwise carry no capacitance at all. A charge
+* tolerance of 1 fC, below the default 10 fC, keeps the timestep honest on those nodes. The 1 TOhm shunt is far
+* below a switch's junction leakage. The test-mode benches add gear integration of their own.
+.option rshunt=1e12 cshunt=1f chgtol=1e-15
 
 * REFERENCES
 * VCM follows VDD/2 through 100 Ohm with 100 pF of decoupling, as the system's reference does; IBIAS is

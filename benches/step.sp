@@ -30,7 +30,7 @@ rcmp cmp_source cmp 1k
 vcmpb cmpb_source 0 {vdd}
 rcmpb cmpb_source cmpb 1k
 
-xclk vdd 0 clk test p1 p1b p1e p1eb p2 p2b p2e p2eb ckc ckcb clkgen
+xclk vdd 0 clk test p1 p1b p1e p1eb p2 p2b p2e p2eb ckc cks clkgen
 xbias vdd 0 ibias vcm vrefp_bias vrefn_bias iota1 iota2 bias
 
 * BRANCH DRIVES

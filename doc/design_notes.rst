@@ -85,11 +85,32 @@ Whole-circuit benches
 Noise
 -----
 
-- The first noise estimate misses the 150 uV limit at every corner (210 uV at tt). The thermal noise of the OTAs
-  is folded by sampling from a noise bandwidth of 1.3 to 4 MHz into fs/2 = 64 kHz, and OTA1's noise in its
-  integrating phase reaches V2 with a gain of about 3.3. The plan's 50 uV for thermal noise leaves that gain
-  out. The folded variance scales roughly as 1/Cc, so a larger Miller capacitor with more first-stage current is
-  the main lever. Not fixed yet.
+- The first noise estimate missed the 150 uV limit at every corner (235 uV at ff_hot). Found per source in
+  .noise, the first stage gives about kT/Cc, while the second stage and the nulling resistor add noise from the
+  unity-gain frequency up to the output pole, which a larger Cc does not reduce. The tail went from 0.5 to 2 uA,
+  the input pair to 72 um2 and the loads to 128 um2, with Cc at 6 pF: 160 uV. A 2 pF capacitor across the
+  outputs (4 pF a side in differential mode only) narrows the second-stage band: 129 uV at ff_hot, 111 at tt,
+  95 at ss_cold (noise bench, schematic, `signoff sim ... noise --samples 0`), with 71 degrees of margin and
+  0.61 MHz of GBW at ff_hot.
+- Cc of 8 pF left the closed-loop gain more than 2 % below its 1 kHz value at fs/2. A nulling resistor below
+  about 1.6/gm5 lowered the margin and raised the noise peak (180 uV at 21 kOhm). Loads at L = 8 um gave
+  127 uV but only 44 degrees in the first-stage common-mode loop.
+- Broken at the load gates, the first-stage loop returns near 180 degrees at low frequency. With it open, the
+  path through the second stage, C2 and the tail is positive feedback above unity. The loop has one
+  counter-clockwise encirclement and 68 to 77 degrees of margin at its 0.3 MHz crossing.
+
+Capacitor mismatch
+------------------
+
+- The kit's cap_cmim draws one mismatch sample per instance, with a sigma of 1 % over the square root of its
+  area in um2 (0.12 % for the 8.11 um unit), and m= only multiplies that draw. Arrays written with m= were
+  therefore as uncertain as one unit. In tests/cases/mismatch_draws.sp (tt, 60 samples, schematic) a 9/49
+  ratio spread 1680 ppm with m= and 498 ppm with separate units. Every integrator array is now written unit
+  by unit by circuit/arrays.py. The model's Monte Carlo from the same unit sigma gives a sigma of the 4 kHz
+  gain of 0.004 dB (0.015 dB with m=).
+- The kit's sg13_lv MOS scale threshold and gain mismatch by 1/sqrt(m W L), so an instance with m= or with
+  fingers has the statistics of its separate units. Only the absolute 4 nm width and 2 nm length draws are
+  not divided by m, which overstates the current sigma of a 0.5 um wide unit by about 5 %. MOS arrays keep m=.
 
 Test-loop model
 ---------------
@@ -104,8 +125,11 @@ Test-loop model
 - Started from rest (V1 = V2 = 0), the model's loop locks into a chatter of two clock periods and about 3 mV
   on V1 when the comparator threshold lies within about 1 mV of zero and the held decision starts on the
   wrong side. The counter would then return a code of 16 on a good part. Any threshold beyond 1 mV, of either
-  sign, starts the main oscillation. The CI bench starts on the limit cycle and does not see this. It is not
-  handled yet and is listed in signoff/pending.
+  sign, starts the main oscillation. The counter's hold output now keeps the decision cleared for the first
+  8 clocks after TEST rises, which drives V1 about 40 mV from zero, and the model's loop then settles on the
+  35-clock cycle for every threshold from -3 to +3 mV and either held level.
+- From rest, half the nominal Vref with a threshold of +10 mV does not start at all in the model, since the
+  held steps no longer carry V1 past the threshold. The counter returns 1023 for such a part.
 
 Oscillation bench on transistors
 --------------------------------
@@ -156,3 +180,32 @@ Period counter
   chain now holds cmp inverted and clears to zero.
 - The first testbench missed a synchroniser cleared to the wrong level and a one-flop synchroniser. A case with
   cmp high when test rises, followed by unequal periods, and an exact latency check were added.
+
+Decision store
+--------------
+
+- The decision flop was clocked by the CKC edge that also resets the StrongARM latch, so its data fell inside
+  its own hold window. CKC now holds the latch in evaluation for three delay units, and a store pulse CKS
+  from the first to the second unit sets the store, so the store's data changes only after CKS has fallen.
+- In the decision bench the kit's D flip-flop still changed state when its clear was released, and followed its
+  data while its clock was high, at steps of 2 ns; a largest step of 0.2 ns gave clean decisions, so this was
+  the simulator stepping over the flop's keeper. The store is now a NAND set-reset latch whose set and reset
+  are gated by CKS, which the simulator resolved at every step size tried. The trapezoidal rule also resolved
+  the StrongARM latch the wrong way for some 1 to 5 mV inputs at steps of 2 ns, so the decision bench runs
+  gear integration.
+- With the new store the decision bench (schematic, 40 decisions, `signoff sim ... decision --samples 0`) gives
+  a store margin of 21.8 ns at tt, 21.8 ns at ss_cold and 19.5 ns at ff_hot, and one CMP edge a decision at
+  every corner, with every decision of 1 mV and more right.
+
+Simulator settings of the whole circuit
+---------------------------------------
+
+- Measured on 40 clocks of the oscillation bench at ss_cold with the new store toggling (schematic, one
+  thread): the trapezoidal rule with 2 fF on every node ran at 2.4 s a clock but decided V1 of about -40 mV
+  as high, and stopped on "timestep too small" at a CLK edge without the 1 fC charge tolerance. Gear with 2 fF
+  and 5 fF stopped on "timestep too small" at a decision (4.5 s a clock). Gear with 1 fF and a charge
+  tolerance of 0.1 fC ran through with one CMP rise at clock 20.5 against the model's clock 20, at 10 s a
+  clock. The test-mode benches use the last setting, so the oscillation bench misses the 2.5 s a clock.
+- The normal-mode benches, where the comparator is idle, run the trapezoidal rule with 1 fF on every node and
+  a 1 fC charge tolerance.
+

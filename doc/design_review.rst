@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation. Each finding below was accepted and
-the plan was changed for it. A second review of the plan added case S1. "Covered by" names the bench or test
+the plan was changed for it. A second review of the plan added case S1, and a review of the first transistor
+circuit added R14 to R24. "Covered by" names the bench or test
 that shows the case, or says plainly that nothing covers it yet.
 
 .. list-table::
@@ -98,3 +99,75 @@ that shows the case, or says plainly that nothing covers it yet.
      - the project's row comparator_offset (20 mismatch samples at each corner);
        tests/test_model_offset_start.py; ``make start-from-rest`` with +-10 mV inserted (outside CI; at tt on
        the schematic the loop started within 42 clocks at either sign and ran at 35 clocks)
+   * - R14
+     - The whole-circuit benches took 9.1 s of CPU a clock with gear integration and a 0.01 fC charge
+       tolerance, so CI took 95 of its 120 minutes before any layout or fault.
+     - breaks CI
+     - Normal-mode benches run the trapezoidal rule with 1 fF on every node (cshunt, a wire-load estimate) and
+       a 1 fC charge tolerance. The test-mode benches need gear integration with 0.1 fC (see R15), which costs
+       about 10 s a clock at ss_cold.
+     - README bench times and CI time. The 2.5 s a clock is met by the normal-mode benches only; the
+       oscillation bench misses it and is listed in signoff/pending (ci_time)
+   * - R15
+     - At ss_cold CMP pulsed low for 17 to 19 ns at almost every decision, because the flop was clocked by the
+       CKC edge that also reset the latch.
+     - breaks test_code at ss_cold and ff_hot
+     - CKC holds the latch for three delay units, and a store pulse CKS from the first to the second unit sets a
+       NAND set-reset latch. The latch's data changes only after CKS has ended. The kit flop was dropped,
+       because its inner keeper flipped under the simulator's steps.
+     - decision bench (store_margin at least 5 ns and decision_stray_edges of 0, at every corner:
+       19.5 to 21.8 ns and 0 on the schematic); oscillation.stray_cmp_edges
+   * - R16
+     - test_frequency and test_code were not measured at ss_cold and ff_hot.
+     - breaks two binding rows
+     - The oscillation bench runs at every corner from rest with the new store.
+     - oscillation at tt, ss_cold and ff_hot
+   * - R17
+     - Noise was 235 uV at ff_hot against 150.
+     - breaks noise
+     - Tail at 2 uA, Cc at 6 pF, 2 pF across the outputs, input pair of 72 um2 and loads of 128 um2.
+     - noise, with contributions per group and per phase configuration
+   * - R18
+     - From rest with a threshold near zero the sampled loop locks into a two-clock chatter, so a good part
+       returns a code near 16.
+     - breaks the test on good parts
+     - The counter's hold output keeps the comparator's decision cleared for the first 8 clocks after TEST
+       rises.
+     - tests/test_model_offset_start.py (thresholds -3 to +3 mV, either held level); the counter's testbench
+       (hold falls on the eighth clock); oscillation from rest
+   * - R19
+     - No margin was shown for the first-stage common-mode loop of each OTA.
+     - hides a stability fault
+     - The loop is broken at the load gates in every phase configuration.
+     - the project's row loadg_phase_margin (stability.loadg_pm_deg, at least 45 deg)
+   * - R20
+     - Kit instances with m share one mismatch draw, so the mismatch rows misstate capacitor matching.
+     - the figures are not what the rows name
+     - Each capacitor unit of the integrators is its own instance, typed out by circuit/arrays.py. MOS arrays
+       keep m=, because the kit scales their threshold and gain mismatch with m.
+     - gain_step_mismatch, gain_4k_spread; tests/test_arrays.py; tests/cases/mismatch_draws.sp
+   * - R21
+     - The noise levers were budgeted against a GBW estimate, and part of the noise came from above the
+       unity-gain frequency.
+     - breaks noise as budgeted
+     - Contributors are found per device in .noise. The output capacitor cuts the second-stage and
+       nulling-resistor share.
+     - noise (thermal_GROUP_uvrms), stability (GBW printed)
+   * - R22
+     - The 1.5 s a clock was measured with the comparator idle.
+     - breaks CI
+     - The CPU a clock was measured on 40 clocks of the oscillation bench at ss_cold with the store toggling.
+     - README bench times
+   * - R23
+     - One step figure per integrator misses a unit moved between C2 and C1.
+     - the layout row passes a layout that breaks two rows
+     - The step bench prints the ratio error of every branch, each driven alone from a settled state.
+     - step, in the integrators configuration
+   * - R24
+     - Started from the model's limit cycle by .ic, the oscillation bench never ran the start that the hold
+       exists for, and HOLD was missing from the macro's ports.
+     - costs margin
+     - The oscillation bench starts from rest, TEST raised from normal mode with the input at VCM; the limit-cycle
+       .ic is gone; HOLD is a port of the macro; the model's expected code comes from the same start.
+     - oscillation
+

@@ -19,7 +19,7 @@ RCLK clksrc clk 1k
 VTEST testsrc 0 PWL(0 0 {start+3.25*period} 0 {start+3.25*period+edge} {vdd})
 RTEST testsrc test 1k
 
-XDUT vdd 0 clk test p1 p1b p1e p1eb p2 p2b p2e p2eb ckc ckcb clkgen
+XDUT vdd 0 clk test p1 p1b p1e p1eb p2 p2b p2e p2eb ckc cks clkgen
 
 * SWITCH GATE LOADS
 * Each line carries the gates of 40 transmission gates, both devices, on the kit
@@ -42,7 +42,7 @@ CW2E p2e 0 {wire}   ; phase line wiring, estimate
 CW2EB p2eb 0 {wire} ; phase line wiring, estimate
 
 * COMPARATOR CLOCK LOAD
-XCMP vdd 0 inp inn ckc ckcb cmp cmpb comparator
+XCMP vdd 0 inp inn ckc cks test 0 cmp cmpb comparator
 * The input reverses one cycle after TEST rises, so both decisions are seen.
 VINP inp 0 PWL(0 {vdd/2+5m} {start+5*period} {vdd/2+5m} {start+5*period+10n} {vdd/2-5m})
 VINN inn 0 {vdd/2}

@@ -12,11 +12,13 @@ Comparator offset, decision time, reset current and input capacitance
 VDD vdd 0 {vdd}
 VCLOCK vclock 0 {vdd}
 
-* COMPARATOR CLOCK
-* CKC rises at 0.5 us plus whole periods.
+* COMPARATOR CLOCKS
+* CKC rises at 0.5 us plus whole periods, and the store pulse CKS comes 15 ns later, as the clock generator's
+* does, well after the latch has regenerated.
 VCK cksrc 0 PULSE(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 XCKB ckc cksrc vclock 0 sg13g2_buf_2
-XCKN ckcb cksrc vclock 0 sg13g2_inv_2
+VST stsrc 0 PULSE(0 {vdd} {period/2+15n} 1n 1n 10n {period})
+XSTB cks stsrc vclock 0 sg13g2_buf_2
 
 * INPUT RAMP
 * The inputs come through the integrator's hold capacitance and a source resistance,
@@ -28,20 +30,20 @@ RSN dsrcn inn {source}
 CHP inp 0 {hold}
 CHN inn 0 {hold}
 
-XDUT vdd 0 inp inn ckc ckcb vdd cmp cmpb comparator
+XDUT vdd 0 inp inn ckc cks vdd 0 cmp cmpb comparator
 
 * INPUT CAPACITANCE IN RESET AND AFTER A DECISION
 VPROBE vprobe 0 {vdd}
 VACR acr 0 DC {vcm} AC 1
-XRST vprobe 0 acr vcmref 0 vprobe vprobe rcmp rcmpb comparator
+XRST vprobe 0 acr vcmref 0 0 vprobe 0 rcmp rcmpb comparator
 VACE ace 0 DC {vcm} AC 1
-XEVL vprobe 0 ace vcmref vprobe 0 vprobe ecmp ecmpb comparator
+XEVL vprobe 0 ace vcmref vprobe 0 vprobe 0 ecmp ecmpb comparator
 VREF vcmref 0 {vcm-20m}
 
 * The default charge tolerance of 10 fC let 4 of 60 mismatch runs stop with "timestep too small" inside the
 * clock buffer at a CKC edge; 0.01 fC resolves the cells' internal nodes.
 .option method=gear reltol=1e-4 chgtol=1e-17
-.tran 1n 66u
+.tran 5n 66u
 
 .control
 set num_threads=1
@@ -62,7 +64,7 @@ if cycle lt 3
 end
 let offset_mv = (-12m + (sampled - 2u) * slope - slope * 1u / 2) * 1e3
 meas tran late_fall when v(cmp)=$&vh fall=1 td=64.3u
-let decision_ns = (late_fall - 65.0005u) * 1e9
+let decision_ns = (late_fall - 64.5005u) * 1e9
 meas tran reset_avg avg i(vdd) from=63.1u to=63.45u
 let reset_na = -reset_avg * 1e9
 print offset_mv decision_ns reset_na
