@@ -7,7 +7,9 @@ band-limits a voice or sensor channel ahead of a 16 kS/s ADC.
 Its production test needs no analog instrument. When TEST is raised, the damping capacitor CQb is parked, which
 lifts Q to about 4.5, and a dynamic latched comparator on the bandpass output steers plus or minus Vref into the
 input branch. The resonator then oscillates near f0, and an on-chip counter returns the length of eight periods
-in clock cycles as a code.
+in clock cycles as a code. For the first 8 clocks after TEST rises the counter's HOLD output keeps the
+comparator's decision cleared, so the loop always starts from a long input step and never settles into a
+two-clock chatter near zero.
 
 ```
                  +----------------- C1 (V2 back into INT1) ------------------+
@@ -87,18 +89,21 @@ trapezoidal rule, and the oscillation bench alone takes 45 to 80 minutes a corne
 
 | command | what it does |
 |---|---|
-| `make demo` | runs the filter at tt: the 2 and 4 kHz gains, and the test-mode oscillation with its code (the oscillation bench takes most of an hour) |
-| `make check` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
+| `make demo` | runs the filter at tt: the 2 and 4 kHz gains, and the test-mode oscillation with its code (the oscillation bench takes about an hour) |
+| `make check` | the test command: pytest, the layout rule script, then `signoff run` on each configuration in signoff/, all at once |
 | `make counter-bench` | the period counter's self-checking testbench in Icarus |
 | `make flow` | the period counter through the stock OpenROAD flow, with slack at the slow and fast corners |
-| `make start-from-rest` | test mode from rest at tt with 10 mV of either sign ahead of the comparator, outside CI (about 30 minutes) |
+| `make start-from-rest` | the oscillation bench at tt with -10, 0 and +10 mV ahead of the comparator, outside CI (about an hour a run) |
+| `make layout` | draws both integrators into build/layout with the kit's PCells |
+| `make check-layout` | our own measurement of LU.b and the wide-metal spacing rules on the drawn integrators |
 | `python3 -m model` | the model's design figures: gains, f0, Q, design test frequency and expected code |
 
 `signoff` is a tool that this project needs: it judges the benches, the model and the counter against the
 specification's locked limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 miss is on the list in signoff/pending.
 
-The checks need ngspice 45 with the IHP SG13G2 models and its OSDI devices in $PDK_ROOT, Icarus Verilog 13,
+The checks need ngspice 45 with the IHP SG13G2 models and its OSDI devices in $PDK_ROOT, KLayout with the kit's
+PCells, Icarus Verilog 13,
 OpenROAD-flow-scripts in $FLOW_HOME, Python 3.11 with numpy, scipy and pytest, and `signoff`. `.ci/run` installs
 the Python packages and the system packages that it uses.
 
@@ -106,12 +111,13 @@ the Python packages and the system packages that it uses.
 
 | folder | contents |
 |---|---|
-| circuit/ | hand-written SPICE subcircuits, one block a file |
-| benches/ | ngspice testbenches, their shared harness, and the generated .ic of the oscillation bench |
-| measure/ | DFT, THD, start-up, phase-margin and period measurements used by the benches |
+| circuit/ | SPICE subcircuits, one block a file; hand-written but for the capacitor arrays of int_bp.sp and int_lp.sp, which circuit/arrays.py types out unit by unit |
+| layout/ | the klayout.db script that draws both integrators, and the LU.b and wide-metal spacing measurement |
+| benches/ | ngspice testbenches and their shared harness; block benches in benches/blocks |
+| measure/ | DFT, THD, start-up, phase-margin, period and decision-store measurements used by the benches |
 | model/ | the Python model: z-domain biquad and sampled test loop |
 | rtl/ | period counter and its co-simulation wrapper |
 | flow/ | OpenROAD flow configuration and its timing script |
 | signoff/ | the signoff configuration, the copy of the locked limits and the list of open items |
-| doc/ | design review and design notes |
-| tests/ | pytest tests, the counter's testbench, test inputs (tests/cases) |
+| doc/ | design review, design notes and the layout picture |
+| tests/ | pytest tests, the counter's testbench, test inputs (tests/cases), planted faults (tests/faults) |
