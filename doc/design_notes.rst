@@ -209,3 +209,11 @@ Simulator settings of the whole circuit
 - The normal-mode benches, where the comparator is idle, run the trapezoidal rule with 1 fF on every node and
   a 1 fC charge tolerance.
 
+- In the CI run of commit b70b276 (schematic, whole circuit) the oscillation bench gave eight periods of 35
+  clocks and code 280 at tt and ss_cold, with no stray CMP edge. At ff_hot CMP fell 11 ns after the CLK rise of
+  clocks 203 and 378, where no decision is taken, and one decision gave two edges, so the counter counted one
+  edge more than the measurement. The decision bench at ff_hot shows one edge a decision, so the cause lies in
+  the whole circuit (a load or a kick on the store's nodes at the phase edges, or the simulator) and is not
+  found yet.
+- In the same run mismatch sample 7 of the response bench at tt stopped on "timestep too small" at VCM under
+  the trapezoidal rule, as the distortion bench had at ss_cold before it was moved to gear integration.
