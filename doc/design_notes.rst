@@ -217,3 +217,19 @@ Simulator settings of the whole circuit
   found yet.
 - In the same run mismatch sample 7 of the response bench at tt stopped on "timestep too small" at VCM under
   the trapezoidal rule, as the distortion bench had at ss_cold before it was moved to gear integration.
+
+Drawn integrators
+-----------------
+
+- Both integrators are drawn by one klayout.db script from their circuit files, so the layout follows the device
+  sizes there. With the top-plate and virtual-ground tracks at the 0.8 um pitch of the other nets, the extracted
+  CQa ratio read +1.65 % at tt (earlier OTA), because coupling from a driven net onto a top plate acts as an
+  extra branch. Those tracks now run at a 2.4 um pitch behind a VSS track, which gave -0.25 to +0.07 % for every
+  branch at all three corners on the earlier OTA (step bench, extraction, wire loads removed from a copy of the
+  schematics).
+- With the redesigned OTA the same bench in the CI run of b70b276 gives CQa +13 to +20 %, CQb -3.5 % and C1
+  -1.2 to -1.7 %, so the row is missed. The extraction puts about 0.5 pF on each virtual ground, against the
+  15 fF estimate of the schematic. The cause of the larger error is not found yet and is listed in
+  signoff/pending.
+- The kit's DRC deck does not hold the wide-metal spacing rules (a planted 0.22 um Metal5 gap passes it), so our
+  own layout/rules.py is the only check of them.
