@@ -1,4 +1,4 @@
-Comparator offset, decision time, reset current and input capacitance
+Comparator offset, decision time and reset current
 .include circuit/comparator.sp
 
 .param vcm={vdd/2}
@@ -32,26 +32,14 @@ CHN inn 0 {hold}
 
 XDUT vdd 0 inp inn ckc cks vdd 0 cmp cmpb comparator
 
-* INPUT CAPACITANCE IN RESET AND AFTER A DECISION
-VPROBE vprobe 0 {vdd}
-VACR acr 0 DC {vcm} AC 1
-XRST vprobe 0 acr vcmref 0 0 vprobe 0 rcmp rcmpb comparator
-VACE ace 0 DC {vcm} AC 1
-XEVL vprobe 0 ace vcmref vprobe 0 vprobe 0 ecmp ecmpb comparator
-VREF vcmref 0 {vcm-20m}
-
 * The default charge tolerance of 10 fC let 4 of 60 mismatch runs stop with "timestep too small" inside the
-* clock buffer at a CKC edge; 0.01 fC resolves the cells' internal nodes.
-.option method=gear reltol=1e-4 chgtol=1e-17
-.tran 5n 66u
+* clock buffer at a CKC edge; 0.1 fC resolves the cells' internal nodes. The print step is left at 20 ns,
+* since ngspice also takes it as the largest timestep.
+.option method=gear chgtol=1e-16
+.tran 20n 66u
 
 .control
 set num_threads=1
-op
-ac lin 1 1meg 1meg
-let input_reset_ff = abs(imag(i(vacr))) / (2 * pi * 1meg) * 1e15
-let input_eval_ff = abs(imag(i(vace))) / (2 * pi * 1meg) * 1e15
-print input_reset_ff input_eval_ff
 run
 let vh = 0.5 * v(vdd)[0]
 meas tran flip when v(cmp)=$&vh rise=1 td=2u

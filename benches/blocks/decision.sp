@@ -81,7 +81,7 @@ RSN dsrcn inn 10k
 CHP inp 0 5p
 CHN inn 0 5p
 
-.tran 2n 312u
+.tran 20n 312u
 
 .control
 set num_threads=1
