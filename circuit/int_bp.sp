@@ -239,27 +239,4 @@ xcqbn_8 rqbn lqbn cap_cmim w=8.11u l=8.11u
 xcqbn_9 rqbn lqbn cap_cmim w=8.11u l=8.11u
 xcqbn_10 rqbn lqbn cap_cmim w=8.11u l=8.11u
 * END OF CAPACITOR ARRAYS
-
-* WIRE LOADS (estimates)
-* Bottom plates: 1 fF a unit to substrate plus 5 fF of wiring. Top plates and virtual grounds: wiring only.
-cwlip lip VSS 14f
-cwlin lin VSS 14f
-cwl1p l1p VSS 14f
-cwl1n l1n VSS 14f
-cwlqap lqap VSS 7f
-cwlqan lqan VSS 7f
-cwlqbp lqbp VSS 15f
-cwlqbn lqbn VSS 15f
-cwrip rip VSS 5f
-cwrin rin VSS 5f
-cwr1p r1p VSS 5f
-cwr1n r1n VSS 5f
-cwrqap rqap VSS 5f
-cwrqan rqan VSS 5f
-cwrqbp rqbp VSS 5f
-cwrqbn rqbn VSS 5f
-cwvgp vgp VSS 15f
-cwvgn vgn VSS 15f
-cwv1p V1P VSS 54f
-cwv1n V1N VSS 54f
 .ends int_bp

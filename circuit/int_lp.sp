@@ -139,14 +139,4 @@ xc3n_7 r3n l3n cap_cmim w=8.11u l=8.11u
 xc3n_8 r3n l3n cap_cmim w=8.11u l=8.11u
 xc3n_9 r3n l3n cap_cmim w=8.11u l=8.11u
 * END OF CAPACITOR ARRAYS
-
-* WIRE LOADS (estimates)
-cwl3p l3p VSS 14f
-cwl3n l3n VSS 14f
-cwr3p r3p VSS 5f
-cwr3n r3n VSS 5f
-cwgp wgp VSS 15f
-cwgn wgn VSS 15f
-cwv2p V2P VSS 54f
-cwv2n V2N VSS 54f
 .ends int_lp
