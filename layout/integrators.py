@@ -37,6 +37,13 @@ DEVICE_GAP = 1.20
 RING = 0.50             # tie ring diffusion width
 RING_METAL = 0.30       # not wider than 0.3 um, so the Metal1 wide-space rule stays out of the ring
 
+# NET CLASSES
+# The CMFB output, its reference and every node inside the OTA are high impedance. A switched net beside one of
+# them kicks the output common mode, which the layout's asymmetry turns into a differential error. Their tracks
+# and trunks are therefore placed between a VSS and a VDD shield.
+HIGH_IMPEDANCE = ("IB", "cmo", "vbn")
+SHIELDS = ("VSS", "VDD")
+
 # CAPACITOR ARRAYS
 UNIT = 8.11             # 100 fF unit, w = l
 UNIT_PITCH = 10.0       # Metal5 plates 0.69 um apart, TopMetal1 plates 2.44 um apart
@@ -416,13 +423,26 @@ def build(drawing, name, files):
     return top
 
 
+def high_impedance(net):
+    return net in HIGH_IMPEDANCE or net.startswith("xota.")
+
+
 def order(nets, quiet):
-    """Top-plate nets first, then VSS as a shield, then the driven nets; None leaves a track empty."""
+    """Top plates, VSS, the high-impedance nets, VDD, then the driven nets; None leaves a track empty."""
     calm = sorted(net for net in nets if net in quiet)
-    driven = sorted(net for net in nets if net not in quiet and net != "VSS")
+    high = sorted(net for net in nets if high_impedance(net))
+    driven = sorted(net for net in nets if net not in quiet and not high_impedance(net) and net not in SHIELDS)
+    tracks = list(calm)
     if "VSS" in nets:
-        return calm + ["VSS"] + driven
-    return calm + ([None] if calm and driven else []) + driven
+        tracks.append("VSS")
+    elif calm and (high or driven):
+        tracks.append(None)
+    tracks += high
+    if "VDD" in nets:
+        tracks.append("VDD")
+    elif high and driven:
+        tracks.append(None)
+    return tracks + driven
 
 
 def route(drawing, top, rows, ports, quiet):
@@ -456,7 +476,12 @@ def route(drawing, top, rows, ports, quiet):
                     raise LayoutError(f"{row.cell.name}: the stub of {terminal.net} at ({terminal.x:.3f}, "
                                       f"{terminal.y:.3f}) crosses the pad of {other.net} at ({other.x:.3f}, {other.y:.3f})")
 
-    nets_by_channel = [order({t.net for _, t in channel}, quiet) for channel in channels]
+    nets_by_channel = []
+    for channel in channels:
+        nets = {t.net for _, t in channel}
+        if any(high_impedance(net) for net in nets):
+            nets |= set(SHIELDS)
+        nets_by_channel.append(order(nets, quiet))
     channel_of = {}
     for index, nets in enumerate(nets_by_channel):
         for net in nets:
@@ -490,6 +515,8 @@ def route(drawing, top, rows, ports, quiet):
 
     # tracks and stubs
     for index, channel in enumerate(channels):
+        shielded = any(high_impedance(net) for net in nets_by_channel[index] if net is not None)
+        reach = [t.x for _, t in channel] + [trunk_x[net] for net in nets_by_channel[index] if net in trunk_x]
         for net in nets_by_channel[index]:
             if net is None:
                 continue
@@ -498,6 +525,8 @@ def route(drawing, top, rows, ports, quiet):
             if net in trunk_x:
                 xs.append(trunk_x[net])
                 drawing.stack(top, trunk_x[net], ty, "Metal3", "Metal4")
+            if shielded and net in SHIELDS:
+                xs += [min(reach), max(reach)]
             if len(xs) == 1 and net in ports:
                 xs.append(xs[0] - 2.0)
             drawing.box(top, "Metal3", min(xs) - PAD / 2, ty - TRACK / 2, max(xs) + PAD / 2, ty + TRACK / 2)
