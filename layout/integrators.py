@@ -38,10 +38,11 @@ RING = 0.50             # tie ring diffusion width
 RING_METAL = 0.30       # not wider than 0.3 um, so the Metal1 wide-space rule stays out of the ring
 
 # NET CLASSES
-# The CMFB output, its reference and every node inside the OTA are high impedance. A switched net beside one of
-# them kicks the output common mode, which the layout's asymmetry turns into a differential error. Their tracks
-# and trunks are therefore placed between a VSS and a VDD shield.
-HIGH_IMPEDANCE = ("IB", "cmo", "vbn")
+# The CMFB output, its reference, the bank plates that the CMFB switches between them and every node inside the
+# OTA are high impedance. A switched net beside one of them kicks the output common mode, which the layout's
+# asymmetry turns into a differential error. Their tracks and trunks are therefore placed between a VSS and a
+# VDD shield.
+HIGH_IMPEDANCE = ("IB", "cmo", "vbn", "xcmfb.BAP", "xcmfb.BAN", "xcmfb.BBP", "xcmfb.BBN")
 SHIELDS = ("VSS", "VDD")
 
 # CAPACITOR ARRAYS
