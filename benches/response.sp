@@ -6,8 +6,6 @@
 .include ../circuit/clkgen.sp
 .include ../circuit/bias.sp
 .include ../circuit/comparator.sp
-.include ../circuit/int_bp.sp
-.include ../circuit/int_lp.sp
 .include ../circuit/biquad.sp
 .include harness.inc
 .include initial.inc
