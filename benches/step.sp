@@ -6,7 +6,9 @@
 * SIMULATOR
 * The jumps are read to a few microvolts, so the relative tolerance is tightened ten times from the default.
 * The 1 fF on every node stands for the wiring of the schematic blocks around the integrators.
-.option rshunt=1e12 method=gear reltol=1e-4 cshunt=1e-15
+* KLU is used because the default sparse solver found no operating point for the extracted integrators at
+* ss_cold, although the circuit is the same at DC as one that it solved.
+.option rshunt=1e12 method=gear reltol=1e-4 cshunt=1e-15 klu
 
 vdd vdd 0 {vdd}
 
