@@ -20,12 +20,12 @@ ibias vdd ibias 1u
 ribias vdd ibias 100meg
 
 * CLOCK AND TEST
-* TEST rises in clock 18, so CQ is measured once with CQb and once with CQb parked.
+* TEST rises in clock 22, so CQ is measured once with CQb and once with CQb parked.
 .param fs=128k
 .param period={1/fs}
 vclk clk_source 0 pulse(0 {vdd} 0 10n 10n {0.5/fs-10n} {1/fs})
 rclk clk_source clk 200
-vtest test_source 0 pwl(0 0 {18.6*period} 0 {18.6*period+10n} {vdd})
+vtest test_source 0 pwl(0 0 {22.6*period} 0 {22.6*period+10n} {vdd})
 rtest test_source test 1k
 vcmp cmp_source 0 0
 rcmp cmp_source cmp 1k
@@ -38,28 +38,29 @@ xbias vdd 0 ibias vcm vrefp_bias vrefn_bias iota1 iota2 bias
 * BRANCH DRIVES
 * Each drive is 0.3 V differential for exactly one sampling phase, through 10 kOhm. INT1 samples in p1,
 * so its pulses span clock k from a quarter period before it; INT2 samples in p2, a half period later.
-* Cin in clock 6, C1 in clock 14 (TEST low) and 26 (TEST high), C3 in clock 6.
+* Cin in clock 10, C1 in clock 18 (TEST low) and 30 (TEST high), C3 in clock 10. The first drive waits for
+* clock 10, because at ss_cold V1 still drifts by 0.2 mV a clock in clock 6 after the start from the .ic.
 .param swing=0.15
 .func pulse_p1(k) {k*period-0.25*period}
 .func pulse_p2(k) {k*period+0.25*period}
-vinp inp_source 0 pwl(0 {vdd/2} {pulse_p1(6)} {vdd/2} {pulse_p1(6)+10n} {vdd/2+swing}
-+ {pulse_p1(7)} {vdd/2+swing} {pulse_p1(7)+10n} {vdd/2})
-vinn inn_source 0 pwl(0 {vdd/2} {pulse_p1(6)} {vdd/2} {pulse_p1(6)+10n} {vdd/2-swing}
-+ {pulse_p1(7)} {vdd/2-swing} {pulse_p1(7)+10n} {vdd/2})
+vinp inp_source 0 pwl(0 {vdd/2} {pulse_p1(10)} {vdd/2} {pulse_p1(10)+10n} {vdd/2+swing}
++ {pulse_p1(11)} {vdd/2+swing} {pulse_p1(11)+10n} {vdd/2})
+vinn inn_source 0 pwl(0 {vdd/2} {pulse_p1(10)} {vdd/2} {pulse_p1(10)+10n} {vdd/2-swing}
++ {pulse_p1(11)} {vdd/2-swing} {pulse_p1(11)+10n} {vdd/2})
 rinp inp_source inp 10k
 rinn inn_source inn 10k
-vfbp fbp_source 0 pwl(0 {vdd/2} {pulse_p1(14)} {vdd/2} {pulse_p1(14)+10n} {vdd/2+swing}
-+ {pulse_p1(15)} {vdd/2+swing} {pulse_p1(15)+10n} {vdd/2}
-+ {pulse_p1(26)} {vdd/2} {pulse_p1(26)+10n} {vdd/2+swing} {pulse_p1(27)} {vdd/2+swing} {pulse_p1(27)+10n} {vdd/2})
-vfbn fbn_source 0 pwl(0 {vdd/2} {pulse_p1(14)} {vdd/2} {pulse_p1(14)+10n} {vdd/2-swing}
-+ {pulse_p1(15)} {vdd/2-swing} {pulse_p1(15)+10n} {vdd/2}
-+ {pulse_p1(26)} {vdd/2} {pulse_p1(26)+10n} {vdd/2-swing} {pulse_p1(27)} {vdd/2-swing} {pulse_p1(27)+10n} {vdd/2})
+vfbp fbp_source 0 pwl(0 {vdd/2} {pulse_p1(18)} {vdd/2} {pulse_p1(18)+10n} {vdd/2+swing}
++ {pulse_p1(19)} {vdd/2+swing} {pulse_p1(19)+10n} {vdd/2}
++ {pulse_p1(30)} {vdd/2} {pulse_p1(30)+10n} {vdd/2+swing} {pulse_p1(31)} {vdd/2+swing} {pulse_p1(31)+10n} {vdd/2})
+vfbn fbn_source 0 pwl(0 {vdd/2} {pulse_p1(18)} {vdd/2} {pulse_p1(18)+10n} {vdd/2-swing}
++ {pulse_p1(19)} {vdd/2-swing} {pulse_p1(19)+10n} {vdd/2}
++ {pulse_p1(30)} {vdd/2} {pulse_p1(30)+10n} {vdd/2-swing} {pulse_p1(31)} {vdd/2-swing} {pulse_p1(31)+10n} {vdd/2})
 rfbp fbp_source fbp 10k
 rfbn fbn_source fbn 10k
-vlpp lpp_source 0 pwl(0 {vdd/2} {pulse_p2(6)} {vdd/2} {pulse_p2(6)+10n} {vdd/2+swing}
-+ {pulse_p2(7)} {vdd/2+swing} {pulse_p2(7)+10n} {vdd/2})
-vlpn lpn_source 0 pwl(0 {vdd/2} {pulse_p2(6)} {vdd/2} {pulse_p2(6)+10n} {vdd/2-swing}
-+ {pulse_p2(7)} {vdd/2-swing} {pulse_p2(7)+10n} {vdd/2})
+vlpp lpp_source 0 pwl(0 {vdd/2} {pulse_p2(10)} {vdd/2} {pulse_p2(10)+10n} {vdd/2+swing}
++ {pulse_p2(11)} {vdd/2+swing} {pulse_p2(11)+10n} {vdd/2})
+vlpn lpn_source 0 pwl(0 {vdd/2} {pulse_p2(10)} {vdd/2} {pulse_p2(10)+10n} {vdd/2-swing}
++ {pulse_p2(11)} {vdd/2-swing} {pulse_p2(11)+10n} {vdd/2})
 rlpp lpp_source lpp 10k
 rlpn lpn_source lpn 10k
 
@@ -84,7 +85,7 @@ xloadv2n v2n 0 cap_cmim w=24.5u l=24.5u
 
 .save v(inp_source) v(inn_source) v(fbp_source) v(fbn_source) v(lpp_source) v(lpn_source)
 + v(v1p) v(v1n) v(v2p) v(v2n)
-.tran 50n {29*period} 0 50n
+.tran 50n {33*period} 0 50n
 
 .control
 set num_threads=1

@@ -15,9 +15,9 @@ FS = 128e3
 PERIOD = 1 / FS
 INT1_SAMPLE = 0.45      # V1 is held in p1, after the integration of the clock before
 INT2_SAMPLE = 0.95      # V2 is held in p2, after the integration in p1 of the same clock
-CIN_CLOCK, C1_CLOCK, CQA_CLOCK, C3_CLOCK = 6, 14, 26, 6
-TEST_CLOCK = 19          # the first clock with TEST high
-CLOCKS = 29
+CIN_CLOCK, C1_CLOCK, CQA_CLOCK, C3_CLOCK = 10, 18, 30, 10
+TEST_CLOCK = 23          # the first clock with TEST high
+CLOCKS = 33
 
 
 class StepError(ValueError):
