@@ -10,7 +10,7 @@ include mk/counter.mk
 include mk/flow.mk
 include mk/layout.mk
 
-build: build/period_counter.vvp layout
+build: build/period_counter.vvp layout reduced
 
 test:
 	$(PYTHON) -m pytest -q

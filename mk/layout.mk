@@ -21,3 +21,17 @@ check-layout: $(LAYOUT_CELLS)
 
 layout-picture: $(LAYOUT_CELLS)
 	KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/snapshot.py
+
+# The whole-circuit benches simulate the extraction with parallel units merged and shorted dummies dropped.
+REDUCED_CELLS = build/reduced/int_bp.spice build/reduced/int_lp.spice
+
+.PHONY: reduced
+
+reduced: $(REDUCED_CELLS)
+
+build/reduced/int_bp.spice: $(LAYOUT_CELLS) layout/reduce.py
+	$(SIGNOFF) extract signoff/integrators.toml int_bp int_lp
+	$(PYTHON) layout/reduce.py build/extracted/int_bp.spice build/reduced/int_bp.spice
+	$(PYTHON) layout/reduce.py build/extracted/int_lp.spice build/reduced/int_lp.spice
+
+build/reduced/int_lp.spice: build/reduced/int_bp.spice
