@@ -1,8 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test check demo signoff start-from-rest clean
+.PHONY: all build test check demo signoff start-from-rest crossings clean
 
 all: build
 
@@ -36,6 +36,18 @@ demo: build
 # The oscillation bench with the comparator's offset budget inserted in both signs, and with none.
 start-from-rest: build
 	$(SIGNOFF) sim signoff/biquad.toml rest --corner tt --at offset=-0.01,0,0.01
+
+# Each block bench at the crossings of the supply, temperature and passive ranges, outside CI. Both runs go
+# through even when the first misses a row, so that every crossing is recorded.
+CROSSING_BENCHES := bias clkgen_timing switch_rc decision offset stability
+
+crossings:
+	@status=0; \
+	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ss_bcs,ff_wcs -j 2 \
+	  --out build/crossings/range || status=1; \
+	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.08 -j 2 \
+	  --out build/crossings/low_supply || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
