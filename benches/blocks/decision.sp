@@ -12,8 +12,10 @@ Comparator decision store timing with the clock generator
 * SIMULATOR AND WIRE LOADS
 * 2 fF on every node stands for the wiring and junctions that the netlists leave out, as in the filter benches.
 * Gear integration, because with the trapezoidal rule and steps of a few ns the StrongARM latch resolved
-* some 1 to 5 mV inputs the wrong way, which a 0.2 ns step limit showed to be the simulator's.
-.option cshunt=2f method=gear
+* some 1 to 5 mV inputs the wrong way, which a 0.2 ns step limit showed to be the simulator's. The charge
+* tolerance is 0.1 fC, as in the test-mode benches, because with the default of 10 fC gear resolved 1 and 5 mV
+* inputs the wrong way at ff with wcs passives.
+.option cshunt=2f method=gear chgtol=1e-16
 
 VDD vdd 0 {vdd}
 VLOAD vload 0 {vdd}
