@@ -1,6 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build test check demo signoff start-from-rest crossings clean
 
@@ -43,9 +43,9 @@ CROSSING_BENCHES := bias clkgen_timing switch_rc decision offset stability
 
 crossings:
 	@status=0; \
-	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ss_bcs,ff_wcs -j 2 \
+	$(SIGNOFF) sim benches/blocks/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ss_bcs,ff_wcs -j 2 \
 	  --out build/crossings/range || status=1; \
-	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.08 -j 2 \
+	$(SIGNOFF) sim benches/blocks/crossings.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.08 -j 2 \
 	  --out build/crossings/low_supply || status=1; \
 	exit $$status
 

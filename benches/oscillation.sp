@@ -13,10 +13,10 @@ xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 
 * The first cmp rise comes near clock 20 and done near clock 376 (the model's 35-clock period), so 390 clocks
 * leave a margin of about two periods of 36 clocks.
-* With the trapezoidal rule the comparator's latch resolved inputs of tens of mV the wrong way in the whole
-* circuit, and gear with the 1 fC charge tolerance stopped on "timestep too small" at a decision (ss_cold);
-* gear with 0.1 fC ran through with every decision right.
-.option method=gear chgtol=1e-16
+* The trapezoidal rule stepped over the latch's regeneration and let the store latch settle in its other state
+* at any tolerance below 10 s a clock, and gear with the 1 fC charge tolerance stopped on "timestep too small" at
+* a decision. Gear with 0.3 fC decided every case right over 40 clocks at ss_cold (design notes).
+.option method=gear chgtol=3e-16
 
 .tran 0.2u {390/fs}
 

@@ -11,10 +11,10 @@
 
 xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad_offset
 
-* With the trapezoidal rule the comparator's latch resolved inputs of tens of mV the wrong way in the whole
-* circuit, and gear with the 1 fC charge tolerance stopped on "timestep too small" at a decision (ss_cold);
-* gear with 0.1 fC ran through with every decision right.
-.option method=gear chgtol=1e-16
+* The trapezoidal rule stepped over the latch's regeneration and let the store latch settle in its other state
+* at any tolerance below 10 s a clock, and gear with the 1 fC charge tolerance stopped on "timestep too small" at
+* a decision. Gear with 0.3 fC decided every case right over 40 clocks at ss_cold (design notes).
+.option method=gear chgtol=3e-16
 
 .tran 0.2u {390/fs}
 

@@ -5,7 +5,9 @@
 * ONE OTA WITH ITS CMFB AND INTEGRATING CAPACITOR
 * The loops are broken at INP/INN (differential), at CMO (output common mode) and at the load gates of the
 * first stage (LOADG) by the sources placed outside.
-* The 10 GOhm resistors across C2 stand in for the switches at DC only, their pole is near 3 Hz. The controlled
+* The 1 GOhm resistors across C2 stand in for the switches at DC only, their pole is near 30 Hz. With 10 GOhm
+* the input pair's gate current of about 1.6 pA at 85 C moved the input common mode 12.6 mV from VCM at ff_hot
+* with 1.08 V, past the bench's own 10 mV check. The controlled
 * sources hold the sense capacitors at VCM - VBN, which is where the switched CMFB leaves them in steady state.
 * Their paths are 100 MOhm, because the sink gates leak about 6 pA, which across 10 GOhm would move CMO by
 * tens of mV. Their pole near 10 kHz is still far below the common-mode crossover.
@@ -14,8 +16,8 @@ xota VDD 0 INP INN OUTP OUTN CMO VBN IB LOADG LOADGATE ota_core
 xcmfb VDD 0 OUTP OUTN VCM VBN CMOFB P1 P1B P2 P2B cmfb
 xc2p OUTN FBP cap_cmim w=8.11u l=8.11u m=49
 xc2n OUTP FBN cap_cmim w=8.11u l=8.11u m=49
-rdc2p OUTN FBP 10g
-rdc2n OUTP FBN 10g
+rdc2p OUTN FBP 1g
+rdc2n OUTP FBN 1g
 rdcsp OUTP SENSEP 100meg
 rdcsn OUTN SENSEN 100meg
 esensep SENSEP CMOFB VCM VBN 1

@@ -197,17 +197,98 @@ Decision store
   a store margin of 21.8 ns at tt, 21.8 ns at ss_cold and 19.5 ns at ff_hot, and one CMP edge a decision at
   every corner, with every decision of 1 mV and more right.
 
+Crossings
+---------
+
+Each block's shortest bench was run once at four crossings of the specification's ranges, through signoff with
+the crossings configuration (``make crossings``, outside CI): ss MOS with wcs passives at 1.08 V and -40 C
+(ss_cold), ff MOS with bcs passives at 1.08 V and 85 C (ff_hot with ``--at vdd=1.08``), ss MOS with bcs passives
+at 1.08 V and -40 C (ss_bcs), and ff MOS with wcs passives at 1.32 V and 85 C (ff_wcs). Every figure is from the
+schematic with wire-load estimates, on one thread, from ``signoff sim benches/blocks/crossings.toml BENCH
+--corner C`` (the offset with its 20 fixed-seed samples).
+
+================================================  ==============  ==============  ==============  ==============  ==============
+Figure                                            Row             ss_cold         ff_hot, 1.08 V  ss_bcs          ff_wcs
+================================================  ==============  ==============  ==============  ==============  ==============
+OTA bias current (uA)                             0.225 to 0.275  0.255           0.260           0.255           0.262
+test reference VREFP - VREFN (mV)                 20 to 40        33.0            28.0            27.0            34.4
+non-overlap, shorter and longer gap (ns)          20 to 300       60.2, 60.4      45.6, 45.8      42.5, 42.6      63.9, 63.9
+early phase ahead of its late phase (ns)          above 0         13.4            10.3            9.6             14.0
+switch path time constant at VCM +- 0.15 V (us)   at most 0.38    0.051           0.018           0.042           0.018
+decision store margin (ns)                        at least 5      22.2            19.9            15.8            27.4
+stray CMP edges, wrong decisions                  0, 0            0, 0            0, 0            0, 0            0, 0
+comparator offset, mean -+ 3 sigma (mV)           within +-10     -6.32, +3.88    -8.87, +5.71    as ss_cold      as ff_hot
+phase margin, dm, cm, first-stage loop (deg)      60, 45, 45      91.6, 96.2,     69.4, 86.5,     80.9, 88.0,     82.7, 93.8,
+                                                                  73.9            67.3            66.8            74.2
+least GBW of the four configurations (MHz)                        0.87            0.58            0.87            0.55
+================================================  ==============  ==============  ==============  ==============  ==============
+
+- At ff_wcs the decision bench first stored 7 of its 40 decisions with the wrong sign, inputs of 1 and 5 mV
+  among them, with the default charge tolerance of 10 fC. The comparator and its inputs carry no kit passive, so
+  the latch is the same as at ff_hot, where every decision was right. A 45 us run at 0.1 fC decided right, so
+  the decision bench runs at 0.1 fC and a project row holds its wrong decisions to 0.
+- The offset bench holds no rppd or cap_cmim, so ss_bcs and ff_wcs differ from ss_cold and ff_hot only in the
+  passive model sections. Seeds 1 and 2 gave the same offsets there (-3.60 and -0.80 mV at ss_bcs and ss_cold,
+  -6.00 and -1.60 mV at ff_wcs and ff_hot), so their 20 samples were not run again. The low-supply ff figure
+  meets the row by 1.1 mV.
+- At ff_hot with 1.08 V the stability bench stopped on its own check, because the input common mode was 12.6 mV
+  below VCM against 10 mV. The input pair's gate current of about 1.6 pA at 85 C flowed through the bench-only
+  10 GOhm paths across C2. In the circuit the virtual grounds are reset every clock, so the leak moves them by
+  microvolts. The paths are now 1 GOhm (pole near 30 Hz): on a copy of the bench run at all five corners the
+  input common mode stayed within 3.3 mV and the margins moved by less than 0.1 degree (ff_hot after the change:
+  71.1, 86.6 and 67.6 deg). The margins given above for that crossing were read from the first run's files.
+- The least margin from the latch's decision to the store clock is 3.6 ns at ff_hot with 1.08 V and 4.7 ns at
+  ss_bcs, where short bcs delays meet a slow latch. It is printed, with no row.
+
 Simulator settings of the whole circuit
 ---------------------------------------
 
-- Measured on 40 clocks of the oscillation bench at ss_cold with the new store toggling (schematic, one
-  thread): the trapezoidal rule with 2 fF on every node ran at 2.4 s a clock but decided V1 of about -40 mV
-  as high, and stopped on "timestep too small" at a CLK edge without the 1 fC charge tolerance. Gear with 2 fF
-  and 5 fF stopped on "timestep too small" at a decision (4.5 s a clock). Gear with 1 fF and a charge
-  tolerance of 0.1 fC ran through with one CMP rise at clock 20.5 against the model's clock 20, at 10 s a
-  clock. The test-mode benches use the last setting, so the oscillation bench misses the 2.5 s a clock.
-- The normal-mode benches, where the comparator is idle, run the trapezoidal rule with 1 fF on every node and
-  a 1 fC charge tolerance.
+- Measured on 40 clocks of the oscillation bench at ss_cold from rest (schematic, one thread, harness wire
+  load of 1 fF on every node unless noted). A decision is counted wrong when CMP after the store pulse differs
+  from the sign of V1 at the latch clock, over 38 decisions with more than 1 mV on V1.
+
+  =========================================  ===========  ===============  =====================================
+  Integration and tolerances                 s a clock    wrong decisions  Note
+  =========================================  ===========  ===============  =====================================
+  trapezoidal, 1 fC                          3.1          8
+  trapezoidal damped (xmu 0.2), 1 fC         3.1          10
+  trapezoidal, 5 fF on every node, 1 fC      2.6          18
+  trapezoidal, 0.1 fC                        3.9          1                stopped on "timestep too small" at
+                                                                           clock 39
+  trapezoidal, truncation tolerance 4        4.5          1
+  trapezoidal, truncation tolerance 2.5      7.4          1
+  trapezoidal, truncation tolerance 1        10.5         0
+  gear, 1 fC                                 7.3          0                stopped at the latch clock of clock 20
+  gear, 0.3 fC                               8.3          0
+  gear, 0.1 fC                               10.4         0
+  backward Euler, 1 fC                       above 20                      not finished in 14 minutes
+  =========================================  ===========  ===============  =====================================
+
+- The matrix load takes 89 % of the CPU, most of it in the PSP model of about 400 transistors, so an iteration
+  costs about 1.85 ms and 2.5 s a clock allows some 1350 iterations, or about 280 timepoints at five iterations
+  each. The trapezoidal rule at its default tolerances already takes 310 timepoints a clock and decides wrong.
+- Two mechanisms were seen in the waveforms. The step that crosses the rise of CKC is about 3 ns long, ten times
+  the latch's regeneration time constant, and the trapezoidal rule's growth factor turns negative beyond two
+  time constants, so the latch can regenerate the wrong way (clock 18, V1 of +7.4 mV). The store latch also
+  changed state within one step of 2.5 to 2.8 ns near the fall of CKC while both its set and reset inputs were
+  idle (clock 21, V1 of +20 mV): Newton's iteration settled on the latch's other stable state. The local
+  truncation error check passes both steps, because its tolerances are relative to the charge and current of
+  the step being judged. An extra probe node whose charge follows the latch's differential output did not change
+  the steps for the same reason.
+- The test-mode benches (oscillation and start from rest) therefore run gear integration with a charge
+  tolerance of 0.3 fC, at about 8.5 s a clock over the 390 clocks at tt and ff_hot (schematic), and the 2.5 s
+  budget is missed (listed in signoff/pending). The current and start-up benches, where the comparator is idle,
+  run the trapezoidal rule with 1 fF on every node and a 1 fC charge tolerance, damped slightly (xmu 0.4). The
+  damping kept mismatch sample 7 of the response bench at tt from stopping on VCM at 0.61 ms (0.62 ms in 160 s
+  against a stop after 158 s undamped; gain step -2.7361 dB against -2.7367 dB at tt), but it did not remove the
+  stop of the distortion bench at ss_cold (0.43 ms, on VCM). The response and distortion benches therefore run
+  gear integration, at about 2.4 times the CPU of the trapezoidal rule (mismatch sample 7 to 0.62 ms: 387 s).
+- The comparator's offset bench ran at 175 s a sample with gear, a 0.01 fC charge tolerance and a 5 ns print
+  step, which ngspice also takes as its largest step, and carried two more comparators for the AC input
+  capacitance through the transient. With the input capacitance in its own AC deck, a 0.1 fC charge tolerance
+  and a 20 ns print step it takes 18 s a sample, and 20 samples at ss_cold ran through with a 3 sigma offset of
+  5.42 mV. The decision bench with a 20 ns print step gave a store margin of 18.35 ns at ff_hot against 18.39 ns
+  with 5 ns.
 
 - In the CI run of commit b70b276 (schematic, whole circuit) the oscillation bench gave eight periods of 35
   clocks and code 280 at tt and ss_cold, with no stray CMP edge. At ff_hot CMP fell 11 ns after the CLK rise of
@@ -227,9 +308,38 @@ Drawn integrators
   extra branch. Those tracks now run at a 2.4 um pitch behind a VSS track, which gave -0.25 to +0.07 % for every
   branch at all three corners on the earlier OTA (step bench, extraction, wire loads removed from a copy of the
   schematics).
-- With the redesigned OTA the same bench in the CI run of b70b276 gives CQa +13 to +20 %, CQb -3.5 % and C1
-  -1.2 to -1.7 %, so the row is missed. The extraction puts about 0.5 pF on each virtual ground, against the
-  15 fF estimate of the schematic. The cause of the larger error is not found yet and is listed in
-  signoff/pending.
+- With the redesigned OTA the step bench gave CQa +13 to +20 %, CQb -3.5 %, C1 -1.2 to -1.7 % and C3 +0.9 to
+  +1.4 % on the extraction (CI run of b70b276). The driven nets were routed in name order at a 0.8 um pitch, so
+  the CMFB output cmo ran beside the bottom plate of C1 (88 fF) and VREFP (83 fF), vbn and cmo in INT2 beside
+  the bottom plates of C3 (81 to 87 fF), and the CMFB bank plates beside each other, LOADG and logic nets (93 to
+  112 fF). When C1 samples a differential step in p1, the output common mode of OTA1 moves by about 30 mV, and
+  the layout's asymmetry turns that into -0.42 mV of V1 in the phase where CQ and the comparator sample it
+  (extraction at tt, INT1 alone). The step fit read this as a smaller C1 jump and a larger decay.
+- The high-impedance nets (IB, cmo, vbn, the bank plates that the CMFB switches between VBN and CMO, and every
+  node inside the OTA) now run between a VSS and a VDD shield track in each channel, and their trunks between the
+  VSS and VDD trunks. Their largest coupling to a switched net fell to 4 fF.
+- The default sparse solver found no operating point for this extraction at ss_cold in the step bench, although
+  the circuit is the same at DC, so that bench uses KLU. At ss_cold V1 still drifted by 0.2 to 0.5 mV a clock in
+  clock 6 after the start from the .ic, which read as a CQb error of -1.2 %, so the first drives now come in
+  clock 10.
+- The step row then holds at every corner (extracted layout, step bench, commit 0e135d4):
+
+  ======= ====== ====== ====== ====== ======
+  corner  Cin %  C1 %   CQa %  CQb %  C3 %
+  ======= ====== ====== ====== ====== ======
+  tt      -0.27  -0.18  -0.59  -0.16  -0.30
+  ss_cold -0.23  -0.16  -0.82  -0.29  -0.27
+  ff_hot  -0.32  -0.21  -0.42  -0.05  -0.34
+  ======= ====== ====== ====== ====== ======
+
+- The whole-circuit benches simulate the extracted integrators. Magic writes every unit of an m= transistor and
+  every dummy capacitor of the arrays as its own instance, 450 transistors for the two cells, so the response
+  bench took 5.1 s of CPU a clock against 2.4 s on the schematics (20 clocks at tt). layout/reduce.py merges
+  parallel units of one size between the same nets into one instance with m and drops the 118 dummies with both
+  plates on VSS, which leaves 222 transistors and every wiring capacitance. The kit scales a transistor's
+  mismatch by 1/sqrt(m W L), so one draw for m units has the spread of the units' mean. On the reduced extraction
+  the response bench takes 2.85 s a clock over the same 20 clocks (more timepoints, from the wiring capacitance),
+  and gives a gain step of -2.7437 dB at tt against -2.7435 dB on the full extraction and -2.7361 dB on the
+  schematic.
 - The kit's DRC deck does not hold the wide-metal spacing rules (a planted 0.22 um Metal5 gap passes it), so our
   own layout/rules.py is the only check of them.

@@ -103,11 +103,14 @@ that shows the case, or says plainly that nothing covers it yet.
      - The whole-circuit benches took 9.1 s of CPU a clock with gear integration and a 0.01 fC charge
        tolerance, so CI took 95 of its 120 minutes before any layout or fault.
      - breaks CI
-     - Normal-mode benches run the trapezoidal rule with 1 fF on every node (cshunt, a wire-load estimate) and
-       a 1 fC charge tolerance. The test-mode benches need gear integration with 0.1 fC (see R15), which costs
-       about 10 s a clock at ss_cold.
-     - README bench times and CI time. The 2.5 s a clock is met by the normal-mode benches only; the
-       oscillation bench misses it and is listed in signoff/pending (ci_time)
+     - The current and start-up benches run the damped trapezoidal rule with 1 fF on every node (cshunt, a
+       wire-load estimate) and a 1 fC charge tolerance. The response and distortion benches run gear, which
+       does not stop on VCM. The test-mode benches need gear integration with 0.3 fC, about 8.5 s a clock,
+       because every cheaper setting decided wrong (ten settings measured, design notes). The comparator's
+       offset and decision benches take 18 s and about 60 s a run instead of 175 s and 255 s. The integrators'
+       extraction is reduced to one instance for parallel units before the whole-circuit benches simulate it.
+     - README bench times and CI time. The 2.5 s a clock and the 45 minutes are missed and listed in
+       signoff/pending (ci_time) with the three attempts
    * - R15
      - At ss_cold CMP pulsed low for 17 to 19 ns at almost every decision, because the flop was clocked by the
        CKC edge that also reset the latch.
@@ -156,13 +159,15 @@ that shows the case, or says plainly that nothing covers it yet.
    * - R22
      - The 1.5 s a clock was measured with the comparator idle.
      - breaks CI
-     - The CPU a clock was measured on 40 clocks of the oscillation bench at ss_cold with the store toggling.
-     - README bench times
+     - The CPU a clock was measured on 40 clocks of the oscillation bench at ss_cold with the store toggling,
+       and on 20 clocks of the response bench at tt with the integrators extracted (2.85 s against 2.4 s).
+     - README bench times; design notes (simulator settings, drawn integrators)
    * - R23
      - One step figure per integrator misses a unit moved between C2 and C1.
      - the layout row passes a layout that breaks two rows
-     - The step bench prints the ratio error of every branch, each driven alone from a settled state.
-     - step, in the integrators configuration
+     - The step bench prints the ratio error of every branch, each driven alone from a settled state. The
+       high-impedance nets run between shield tracks, which brought CQa from +13 to +20 % to within 0.82 %.
+     - step, in the integrators configuration (every branch within 0.82 % at the three corners, extracted)
    * - R24
      - Started from the model's limit cycle by .ic, the oscillation bench never ran the start that the hold
        exists for, and HOLD was missing from the macro's ports.

@@ -98,12 +98,14 @@ rule at about 2 s a clock, and the distortion bench gear at about 6 s a clock.
 | command | what it does |
 |---|---|
 | `make demo` | runs the filter at tt: the 2 and 4 kHz gains, and the test-mode oscillation with its code (the oscillation bench takes about an hour) |
-| `make check` | the test command: pytest, the layout rule script, then `signoff run` on each configuration in signoff/, all at once |
+| `make check` | the test command: builds the layout and its reduced extraction, runs pytest and the layout rule script, then `signoff run` on each configuration in signoff/, all at once |
 | `make counter-bench` | the period counter's self-checking testbench in Icarus |
 | `make flow` | the period counter through the stock OpenROAD flow, with slack at the slow and fast corners |
 | `make start-from-rest` | the oscillation bench at tt with -10, 0 and +10 mV ahead of the comparator, outside CI (about an hour a run) |
 | `make layout` | draws both integrators into build/layout with the kit's PCells |
 | `make check-layout` | our own measurement of LU.b and the wide-metal spacing rules on the drawn integrators |
+| `make reduced` | extracts both integrators and merges their parallel transistor units for the whole-circuit benches (build/reduced) |
+| `make crossings` | each block bench at ss_cold, ff_hot with 1.08 V, ss MOS with bcs passives and ff MOS with wcs passives, through benches/blocks/crossings.toml, outside CI (about an hour) |
 | `python3 -m model` | the model's design figures: gains, f0, Q, design test frequency and expected code |
 
 `signoff` is a tool that this project needs: it judges the benches, the model and the counter against the
@@ -120,8 +122,8 @@ the Python packages and the system packages that it uses.
 | folder | contents |
 |---|---|
 | circuit/ | SPICE subcircuits, one block a file; hand-written but for the capacitor arrays of int_bp.sp and int_lp.sp, which circuit/arrays.py types out unit by unit |
-| layout/ | the klayout.db script that draws both integrators, and the LU.b and wide-metal spacing measurement |
-| benches/ | ngspice testbenches and their shared harness; block benches in benches/blocks |
+| layout/ | the klayout.db script that draws both integrators, the LU.b and wide-metal spacing measurement, and the reduction of their extraction |
+| benches/ | ngspice testbenches and their shared harness; block benches and the crossings configuration in benches/blocks |
 | measure/ | DFT, THD, start-up, phase-margin, period and decision-store measurements used by the benches |
 | model/ | the Python model: z-domain biquad and sampled test loop |
 | rtl/ | period counter and its co-simulation wrapper |
