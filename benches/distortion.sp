@@ -26,8 +26,8 @@ xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 
 .save v(outp) v(outn)
 * With the trapezoidal rule the run stopped on "timestep too small" at VCM at ss_cold, also with a 10 uV
-* voltage tolerance; gear ran through.
-.option method=gear
+* voltage tolerance; gear ran through. KLU factors the extracted integrators' matrix in half the time.
+.option method=gear klu
 .tran 0.2u 0.86m
 
 .control

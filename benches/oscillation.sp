@@ -15,8 +15,9 @@ xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 * leave a margin of about two periods of 36 clocks.
 * The trapezoidal rule stepped over the latch's regeneration and let the store latch settle in its other state
 * at any tolerance below 10 s a clock, and gear with the 1 fC charge tolerance stopped on "timestep too small" at
-* a decision. Gear with 0.3 fC decided every case right over 40 clocks at ss_cold (design notes).
-.option method=gear chgtol=3e-16
+* a decision. Gear with 0.3 fC decided every case right over 40 clocks at ss_cold (design notes). KLU, because
+* factoring the matrix of the extracted integrators took a seventh of the run with the default solver.
+.option method=gear chgtol=3e-16 klu
 
 .tran 0.2u {390/fs}
 

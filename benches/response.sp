@@ -29,8 +29,9 @@ xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 .save v(srcp) v(srcn) v(outp) v(outn)
 * Gear integration, as in the distortion bench: under the trapezoidal rule mismatch sample 7 at tt stopped with
 * "timestep too small" on VCM at the start of an integrating phase. The damped rule (xmu 0.4) passed that sample
-* but not the distortion bench at ss_cold, so it is not relied on here.
-.option method=gear
+* but not the distortion bench at ss_cold, so it is not relied on here. KLU factors the extracted integrators'
+* matrix in half the time.
+.option method=gear klu
 .tran 0.2u 0.86m
 
 .control

@@ -341,5 +341,11 @@ Drawn integrators
   the response bench takes 2.85 s a clock over the same 20 clocks (more timepoints, from the wiring capacitance),
   and gives a gain step of -2.7437 dB at tt against -2.7435 dB on the full extraction and -2.7361 dB on the
   schematic.
+- On that reduced extraction the oscillation bench at ss_cold stopped with "timestep too small" at clock 13.5
+  under gear with 0.3 fC, in the CI run of commit 36db020, which was stopped there. The 2,700 couplings of the
+  two cells, most of them below 1 fF (1,672 of 2,028 in int_bp, 276 fF in all), fill the matrix. Moved to VSS
+  at both nets, with the couplings of 1 fF and more kept between their nets, the same 20 clocks ran through with
+  every decision right at 11.2 s a clock, and with KLU at 9.8 s (12.7 s at 0.1 fC). The whole-circuit benches
+  use that netlist with KLU. The step row is still checked on the whole extraction.
 - The kit's DRC deck does not hold the wide-metal spacing rules (a planted 0.22 um Metal5 gap passes it), so our
   own layout/rules.py is the only check of them.

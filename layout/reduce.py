@@ -1,7 +1,8 @@
 """Reduce an extracted integrator netlist for the whole-circuit benches.
 
 Parallel transistor units of the same size between the same nets become one instance with m, and dummy
-capacitors with both plates on one net are dropped. Every wiring capacitance is kept.
+capacitors with both plates on one net are dropped. A wiring capacitance between two nets that is smaller than
+the lumping threshold is moved to VSS at both of its nets; the rest is kept as extracted.
 """
 
 import argparse
@@ -43,7 +44,7 @@ def split_instance(line):
     return words[0], nets[:-1], nets[-1], params
 
 
-def reduce(text):
+def reduce(text, lump=0.0):
     lines = joined_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt in the netlist")
@@ -52,6 +53,15 @@ def reduce(text):
 
     kept, groups, dropped = [], OrderedDict(), 0
     for line in lines:
+        if line[:1] in ("C", "c") and lump > 0:
+            words = line.split()
+            if len(words) != 4:
+                raise NetlistError(f"unreadable capacitor: {line}")
+            name, first, second, value = words
+            if "VSS" not in (first, second) and spice_number(value) < lump:
+                kept.append(("line", f"{name}a {first} VSS {value}"))
+                kept.append(("line", f"{name}b {second} VSS {value}"))
+                continue
         if not line[:1] in ("X", "x"):
             kept.append(("line", line))
             continue
@@ -104,9 +114,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("extracted", type=Path)
     parser.add_argument("reduced", type=Path)
+    parser.add_argument("--lump", type=float, default=0.0, help="coupling below this many fF goes to VSS")
     args = parser.parse_args(argv)
     try:
-        text, merged, dropped = reduce(args.extracted.read_text())
+        text, merged, dropped = reduce(args.extracted.read_text(), args.lump * 1e-15)
     except (OSError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

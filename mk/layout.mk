@@ -22,7 +22,8 @@ check-layout: $(LAYOUT_CELLS)
 layout-picture: $(LAYOUT_CELLS)
 	KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/snapshot.py
 
-# The whole-circuit benches simulate the extraction with parallel units merged and shorted dummies dropped.
+# The whole-circuit benches simulate the extraction with parallel units merged, shorted dummies dropped and
+# couplings below 1 fF moved to VSS.
 REDUCED_CELLS = build/reduced/int_bp.spice build/reduced/int_lp.spice
 
 .PHONY: reduced
@@ -31,7 +32,7 @@ reduced: $(REDUCED_CELLS)
 
 build/reduced/int_bp.spice: $(LAYOUT_CELLS) layout/reduce.py
 	$(SIGNOFF) extract signoff/integrators.toml int_bp int_lp
-	$(PYTHON) layout/reduce.py build/extracted/int_bp.spice build/reduced/int_bp.spice
-	$(PYTHON) layout/reduce.py build/extracted/int_lp.spice build/reduced/int_lp.spice
+	$(PYTHON) layout/reduce.py build/extracted/int_bp.spice build/reduced/int_bp.spice --lump 1
+	$(PYTHON) layout/reduce.py build/extracted/int_lp.spice build/reduced/int_lp.spice --lump 1
 
 build/reduced/int_lp.spice: build/reduced/int_bp.spice

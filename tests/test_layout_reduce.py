@@ -66,3 +66,15 @@ def test_garbled_netlists_fail():
 
 def test_missing_file_fails(tmp_path):
     assert reduce.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_small_coupling_moves_to_vss_at_both_nets_and_large_stays():
+    text = HEAD + "C1 A B 0.4f\nC2 A B 1.5f\nC3 A VSS 0.2f\n" + TAIL
+    out, _, _ = reduce.reduce(text, lump=1e-15)
+    assert "C1a A VSS 0.4f" in out and "C1b B VSS 0.4f" in out
+    assert "C2 A B 1.5f" in out and "C3 A VSS 0.2f" in out and "C1 A B" not in out
+
+
+def test_without_a_threshold_every_coupling_stays():
+    out, _, _ = reduce.reduce(HEAD + "C1 A B 0.4f\n" + TAIL)
+    assert "C1 A B 0.4f" in out
