@@ -347,5 +347,19 @@ Drawn integrators
   at both nets, with the couplings of 1 fF and more kept between their nets, the same 20 clocks ran through with
   every decision right at 11.2 s a clock, and with KLU at 9.8 s (12.7 s at 0.1 fC). The whole-circuit benches
   use that netlist with KLU. The step row is still checked on the whole extraction.
+- In the CI run of commit b31d626 on that netlist the oscillation bench stopped with "timestep too small" at
+  ff_hot (clock 25.5) and at ss_cold (clock 91.5), both as the comparator's clock starts to rise, before the
+  latch has moved. A repeat of the ff_hot run with every node saved showed the kit resistor model warning that
+  the terminals of resistors in the OTA's nulling branch and in the clock generator's delay had passed their
+  voltage range just before the stop, so Newton's iteration diverged at that edge. Gear with 1 fC had stopped
+  the same way on the schematic at ss_cold. The cause inside the iteration is not found, and the test rows stay
+  open at those corners.
+- At tt the same run went through with eight periods of 35 clocks and code 280, but the period measurement
+  refused the record, because ngspice had written one timepoint twice (clock 270.001). The measurement now
+  takes a repeated timepoint once and still fails on time that runs backwards.
+- On the extracted integrators the start-up bench misses its row at tt and ff_hot: the output common modes of
+  both OTAs settle 11 to 15 mV above VCM (tt at 299 us: V2 11.3 mV, V1 14.7 mV) against the 10 mV band, where
+  the schematic settled within 49 us at every corner. The extraction without lumping gives the same offset, so
+  it comes from the drawn CMFB or its switches. The cause is not found yet (signoff/pending).
 - The kit's DRC deck does not hold the wide-metal spacing rules (a planted 0.22 um Metal5 gap passes it), so our
   own layout/rules.py is the only check of them.

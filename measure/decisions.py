@@ -7,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.wrdata import WaveformError, column, read, report  # noqa: E402
+from measure.wrdata import WaveformError, column, increasing, read, report  # noqa: E402
 
 WINDOW = 20e-9          # s after the store clock in which CMP may change
 LEAD = 5e-9             # s before the store clock's mid-swing, where the store's gates already switch
@@ -41,6 +41,7 @@ def stray_edges(cmp_edges, stores, window=WINDOW, lead=LEAD):
 
 
 def measure(columns, window=WINDOW, decided=DECIDED):
+    columns = increasing(columns)
     time = column(columns, "time")
     if np.any(np.diff(time) <= 0):
         raise WaveformError("time does not increase")

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.decisions import stray_edges  # noqa: E402
-from measure.wrdata import WaveformError, column, figure, read  # noqa: E402
+from measure.wrdata import WaveformError, column, increasing, figure, read  # noqa: E402
 
 COUNTER_RTL = ROOT / "rtl" / "period_counter.sv"
 CODE_BITS = 10
@@ -66,6 +66,7 @@ class Result:
 
 
 def measure(columns, clock_hz, skip, periods):
+    columns = increasing(columns)
     time = column(columns, "time")
     cmp = column(columns, "v(cmp)")
     done = column(columns, "v(done)")

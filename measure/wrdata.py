@@ -48,6 +48,20 @@ def column(columns, name):
     return columns[key]
 
 
+def increasing(columns):
+    """The columns with repeated timepoints removed; time running backwards is an error.
+
+    ngspice can write one timepoint twice, at a breakpoint that a step lands on exactly. The later sample is
+    kept, since the run went on from it.
+    """
+    time = column(columns, "time")
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise WaveformError("time does not increase")
+    keep = np.append(step > 0, True)
+    return {name: values[keep] for name, values in columns.items()}
+
+
 def figure(name, value):
     """The line that signoff reads as a figure."""
     if not math.isfinite(value):

@@ -171,3 +171,22 @@ def test_glitch_inside_a_decision_window_is_not_an_edge(tmp_path):
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.12e")
     assert result_of(glitch_path).code_error == result_of(path).code_error == 0
+
+
+def test_a_repeated_timepoint_is_read_once(tmp_path):
+    path = waveform(tmp_path / "wave.txt")
+    lines = path.read_text().splitlines()
+    lines.insert(500, lines[500])
+    path.write_text("\n".join(lines) + "\n")
+    result = result_of(path)
+    assert result.code_error == pytest.approx(0.0, abs=1e-6)
+    assert list(np.round(result.periods_clocks, 6)) == INTERVALS[SKIP:SKIP + PERIODS]
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = waveform(tmp_path / "wave.txt")
+    lines = path.read_text().splitlines()
+    lines[500], lines[501] = lines[501], lines[500]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError):
+        result_of(path)
