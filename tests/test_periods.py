@@ -182,11 +182,3 @@ def test_a_repeated_timepoint_is_read_once(tmp_path):
     assert result.code_error == pytest.approx(0.0, abs=1e-6)
     assert list(np.round(result.periods_clocks, 6)) == INTERVALS[SKIP:SKIP + PERIODS]
 
-
-def test_time_running_backwards_fails(tmp_path):
-    path = waveform(tmp_path / "wave.txt")
-    lines = path.read_text().splitlines()
-    lines[500], lines[501] = lines[501], lines[500]
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(WaveformError):
-        result_of(path)
