@@ -10,8 +10,13 @@ LAYOUT_SOURCES = layout/integrators.py layout/netlist.py circuit/int_bp.sp circu
 layout: $(LAYOUT_CELLS)
 
 # Both cells come from one run of the script, so the second is made with the first.
+# The kit's PCell library writes each preprocessed module to $TMPDIR under a fixed name and deletes it after
+# loading, so two KLayout runs at once (a fault's copy beside another) delete each other's file. Each run
+# of ours gets its own temporary folder under build/.
+KLAYOUT_TMP = mkdir -p build/layout/tmp && TMPDIR=$(abspath build/layout/tmp)
+
 build/layout/int_bp.gds: $(LAYOUT_SOURCES)
-	KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/integrators.py
+	$(KLAYOUT_TMP) KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/integrators.py
 
 build/layout/int_lp.gds: build/layout/int_bp.gds
 
@@ -20,7 +25,7 @@ check-layout: $(LAYOUT_CELLS)
 	$(PYTHON) layout/rules.py $(LAYOUT_CELLS)
 
 layout-picture: $(LAYOUT_CELLS)
-	KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/snapshot.py
+	$(KLAYOUT_TMP) KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/snapshot.py
 
 # The whole-circuit benches simulate the extraction with parallel units merged, shorted dummies dropped and
 # couplings below 1 fF moved to VSS.
