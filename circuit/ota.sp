@@ -30,8 +30,8 @@ xm18 LOADG SENSED VDD VDD sg13_lv_pmos w=1u l=4u ng=1 m=3 as=0.34p ad=0.34p ps=2
 * SECOND STAGE
 xm5 OUTP X1 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ five replica units, 1.25 uA
 xm6 OUTN X2 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xm5
-xm7 OUTP CMO VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five bias units, so CMO equals VBN at balance
-xm8 OUTN CMO VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xm7
+xm7 OUTP CMO VSS VSS sg13_lv_nmos w=1.05u l=4u ng=1 m=5 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ 5 % wider than five bias units, for xm5's larger Vsd than xm12's; CMO within 1.4 mV of VBN
+xm8 OUTN CMO VSS VSS sg13_lv_nmos w=1.05u l=4u ng=1 m=5 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ matches xm7
 
 * COMPENSATION
 * Cc and the output capacitor are set by noise. The first stage folds about kT/Cc into the samples, and the

@@ -357,9 +357,37 @@ Drawn integrators
 - At tt the same run went through with eight periods of 35 clocks and code 280, but the period measurement
   refused the record, because ngspice had written one timepoint twice (clock 270.001). The measurement now
   takes a repeated timepoint once and still fails on time that runs backwards.
-- On the extracted integrators the start-up bench misses its row at tt and ff_hot: the output common modes of
-  both OTAs settle 11 to 15 mV above VCM (tt at 299 us: V2 11.3 mV, V1 14.7 mV) against the 10 mV band, where
-  the schematic settled within 49 us at every corner. The extraction without lumping gives the same offset, so
-  it comes from the drawn CMFB or its switches. The cause is not found yet (signoff/pending).
+- On the extracted integrators the start-up bench missed its row at tt and ff_hot (CI run of b31d626): the output
+  common modes settled 11 to 23 mV above VCM (tt at 299 us: V2 11.3 mV, V1 14.7 mV; ff_hot: V2 18.4 mV, V1
+  23.5 mV) against the 10 mV band, where the schematic settled within 49 us at every corner. Three causes, found
+  by start-up runs at tt on copies of the extraction with parts of its wiring removed and on the schematic with
+  capacitors added:
+
+  - The switched-capacitor CMFB holds the bank's charge C(VCM - VBN), so at balance the output common mode is
+    VCM + (1 + Cp/C)(VCMO - VBN), where Cp is the wiring on a bank plate on the CMO side and VCMO is the control
+    voltage that the OTA needs. A DC sweep of the OTA alone with its outputs held at VCM put VCMO above VBN by
+    1.36, 2.86 and 4.47 mV at ss_cold, tt and ff_hot: xm5 runs at the output's Vsd (0.54 to 0.66 V), its
+    mirror diode xm12 at 0.28 to 0.45 V, so xm5 gives more current than five units of the reference. With the
+    bias diode's drain held at VCM the offset did not move, which rules out that diode's Vds.
+  - The bank plates' tracks and trunks ran in name order, so a plate of one bank lay beside a plate of the
+    other for the length of a trunk (95 fF). Such a coupling swaps its voltage every phase and counts twice.
+    Each bank plate carried about 220 fF of wiring against its 50 fF. On the schematic, 100 fF from each bank
+    plate to VSS moved V2 from 3.5 to 8.2 mV, and 50 fF between the banks to 8.0 mV.
+  - In name order a clock or test-logic net lay beside a driven analog net of int_bp for the length of a trunk:
+    V1N beside P2E (47 fF), V1P beside p2qb (24 fF), a CQb plate beside p1eq (56 fF), a CMFB top plate beside
+    srp (35 fF). These kept V1 about 8 mV above V2.
+
+  Fixes: xm7 and xm8 are 5 % wider than five bias units, which puts VCMO within 1.4 mV of VBN at the three
+  corners (-1.37, -0.05 and +1.39 mV in the same sweep). The bank plates' tracks and trunks sit on either side of
+  IB, CMO and VBN, one bank each, at the 2.4 um pitch, which leaves under 0.5 fF between the banks and about
+  90 fF on each plate. The clocks and logic nets are routed after the driven analog nets, an empty track apart,
+  which leaves under 8 fF between any analog net and a switching net. The start-up row then holds at every
+  corner on the extraction (start-up bench, one run a corner with ``signoff sim ... --samples 0``): settled at
+  53.2 us at tt (V1 4.5 mV, V2 0.1 mV at 300 us), 41.5 us at ss_cold (1.1, -3.2 mV) and 53.3 us at ff_hot (8.2,
+  2.7 mV). The cells grew to 0.443 mm2 (int_bp) and 0.285 mm2 (int_lp).
+- In the CI run of 1817198 the planted fault branches_at_estimate failed to build: the kit's PCell library writes
+  each preprocessed module to a fixed file name in the temporary folder and deletes it after loading, so the two
+  fault copies drawing their layout at once deleted each other's file. Each KLayout run of ours now gets its own
+  temporary folder under build/.
 - The kit's DRC deck does not hold the wide-metal spacing rules (a planted 0.22 um Metal5 gap passes it), so our
   own layout/rules.py is the only check of them.

@@ -31,7 +31,7 @@ STUB = 0.20             # vertical stubs on Metal2 (from above) and Metal4 (from
 TRACK = 0.30            # Metal3 tracks; kept at 0.3 um so that no wide-metal spacing applies
 TRACK_PITCH = 0.80
 TRUNK_PITCH = 0.80
-QUIET_PITCH = 2.40      # top-plate tracks and trunks, to keep their coupling to each other and to VSS low
+QUIET_PITCH = 2.40      # top-plate and CMFB bank-plate tracks and trunks, to keep their coupling to neighbours low
 STUB_CLEARANCE = 0.45   # least centre distance of two stubs on one layer in one channel
 DEVICE_GAP = 1.20
 RING = 0.50             # tie ring diffusion width
@@ -43,7 +43,13 @@ RING_METAL = 0.30       # not wider than 0.3 um, so the Metal1 wide-space rule s
 # asymmetry turns into a differential error. Their tracks and trunks are therefore placed between a VSS and a
 # VDD shield.
 HIGH_IMPEDANCE = ("IB", "cmo", "vbn", "xcmfb.BAP", "xcmfb.BAN", "xcmfb.BBP", "xcmfb.BBN")
+BANK_A = ("xcmfb.BAN", "xcmfb.BAP")
+BANK_B = ("xcmfb.BBP", "xcmfb.BBN")
 SHIELDS = ("VSS", "VDD")
+# Clock ports; the nets of the test-mode logic are added to them. In name order a clock came beside an output or
+# a branch plate for the length of a trunk (up to 56 fF in int_bp), so the switching nets are routed after the
+# driven analog nets, an empty track apart.
+CLOCKS = ("P1", "P1B", "P1E", "P2", "P2B", "P2E", "TEST", "CMP", "CMPB")
 
 # CAPACITOR ARRAYS
 UNIT = 8.11             # 100 fF unit, w = l
@@ -420,7 +426,8 @@ def build(drawing, name, files):
         rows.append(row)
 
     quiet = {top_net for top_net, _, _ in groups.values()}
-    route(drawing, top, rows, ports, quiet)
+    switching = set(CLOCKS) | {net for device in logic for net in device.nets} - set(SHIELDS)
+    route(drawing, top, rows, ports, quiet, switching)
     return top
 
 
@@ -428,11 +435,29 @@ def high_impedance(net):
     return net in HIGH_IMPEDANCE or net.startswith("xota.")
 
 
-def order(nets, quiet):
-    """Top plates, VSS, the high-impedance nets, VDD, then the driven nets; None leaves a track empty."""
+def wide(net, following, quiet):
+    """Top plates and CMFB bank plates keep the wide pitch to their neighbours."""
+    return net is None or net in quiet or net in BANK_A + BANK_B or following in BANK_A + BANK_B
+
+
+def order(nets, quiet, switching=frozenset()):
+    """Top plates, VSS, the high-impedance nets, VDD, the driven analog nets, then the clocks and logic nets;
+    None leaves a track empty.
+
+    Among the high-impedance nets the OTA's inner nets come first, beside VSS. The two CMFB banks sit on either
+    side of the nearly constant IB, CMO and VBN: a plate of one bank beside one of the other swaps its voltage
+    every phase and so acts as a third bank of the wrong polarity (design notes, drawn integrators).
+    """
     calm = sorted(net for net in nets if net in quiet)
-    high = sorted(net for net in nets if high_impedance(net))
+    inner = sorted(net for net in nets if net.startswith("xota."))
+    bank_b = [net for net in BANK_B if net in nets]
+    bank_a = [net for net in BANK_A if net in nets]
+    steady = sorted(net for net in nets if high_impedance(net) and net not in inner + bank_a + bank_b)
+    high = inner + ([None] if inner and bank_b else []) + bank_b + steady + bank_a
     driven = sorted(net for net in nets if net not in quiet and not high_impedance(net) and net not in SHIELDS)
+    analog = [net for net in driven if net not in switching]
+    logic = [net for net in driven if net in switching]
+    driven = analog + ([None] if analog and logic else []) + logic
     tracks = list(calm)
     if "VSS" in nets:
         tracks.append("VSS")
@@ -446,7 +471,7 @@ def order(nets, quiet):
     return tracks + driven
 
 
-def route(drawing, top, rows, ports, quiet):
+def route(drawing, top, rows, ports, quiet, switching):
     """One Metal3 track a net in each channel between rows, Metal4 trunks at the left joining the channels.
 
     A top plate carries the branch charge into a virtual ground, so any coupling from a driven net onto it is
@@ -482,19 +507,20 @@ def route(drawing, top, rows, ports, quiet):
         nets = {t.net for _, t in channel}
         if any(high_impedance(net) for net in nets):
             nets |= set(SHIELDS)
-        nets_by_channel.append(order(nets, quiet))
+        nets_by_channel.append(order(nets, quiet, switching))
     channel_of = {}
     for index, nets in enumerate(nets_by_channel):
         for net in nets:
             if net is not None:
                 channel_of.setdefault(net, []).append(index)
-    trunks = [net for net in order(set(channel_of), quiet) if net is None or len(channel_of[net]) > 1]
+    trunks = [net for net in order(set(channel_of), quiet, switching)
+              if net is None or len(channel_of[net]) > 1]
     trunk_x = {}
     x = -6.0
-    for net in trunks:
+    for net, following in zip(trunks, trunks[1:] + [None]):
         if net is not None:
             trunk_x[net] = x
-        x -= QUIET_PITCH if net in quiet or net is None else TRUNK_PITCH
+        x -= QUIET_PITCH if wide(net, following, quiet) else TRUNK_PITCH
 
     # stack rows and channels from the top down
     y = 0.0
@@ -502,9 +528,9 @@ def route(drawing, top, rows, ports, quiet):
     for index, nets in enumerate(nets_by_channel):
         tracks = {}
         position = y - 0.6 - TRACK_PITCH / 2
-        for net in nets:
+        for net, following in zip(nets, nets[1:] + [None]):
             tracks[net] = snap(position)
-            position -= QUIET_PITCH if net in quiet or net is None else TRACK_PITCH
+            position -= QUIET_PITCH if wide(net, following, quiet) else TRACK_PITCH
         track_y.append(tracks)
         height = y - position + 0.6 - TRACK_PITCH / 2
         y -= height
