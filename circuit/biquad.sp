@@ -15,7 +15,8 @@ xint2 VDD VSS v1p v1n OUTP OUTN VCM iota2 p1 p1b p1e p2 p2b p2e int_lp
 xcmp VDD VSS v1p v1n ckc cks TEST HOLD CMP cmpb comparator
 
 * WIRE LOADS (estimates)
-* Phase lines run across both integrators: about 300 um of Metal2 each.
+* Phase lines from the clock generator to both integrator cells, about 300 um of Metal2 each; the wiring
+* inside the cells is in their extraction.
 cwp1 p1 VSS 30f
 cwp1b p1b VSS 30f
 cwp1e p1e VSS 30f

@@ -290,6 +290,16 @@ Simulator settings of the whole circuit
   5.42 mV. The decision bench with a 20 ns print step gave a store margin of 18.35 ns at ff_hot against 18.39 ns
   with 5 ns.
 
+- The same 40 clocks at ss_cold on the reduced extraction of commit e2d21e3 (gear, 0.3 fC, KLU, one thread,
+  ``signoff sim ... --samples 0`` on copies of the deck) took 10.1 s a clock with 1160 timepoints a clock, 30 %
+  of them rejected, and 3.9 iterations each. Two of the 38 decisions were stored wrong: CMP went from 0 to
+  1.02 V within one step of 1.45 ns, 16 ns after the store pulse had ended and 4 ns before CKC fell, with
+  nothing else moving (clocks 11 and 38, V1 of -30 and -35 mV). This is the second mechanism above, on a netlist
+  that differs from the schematic only in its wiring, so 0.3 fC does not keep it out in general. With a 10 uV
+  voltage tolerance (vntol) the same clocks took the same CPU and decided all 38 right; with a 100 pA current
+  tolerance (abstol) it took 9.0 s a clock and stopped on "timestep too small" at clock 27.5, and with both at
+  clock 36.5. None of these settings is adopted: one run each does not show that a setting decides right
+  rather than that the error moved.
 - In the CI run of commit b70b276 (schematic, whole circuit) the oscillation bench gave eight periods of 35
   clocks and code 280 at tt and ss_cold, with no stray CMP edge. At ff_hot CMP fell 11 ns after the CLK rise of
   clocks 203 and 378, where no decision is taken, and one decision gave two edges, so the counter counted one
