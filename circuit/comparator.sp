@@ -37,6 +37,12 @@ XSET SETN SETA CKS CLEARB VDD VSS sg13g2_nand3_1
 XRST RSTN SETB CKS VDD VSS sg13g2_nand2_1
 XQ CMP SETN CMPB VDD VSS sg13g2_nand2_1
 XQB CMPB RSTN CMP CLEARB VDD VSS sg13g2_nand3_1
+* The store latch's two outputs carry about 150 fF each, so that it holds its state through a kick shorter than
+* about 2 ns. With 10 fF of wiring alone, the whole-circuit runs showed CMP pulses of 0.01 to 0.9 ns and the
+* latch landing in its other state within one simulator step of 1 to 1.5 ns, where C/h was far below the
+* NANDs' gain (design notes, simulator settings). The NANDs still move CMP within about 3 ns of the store pulse.
+XCHQ CMP VSS cap_cmim w=9.9u l=9.9u $ about 150 fF
+XCHQB CMPB VSS cap_cmim w=9.9u l=9.9u $ matches XCHQ
 
 * WIRE LOADS (estimates)
 cwseta SETA VSS 2f
