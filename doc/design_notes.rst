@@ -300,6 +300,14 @@ Simulator settings of the whole circuit
   tolerance (abstol) it took 9.0 s a clock and stopped on "timestep too small" at clock 27.5, and with both at
   clock 36.5. None of these settings is adopted: one run each does not show that a setting decides right
   rather than that the error moved.
+- The same 40 clocks at tt and ff_hot showed the store latch at fault as well: at tt CMP rose within a step of
+  0.67 ns at clock 18.502, fell 0.01 ns later, and rose again within a step of 0.88 ns at 18.507 (V1 of -3.7 mV);
+  at ff_hot it rose and fell within 0.01 ns at clock 13.502. The latch's outputs carried 10 fF of wiring, so over
+  a step of 1 ns C/h was some 10 uS against the NANDs' gain of tens of uS, and the implicit step had a second
+  solution with the latch in its other state. Each output now carries about 150 fF (cap_cmim). The same 40
+  clocks then decided all 38 right with one CMP edge a decision at tt, ss_cold and ff_hot (10.1, 10.0 and 8.9 s
+  a clock; before: 1, 2 and 0 wrong, with 6, 6 and 4 edges against 2). The decision bench gives store margins of
+  22.0, 22.1 and 19.6 ns, no stray edge and no wrong decision at the three corners.
 - In the CI run of commit b70b276 (schematic, whole circuit) the oscillation bench gave eight periods of 35
   clocks and code 280 at tt and ss_cold, with no stray CMP edge. At ff_hot CMP fell 11 ns after the CLK rise of
   clocks 203 and 378, where no decision is taken, and one decision gave two edges, so the counter counted one

@@ -117,9 +117,10 @@ that shows the case, or says plainly that nothing covers it yet.
      - breaks test_code at ss_cold and ff_hot
      - CKC holds the latch for three delay units, and a store pulse CKS from the first to the second unit sets a
        NAND set-reset latch. The latch's data changes only after CKS has ended. The kit flop was dropped,
-       because its inner keeper flipped under the simulator's steps.
+       because its inner keeper flipped under the simulator's steps. The set-reset latch's outputs carry about
+       150 fF each, because with 10 fF the whole-circuit runs on the extraction showed it flip within one step.
      - decision bench (store_margin at least 5 ns and decision_stray_edges of 0, at every corner:
-       19.5 to 21.8 ns and 0 on the schematic); oscillation.stray_cmp_edges
+       19.6 to 22.1 ns and 0 on the schematic); oscillation.stray_cmp_edges
    * - R16
      - test_frequency and test_code were not measured at ss_cold and ff_hot.
      - breaks two binding rows
