@@ -372,6 +372,16 @@ Drawn integrators
   voltage range just before the stop, so Newton's iteration diverged at that edge. Gear with 1 fC had stopped
   the same way on the schematic at ss_cold. The cause inside the iteration is not found, and the test rows stay
   open at those corners.
+- On the netlist of commit 550eb94 (new routing, decision store with 150 fF) the oscillation bench at ss_cold
+  stopped with "timestep too small" at 168.026 us (clock 21.5, 58 ns after the CLK fall), as the inverter of the
+  comparator's window delay switched on its slow RC input (the delay node at 0.50 V, the inverter's output at
+  0.06 V at the last accepted point). Saving 34 more nodes, allowing 100 Newton iterations a step instead of 10,
+  and a 0.1 fC charge tolerance each stopped at the same instant after the same timepoints, so the iteration
+  fails at every step size there and ngspice names no node: a device's own convergence test never passes.
+  With gmin of 1e-10 S, or 1 GOhm from every node to ground instead of 1 TOhm, the same 23 clocks ran through.
+  Neither is adopted: 1 GOhm draws 0.3 nA from the CMFB's CMO node, which banks of 50 fF refresh twice a clock,
+  some 20 mV of common-mode error; gmin puts tens of pA through every switch junction on the bank plates and
+  virtual grounds; and one run each shows no more than a moved trajectory.
 - At tt the same run went through with eight periods of 35 clocks and code 280, but the period measurement
   refused the record, because ngspice had written one timepoint twice (clock 270.001). The measurement now
   takes a repeated timepoint once and still fails on time that runs backwards.
