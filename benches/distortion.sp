@@ -25,9 +25,10 @@ rhold vdd hold 1k
 xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 
 .save v(outp) v(outn)
-* With the trapezoidal rule the run stopped on "timestep too small" at VCM at ss_cold, also with a 10 uV
-* voltage tolerance; gear ran through. KLU factors the extracted integrators' matrix in half the time.
-.option method=gear klu
+* The harness's trapezoidal rule, as in the response bench (design notes, simulator settings). An earlier
+* netlist stopped here at ss_cold on VCM under this rule; the reduced extraction runs through at every corner.
+* KLU factors the extracted integrators' matrix in half the time.
+.option klu
 .tran 0.2u 0.86m
 
 .control

@@ -27,11 +27,12 @@ rhold vdd hold 1k
 xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 
 .save v(srcp) v(srcn) v(outp) v(outn)
-* Gear integration, as in the distortion bench: under the trapezoidal rule mismatch sample 7 at tt stopped with
-* "timestep too small" on VCM at the start of an integrating phase. The damped rule (xmu 0.4) passed that sample
-* but not the distortion bench at ss_cold, so it is not relied on here. KLU factors the extracted integrators'
+* The harness's trapezoidal rule. On the reduced extraction of the integrators it ran through at tt, ss_cold and
+* ff_hot and in the eight mismatch samples at tt, at 1,030 to 1,100 Newton iterations a clock against 2,740 under
+* gear at tt, with the three gains at tt within 0.002 dB of the gear run (design notes, simulator settings). An
+* earlier netlist stopped one mismatch sample on VCM under this rule. KLU factors the extracted integrators'
 * matrix in half the time.
-.option method=gear klu
+.option klu
 .tran 0.2u 0.86m
 
 .control
