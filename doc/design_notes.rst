@@ -316,6 +316,84 @@ Simulator settings of the whole circuit
   found yet.
 - In the same run mismatch sample 7 of the response bench at tt stopped on "timestep too small" at VCM under
   the trapezoidal rule, as the distortion bench had at ss_cold before it was moved to gear integration.
+- The settings were measured again on the netlist of commit c05e8a3 (reduced extraction, decision store with
+  150 fF): 40 clocks of the oscillation bench from rest, one run a corner with ``signoff sim ... --samples 0``,
+  Newton iterations counted by ngspice (``rusage``). An iteration costs about 2.3 ms of CPU (87 % of it in
+  loading the devices, 7 % in factoring and solving 1,908 equations), so 2.5 s a clock allows some 1,100
+  iterations. A decision is wrong as defined above.
+
+  =========================================  =========  ===============  ===============  ===============
+  Integration and tolerances                 corner     iterations a     wrong decisions  Note
+                                                        clock
+  =========================================  =========  ===============  ===============  ===============
+  trapezoidal, 1 fC (harness)                ss_cold    1,518            2 of 30
+  trapezoidal, 10 fC                         ss_cold    1,140            5 of 31
+  trapezoidal, 1 fC, 40 fF on OUTA, OUTB     ss_cold    1,540            0 of 31
+  same                                       tt         1,482            16 of 30
+  same                                       ff_hot     1,462            9 of 29
+  trapezoidal, 1 fC, 80 fF on OUTA, OUTB     ss_cold    1,536            0 of 31
+  trapezoidal, 1 fC, 150 fF on OUTA, OUTB    ss_cold                                      stopped, clock 30.5
+  trapezoidal damped (xmu 0.2), 1 fC         tt         1,585            16 of 27
+  same                                       ss_cold    1,756            10 of 31
+  same                                       ff_hot                                       stopped, clock 29.5
+  trapezoidal damped (xmu 0.1), 1 fC         tt         1,702            7 of 28
+  same                                       ss_cold                                      stopped, clock 20.5
+  same                                       ff_hot     1,842            16 of 31         one stray edge
+  trapezoidal, 1 fC, 2 us largest step       ss_cold                                      stopped, clock 11.5
+  gear, 1 fC                                 ss_cold    3,852            0 of 31
+  gear, 3 fC                                 tt         2,662            0 of 30
+  same                                       ss_cold    2,965            0 of 31
+  same                                       ff_hot     2,541            0 of 31
+  gear, 10 fC                                tt         1,951            0 of 30
+  same                                       ss_cold                                      stopped, clock 17.5
+  same                                       ff_hot                                       stopped, clock 34
+  =========================================  =========  ===============  ===============  ===============
+
+- In the waveforms of the wrong decisions under the trapezoidal rule, one step of 2 to 2.5 ns takes P1 from VDD
+  to ground and CKC from ground to VDD, and at its end the latch has regenerated the wrong way (at ss_cold,
+  clock 11.5, V1 of -29 mV: OUTA at 0.40 V and OUTB at 0.96 V). The latch regenerates within that step, and a
+  one-step rule whose growth factor is negative for a fast growing mode (trapezoidal, damped trapezoidal and
+  backward Euler alike) returns the growing mode with its sign reversed and its size kept, so the wrong side
+  wins. Gear's two-step formula returns it much reduced, and the input pair sets the sign again in the smaller
+  steps that follow. The charge check did not cut that step; the latch's nodes carry only a few fC. Extra
+  capacitance on the latch outputs helped at ss_cold but not at tt and ff_hot, where the latch is faster, and
+  it would slow the comparator; none is added.
+- 390 clocks at each corner with gear at 3 fC: at ff_hot the run went through, with 3 of 377 decisions stored
+  wrong and two stray CMP edges, so the bench read 37-clock periods and a 13.8 % frequency error; at tt and
+  ss_cold it stopped with "timestep too small" at clocks 53.5 and 99.5. The test-mode benches therefore keep
+  gear at 0.3 fC.
+- The response and distortion benches, where the comparator is idle, ran through under the harness's
+  trapezoidal rule at tt, ss_cold and ff_hot, and the response bench in its eight mismatch samples at tt, at
+  1,030 to 1,100 iterations a clock (2.8 to 3.0 s of CPU a clock with up to eight runs sharing the cores). At tt
+  the gear run took 2,740 iterations a clock and gave gains of -0.3081, -3.0478 and step -2.7398 dB, against
+  -0.3086, -3.0495 and -2.7408 dB under the trapezoidal rule. THD was -69.90, -69.95 and -70.08 dBc at tt,
+  ss_cold and ff_hot. Both benches now run the trapezoidal rule.
+- The stops. Of the 16 stops in these runs, 12 came 44 to 62 ns after the CLK fall, as the output inverter of the
+  comparator's window delay switches and CKC falls, two 19 ns after it at the rise of CKC, and two 88 ns after
+  the CLK rise. In the two stops saved in full, the window delay's inner node was at 0.10 and 0.54 V and moving
+  at the last accepted point, after steps of 2 to 5 ns. Newton's iteration then failed at every retry down to
+  2.5e-19 s. A reproducer (gear, 10 fC,
+  ss_cold, stop at 136.777 us) stopped at the same instant with the default sparse solver instead of KLU, and
+  with every node saved; it ran through its 17.6 clocks without the 1 fF on every node, without the 1 TOhm on
+  every node, or with a 10 uV voltage tolerance, and stopped earlier with a 100 pA current tolerance or 1 GOhm
+  on every node. With the 10 uV tolerance and gear at 10 fC, 40 clocks at ss_cold and ff_hot stopped again
+  (clocks 19.5 and 11), and with gear at 3 fC the run at ss_cold stopped at clock 3.5. So no setting removes the
+  stops; each change moves the trajectory and with it the place of the next stop. Without the period counter's
+  co-simulation (HOLD from a source with the same timing) the reproducer stopped at clock 4.5 on VCM, at the
+  same phase of the clock, so the co-simulation is not needed for them. The cause inside the iteration is not found.
+  One explanation fits what was seen, read in the ngspice sources and not tested: ngspice's Newton loop (NIiter)
+  starts each retry of a failed step from the last iterate of the failed attempt, and the OSDI devices (every
+  PSP transistor and rppd resistor here) take their terminal voltages from that vector, where the built-in
+  devices predict theirs from the accepted states. A first attempt that diverges across the window delay's
+  output edge would then leave every retry, however short, starting from voltages far from any solution.
+- A timestep guard. Pulse sources that drive only 1 MOhm each put a breakpoint every 2.5 ns from 10 to 80 ns
+  after each CLK fall and from 40 to 100 ns after each CLK rise, where ngspice lands a timepoint and restarts
+  with a short first-order step. With gear at 0.3 fC, the run at ss_cold that stopped at clock 21.5 in the CI
+  runs of c05e8a3 and 15d5a71 went through 30 clocks with a guard from 35 to 72.5 ns alone, at 3.7 iterations a
+  timepoint against 7.8 without. With both windows, 40 clocks at tt, ss_cold and ff_hot took 4,560, 4,730 and
+  4,380 iterations a clock at 3.4 a timepoint, with every decision right. With gear at 3 fC and the same guard
+  the run at ss_cold still stopped, at clock 32.5, 28 ns after the CLK fall. The test-mode benches carry the
+  guard and keep gear at 0.3 fC.
 
 Drawn integrators
 -----------------
