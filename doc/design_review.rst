@@ -103,10 +103,12 @@ that shows the case, or says plainly that nothing covers it yet.
      - The whole-circuit benches took 9.1 s of CPU a clock with gear integration and a 0.01 fC charge
        tolerance, so CI took 95 of its 120 minutes before any layout or fault.
      - breaks CI
-     - The current and start-up benches run the damped trapezoidal rule with 1 fF on every node (cshunt, a
-       wire-load estimate) and a 1 fC charge tolerance. The response and distortion benches run gear, which
-       does not stop on VCM. The test-mode benches need gear integration with 0.3 fC, about 8.5 s a clock,
-       because every cheaper setting decided wrong (ten settings measured, design notes). The comparator's
+     - The current, start-up, response and distortion benches run the damped trapezoidal rule with 1 fF on
+       every node (cshunt, a wire-load estimate) and a 1 fC charge tolerance; on the reduced extraction the
+       response and distortion benches take 1,030 to 1,100 Newton iterations a clock against 2,740 under gear.
+       The test-mode benches need gear integration with 0.3 fC, about 4,500 iterations or 10 s a clock,
+       because every cheaper setting decided wrong or stopped (more than twenty settings measured, design notes), and
+       they carry a timestep guard of breakpoints across the logic edges after each CLK edge. The comparator's
        offset and decision benches take 18 s and about 60 s a run instead of 175 s and 255 s. The integrators'
        extraction is reduced to one instance for parallel units before the whole-circuit benches simulate it.
      - README bench times and CI time. The 2.5 s a clock and the 45 minutes are missed and listed in
