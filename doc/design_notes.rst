@@ -393,7 +393,10 @@ Simulator settings of the whole circuit
   timepoint against 7.8 without. With both windows, 40 clocks at tt, ss_cold and ff_hot took 4,560, 4,730 and
   4,380 iterations a clock at 3.4 a timepoint, with every decision right. With gear at 3 fC and the same guard
   the run at ss_cold still stopped, at clock 32.5, 28 ns after the CLK fall. The test-mode benches carry the
-  guard and keep gear at 0.3 fC.
+  guard and keep gear at 0.3 fC. In the CI run of 1f07663 the oscillation bench went through at all three
+  corners with the guard: eight periods of 35 clocks at tt and ss_cold, 36 and seven of 35 at ff_hot, codes equal
+  to the counted clocks and no stray CMP edge, in 76, 78 and 74 minutes; tt and ff_hot gave the same figures as
+  without the guard.
 
 Drawn integrators
 -----------------

@@ -126,8 +126,10 @@ that shows the case, or says plainly that nothing covers it yet.
    * - R16
      - test_frequency and test_code were not measured at ss_cold and ff_hot.
      - breaks two binding rows
-     - The oscillation bench runs at every corner from rest with the new store.
-     - oscillation at tt, ss_cold and ff_hot
+     - The oscillation bench runs at every corner from rest with the new store, and with a timestep guard of
+       breakpoints across the logic edges after each CLK edge, without which the run at ss_cold stopped.
+     - oscillation at tt, ss_cold and ff_hot (CI run of 1f07663: 0.00, 0.00 and -0.36 %, code equal to the
+       counted clocks, no stray CMP edge)
    * - R17
      - Noise was 235 uV at ff_hot against 150.
      - breaks noise

@@ -28,48 +28,48 @@ to the Butterworth gains at 2 and 4 kHz.
 
 ## Results
 
-Figures from `signoff run signoff/biquad.toml` in the clean-clone run of `.ci/run` on commit b31d626 on
-2026-12-24. The integrators are simulated from their drawn layout (extraction reduced by layout/reduce.py); the
+Figures from `signoff run signoff/biquad.toml` in the clean-clone run of `.ci/run` on commit 1f07663 on
+2026-12-25. The integrators are simulated from their drawn layout (extraction reduced by layout/reduce.py); the
 clock generator, bias, comparator and harness are schematics with wire-load estimates, which is why signoff
 labels the rows "on the schematic". The counter rows come from the logic simulation and the stock OpenROAD flow.
 "Worst" is the figure nearest its limit, at the corner named.
 
-| row | limit | worst | unit | where | least | greatest | status |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| test-mode oscillation frequency against the model's design value, transistors | at least -2, at most 2 |  | % |  |  |  | not measured |
-| counter code minus eight measured periods in clock cycles, transistors | at least -1, at most 1 |  | counts |  |  |  | not measured |
-| gain at 4 kHz minus gain at 2 kHz, extracted integrators, transistors | at least -3.25, at most -2.25 | -2.7382 | dB | ss_cold | -2.7409 | -2.7382 | met on the schematic |
-| passband gain at 2 kHz, whole circuit on transistors | at least -0.51, at most -0.01 | -0.30816 | dB | tt | -0.30816 | -0.30816 | met on the schematic |
-| passband gain at 2 kHz, whole circuit on transistors | at least -0.76, at most 0.24 | -0.30865 | dB | ss_cold | -0.30865 | -0.30453 | met on the schematic |
-| gain step, mean and 3 sigma over fixed-seed mismatch samples | at least -3.25, at most -2.25 | -2.7353 | dB | tt, 3sigma of 8 samples | -2.7459 | -2.7353 | met on the schematic |
-| sigma of the 4 kHz gain over fixed-seed mismatch samples, reported | at most 0.1 | 0.0044719 | dB | tt, sigma of 8 samples | 0.0044719 | 0.0044719 | met on the schematic (stretch) |
-| THD at 2 kHz, 0.5 Vpp differential output, extracted integrators, transistors | at most -55 | -69.475 | dBc | ss_cold | -70.083 | -69.475 | met on the schematic |
-| differential output swing at which the THD row is measured | at least 0.5 | 0.54057 | V | ss_cold | 0.54057 | 0.54074 | met on the schematic |
-| differential output noise 100 Hz to 4 kHz, estimate from .noise plus kT/C on the schematic | at most 150 | 129.16 | uV | ff_hot | 94.606 | 129.16 | met on the schematic |
-| differential output noise 100 Hz to 4 kHz, estimate | at most 90 | 129.16 | uV | ff_hot | 94.606 | 129.16 | missed on the schematic (stretch) |
-| whole circuit, from a transient, normal mode | at most 20 | 14.198 | uA | tt | 14.198 | 14.198 | met on the schematic |
-| differential loop of each OTA in each phase configuration, with its loads (the ADC load in the hold phase) | at least 60 | 71.121 | deg | ff_hot | 71.121 | 94.767 | met on the schematic |
-| common-mode loops of each OTA in each phase configuration | at least 45 | 86.558 | deg | ff_hot | 86.558 | 98.433 | met on the schematic |
-| from the supply ramp until every OTA output common mode is within 10 mV of VCM | at most 200 |  | us |  |  |  | not measured |
+| test-mode oscillation frequency against the model's design value, transistors | at least -2, at most 2 | -0.35587 | % | ff_hot | -0.35587 | -1.2434e-14 | met on the schematic |
+| counter code minus eight measured periods in clock cycles, transistors | at least -1, at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
+| gain at 4 kHz minus gain at 2 kHz, extracted integrators, transistors | at least -3.25, at most -2.25 | -2.7381 | dB | ss_cold | -2.7415 | -2.7381 | met on the schematic |
+| passband gain at 2 kHz, whole circuit on transistors | at least -0.51, at most -0.01 | -0.30863 | dB | tt | -0.30863 | -0.30863 | met on the schematic |
+| passband gain at 2 kHz, whole circuit on transistors | at least -0.76, at most 0.24 | -0.30863 | dB | tt | -0.30863 | -0.30712 | met on the schematic |
+| gain step, mean and 3 sigma over fixed-seed mismatch samples | at least -3.25, at most -2.25 | -2.7343 | dB | tt, 3sigma of 8 samples | -2.7524 | -2.7343 | met on the schematic |
+| sigma of the 4 kHz gain over fixed-seed mismatch samples, reported | at most 0.1 | 0.0040044 | dB | tt, sigma of 8 samples | 0.0040044 | 0.0040044 | met on the schematic (stretch) |
+| THD at 2 kHz, 0.5 Vpp differential output, extracted integrators, transistors | at most -55 | -69.902 | dBc | tt | -70.084 | -69.902 | met on the schematic |
+| differential output swing at which the THD row is measured | at least 0.5 | 0.54059 | V | tt | 0.54059 | 0.54064 | met on the schematic |
+| differential output noise 100 Hz to 4 kHz, estimate from .noise plus kT/C on the schematic | at most 150 | 129.21 | uV | ff_hot | 94.629 | 129.21 | met on the schematic |
+| differential output noise 100 Hz to 4 kHz, estimate | at most 90 | 129.21 | uV | ff_hot | 94.629 | 129.21 | missed on the schematic (stretch) |
+| whole circuit, from a transient, normal mode | at most 20 | 14.21 | uA | tt | 14.21 | 14.21 | met on the schematic |
+| differential loop of each OTA in each phase configuration, with its loads (the ADC load in the hold phase) | at least 60 | 71.132 | deg | ff_hot | 71.132 | 94.781 | met on the schematic |
+| common-mode loops of each OTA in each phase configuration | at least 45 | 86.617 | deg | ff_hot | 86.617 | 98.518 | met on the schematic |
+| from the supply ramp until every OTA output common mode is within 10 mV of VCM | at most 200 | 53.283 | us | ff_hot | 41.485 | 53.283 | met on the schematic |
 | model minus transistors, 4 kHz gain | at least -0.3, at most 0.3 |  | dB |  |  |  | not measured |
 | self-checking bench around the model and reset test in Icarus | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 6248.2 | ns | tt | 6248.2 | 6248.2 | met |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1244 | ns | tt | 0.1244 | 0.1244 | met |
 | routing and antenna violations after the stock flow | at most 0 | 0 | markers | tt | 0 | 0 | met |
-| first-stage common-mode loop of each OTA, broken at the load gates, in each phase configuration | at least 45 | 67.635 | deg | ff_hot | 67.635 | 77.045 | met on the schematic |
-| time from the decision store's clock to the latch reset or the first change of its data | at least 5 | 19.655 | ns | ff_hot | 19.655 | 22.151 | met on the schematic |
+| first-stage common-mode loop of each OTA, broken at the load gates, in each phase configuration | at least 45 | 67.624 | deg | ff_hot | 67.624 | 77.001 | met on the schematic |
+| time from the decision store's clock to the latch reset or the first change of its data | at least 5 | 19.616 | ns | ff_hot | 19.616 | 22.083 | met on the schematic |
 | CMP edges outside the window after a store clock, or more than one in it, comparator bench | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | stored decisions of the wrong sign for inputs of 1 mV and more, comparator bench | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
 | comparator input offset, mean and 3 sigma over fixed-seed mismatch samples | at least -10, at most 10 | 7.2962 | mV | ff_hot, 3sigma of 20 samples | -5.5758 | 7.2962 | met on the schematic |
 
-The two test-mode rows print "not measured". At tt the run went through with eight periods of 35 clocks, but the
-measurement refused the record for one repeated timepoint; read again with the corrected measurement, the same
-waveform gives 3657.14 Hz against the model's 3657.14 Hz (0.00 %), code 280 against 280 counted clocks, and no
-stray CMP edge. At ss_cold and ff_hot the run stopped with "timestep too small" at a comparator clock edge. The
-start-up row is missed at tt and ff_hot, where the output common modes settle 11 to 15 mV above VCM. All three are
-listed in signoff/pending, so the run ended SIGNOFF FAIL only because the period measurement failed on the
-repeated timepoint, which is mended since. The integrators configuration in the same run ended SIGNOFF PASS:
-DRC, LVS, extraction and the step row (every branch within 0.82 %).
+The test-mode rows are measured at all three corners: eight periods of 35 clocks at tt and ss_cold (3657.14 Hz
+against the model's 3657.14 Hz) and of 36 then seven of 35 clocks at ff_hot (-0.36 %), with code 280, 280 and 281
+equal to the counted clocks and no stray CMP edge. The run at ss_cold went through since the test-mode benches
+carry a timestep guard (design notes, simulator settings); without it ngspice stopped there with "timestep too
+small" at clock 21.5 (the CI runs of c05e8a3 and 15d5a71). The run ended SIGNOFF FAIL only because these two rows
+were still listed in signoff/pending, from which they are removed since; the model row is the one row left
+unmeasured. The integrators configuration in the same run ended SIGNOFF PASS: DRC, LVS, extraction and the step
+row at every corner.
 
 The design figures of the model (`python3 -m model`) from the drawn ratios are a 2 kHz gain of -0.29 dB, a
 4 kHz gain of -3.02 dB, a test-mode frequency of 3657 Hz (35 clock periods) and an expected code of 280, with
@@ -78,32 +78,33 @@ the first cmp rise 18 clocks after TEST rises.
 ## Run times
 
 Wall-clock minutes of each bench in the same CI run, with up to eight runs sharing the 8 cores, read from the
-times of its run folder's files:
+times of its run folder's files, and the seconds a clock that follow for the whole-circuit benches (each run is
+one thread, so this is close to its CPU a clock):
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| oscillation | 69.4 | 19.8 (stopped) | 5.7 (stopped) |
-| response | 16.0 | 16.3 | 14.8 |
-| response, 8 mismatch samples | 12.9 mean, 15.7 longest | | |
-| distortion | 11.4 | 12.6 | 9.8 |
-| decision | 2.1 | 2.2 | 2.0 |
-| current | 1.9 | | |
-| startup | 1.8 | 1.8 | 1.7 |
-| offset, 20 samples a corner | 0.3 mean a sample | | |
-| noise, stability, counter | under 1 | under 1 | under 1 |
+| bench | clocks | tt | ss_cold | ff_hot | s a clock |
+|---|---|---|---|---|---|
+| oscillation | 390 | 76.2 | 78.4 | 73.5 | 11.3 to 12.1 |
+| response | 110 | 6.0 | 6.5 | 7.3 | 3.3 to 4.0 |
+| response, 8 mismatch samples at tt | 110 | 6.6 mean, 7.6 longest | | | 3.6 mean |
+| distortion | 110 | 4.7 | 4.8 | 5.0 | 2.6 to 2.7 |
+| startup | 38 | 1.7 | 1.8 | 1.8 | 2.7 to 2.8 |
+| current | 38 | 1.6 | | | 2.5 |
+| decision (comparator and clock generator) | 39 | 2.4 | 2.6 | 2.4 | |
+| offset, 20 samples a corner | | 0.37 mean a sample | | | |
+| noise, stability, counter | | under 1 | under 1 | under 1 | |
 
-The whole of `.ci/run` took about 89 minutes, against a budget of 45, and the two planted faults took 15 of them
-after the corners. The oscillation bench runs gear integration with a 0.3 fC charge tolerance, about 10 s of
-CPU a clock, because every cheaper setting let the comparator decide wrong (doc/design_notes.rst, simulator
-settings); it stops after 100 minutes so that CI ends within 120. The response and distortion benches run gear
-integration on the extraction, the current and start-up benches the damped trapezoidal rule at about 3 s a
-clock.
+The whole of `.ci/run` took 83 minutes, against a budget of 45 (80 minutes in the run of 15d5a71); the two
+planted faults took 5 of them after the corners. The oscillation bench sets that time: it runs gear integration
+with a 0.3 fC charge tolerance, about 4,500 Newton iterations a clock, because every cheaper setting stored
+decisions of the wrong sign or stopped (design notes, simulator settings), and it stops after 90 minutes so that
+CI ends within 120. The response, distortion, current and start-up benches run the damped trapezoidal rule. The
+2.5 s a clock and the 45 minutes are listed in signoff/pending.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make demo` | runs the filter at tt: the 2 and 4 kHz gains, and the test-mode oscillation with its code (the oscillation bench takes about an hour) |
+| `make demo` | runs the filter at tt: the 2 and 4 kHz gains, and the test-mode oscillation with its code (the oscillation bench takes about 75 minutes) |
 | `make check` | the test command: builds the layout and its reduced extraction, runs pytest and the layout rule script, then `signoff run` on each configuration in signoff/, all at once |
 | `make counter-bench` | the period counter's self-checking testbench in Icarus |
 | `make flow` | the period counter through the stock OpenROAD flow, with slack at the slow and fast corners |
