@@ -64,9 +64,10 @@ labels the rows "on the schematic". The counter rows come from the logic simulat
 
 The test-mode rows are measured at all three corners: eight periods of 35 clocks at tt and ss_cold (3657.14 Hz
 against the model's 3657.14 Hz) and of 36 then seven of 35 clocks at ff_hot (-0.36 %), with code 280, 280 and 281
-equal to the counted clocks and no stray CMP edge. The run at ss_cold went through since the test-mode benches
-carry a timestep guard (design notes, simulator settings); without it ngspice stopped there with "timestep too
-small" at clock 21.5 (the CI runs of c05e8a3 and 15d5a71). The run ended SIGNOFF FAIL only because these two rows
+equal to the counted clocks and no stray CMP edge. The run at ss_cold went through with the timestep guard that
+the test-mode benches now carry (design notes, simulator settings); without it ngspice stopped there with
+"timestep too small" at clock 21.5 (the CI runs of c05e8a3 and 15d5a71). One run a corner does not show that the
+guard prevents every such stop. The run ended SIGNOFF FAIL only because these two rows
 were still listed in signoff/pending, from which they are removed since; the model row is the one row left
 unmeasured. The integrators configuration in the same run ended SIGNOFF PASS: DRC, LVS, extraction and the step
 row at every corner.
