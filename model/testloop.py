@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .nonideal import ChargeTransfer
+
 
 @dataclass(frozen=True)
 class LoopState:
@@ -25,9 +27,12 @@ class LoopRun:
         return np.flatnonzero(np.diff(decisions) == 1)
 
 
-def simulate(caps, vref, offset=0.0, clocks=4000, start=LoopState(0.0, 0.0, False), hold=0):
+def simulate(caps, vref, offset=0.0, clocks=4000, start=LoopState(0.0, 0.0, False), hold=0, amplifiers=None):
     """Test-mode loop: CQ = CQa and the input is +Vref or -Vref as steered by the delayed decision. The first
-    hold decisions keep the start's decision, as the counter's start hold keeps the comparator cleared."""
+    hold decisions keep the start's decision, as the counter's start hold keeps the comparator cleared.
+    amplifiers, a pair of nonideal.Amplifier for INT1 and INT2, makes both integrators charge transfers."""
+    if amplifiers is not None:
+        return _simulate_nonideal(caps, vref, offset, clocks, start, hold, amplifiers)
     cin, c1, c2, cqa = caps["cin"], caps["c1"], caps["c2"], caps["cqa"]
     a3 = caps["c3"] / caps["c4"]
     v1_out, v2_out, cmp_out = np.empty(clocks), np.empty(clocks), np.empty(clocks, dtype=bool)
@@ -40,6 +45,36 @@ def simulate(caps, vref, offset=0.0, clocks=4000, start=LoopState(0.0, 0.0, Fals
         v2 = v2 + a3 * v1
         decision = start.cmp if n < hold else v1 > offset
         v1 = v1 + (cin * u - c1 * v2 - cqa * v1) / c2
+        held = decision
+        v1_out[n], v2_out[n], cmp_out[n] = v1, v2, decision
+
+    return LoopRun(v1_out, v2_out, cmp_out, states)
+
+
+def _simulate_nonideal(caps, vref, offset, clocks, start, hold, amplifiers):
+    cin, c1, c2, cqa = caps["cin"], caps["c1"], caps["c2"], caps["cqa"]
+    a3 = caps["c3"] / caps["c4"]
+    one, two = (ChargeTransfer.from_amplifier(caps, index, amplifier, test=True)
+                for index, amplifier in zip((1, 2), amplifiers))
+    v1_out, v2_out, cmp_out = np.empty(clocks), np.empty(clocks), np.empty(clocks, dtype=bool)
+    states = []
+    v1, v2, held = start.v1, start.v2, start.cmp
+    v1_sampled = v1
+
+    for n in range(clocks):
+        states.append(LoopState(v1, v2, held))
+        u = vref if held else -vref
+
+        # P1: INT2 takes C3's sample of V1, C1 samples V2 at the end of the phase
+        step = two.pole * v2 + two.gain * a3 * v1_sampled - v2
+        v2_sampled = v2 + (1 - two.settling) * step
+        v2 = v2 + (1 - two.lost) * step
+        decision = start.cmp if n < hold else v1 > offset
+
+        # P2: INT1 integrates, C3 samples V1 at the end of the phase
+        step = one.pole * v1 + one.gain * (cin * u - c1 * v2_sampled - cqa * v1) / c2 - v1
+        v1_sampled = v1 + (1 - one.settling) * step
+        v1 = v1 + (1 - one.lost) * step
         held = decision
         v1_out[n], v2_out[n], cmp_out[n] = v1, v2, decision
 
@@ -78,8 +113,8 @@ class LimitCycle:
         return 0.5 * (tail.max() - tail.min())
 
 
-def limit_cycle(caps, vref, offset=0.0, clocks=4000, start=LoopState(0.0, 0.0, False), hold=0):
-    run = simulate(caps, vref, offset, clocks, start, hold)
+def limit_cycle(caps, vref, offset=0.0, clocks=4000, start=LoopState(0.0, 0.0, False), hold=0, amplifiers=None):
+    run = simulate(caps, vref, offset, clocks, start, hold, amplifiers)
     length = find_period(run)
     if length is None:
         raise RuntimeError("test loop reached no periodic limit cycle")
