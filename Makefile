@@ -9,6 +9,7 @@ all: build
 include mk/counter.mk
 include mk/flow.mk
 include mk/layout.mk
+include mk/model.mk
 
 build: build/period_counter.vvp layout reduced
 
