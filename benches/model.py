@@ -1,5 +1,6 @@
 """The model's 4 kHz gain against a 4 kHz tone through the transistors, with the OTAs characterised at the corner."""
 
+import importlib
 import math
 import os
 import subprocess
@@ -303,13 +304,10 @@ def settling_error_db(caps):
     return read - biquad.gain_db(TONE_HZ)[()]
 
 
-def model_gain(caps, amplifiers):
-    # Imported here, so that the decks and the readings can be tested without the non-ideal model.
-    from model.nonideal import Amplifier, gain_db
-
-    int1, int2 = (Amplifier(figures["dc_gain"], figures["gbw_hz"], figures["beta"], figures["slew_v_per_s"],
+def model_gain(nonideal, caps, amplifiers):
+    int1, int2 = (nonideal.Amplifier(figures["dc_gain"], figures["gbw_hz"], figures["beta"], figures["slew_v_per_s"],
                             figures["settle_s"]) for figures in (amplifiers["1a"], amplifiers["2a"]))
-    return float(gain_db(caps, CLOCK_HZ, TONE_HZ, int1, int2))
+    return float(nonideal.gain_db(caps, CLOCK_HZ, TONE_HZ, int1, int2))
 
 
 # MAIN
@@ -321,6 +319,8 @@ def environment(name):
 
 
 def run():
+    # Imported here, so that the decks and the readings can be tested without the non-ideal model.
+    nonideal = importlib.import_module("model.nonideal")
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
@@ -347,7 +347,7 @@ def run():
     for cfg, settle in settle_times(tone, vdd).items():
         amplifiers[cfg]["settle_s"] = settle
     transistors = transistor_gain(tone)
-    model = model_gain(caps, amplifiers)
+    model = model_gain(nonideal, caps, amplifiers)
 
     lines = [
         wrdata.figure("gain_4k_error_db", model - transistors),

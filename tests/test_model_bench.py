@@ -1,4 +1,6 @@
 import math
+import sys
+import types
 
 import numpy as np
 import pytest
@@ -205,6 +207,7 @@ def test_failed_runs_fail(tmp_path):
 
 
 def test_bench_without_its_environment_exits_non_zero(monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "model.nonideal", types.ModuleType("model.nonideal"))
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
