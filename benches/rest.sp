@@ -11,15 +11,12 @@
 
 xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad_offset
 
-* Gear integration with a 0.3 fC charge tolerance. The StrongARM latch regenerates within a fraction of a
-* nanosecond, and a step of 2 to 3 ns spans the rise of CKC: the trapezoidal rule, damped or not, then lands on the
-* regenerated state of the wrong sign (7 to 16 of some 30 decisions wrong in 40 clocks at tt and ff_hot), where
-* gear shrinks the error and the input sets the sign. With 3 fC gear took 40 % fewer iterations and decided every
-* case right over 40 clocks at each corner, but over 390 clocks at ff_hot it stored 3 of 377 decisions wrong and
-* gave 2 stray CMP edges; with 10 fC it stopped on "timestep too small" at ss_cold and ff_hot (design notes,
-* simulator settings). KLU, because factoring the matrix of the extracted integrators took a seventh of the run
-* with the default solver.
-.option method=gear chgtol=3e-16 klu
+* The harness's trapezoidal rule, with the timestep guard of test_mode.inc across the latch's regeneration and
+* the logic edges. Without the guard a step of 2 to 3 ns spanned the rise of CKC and the latch regenerated the
+* wrong way, and gear integration needed a 0.3 fC charge tolerance and twice the iterations to decide right
+* (design notes, simulator settings). KLU, because factoring the matrix of the extracted integrators took a
+* seventh of the run with the default solver.
+.option klu
 
 .tran 0.2u {390/fs}
 

@@ -17,40 +17,32 @@ rinn src inn 10k
 
 * TIMESTEP GUARD
 * Sources that drive only a resistor each. The corners of their pulses are breakpoints, where ngspice lands a
-* timepoint and restarts with a short first-order step: every 2.5 ns from 10 to 80 ns after each CLK fall (rise
-* of CKC, the decision store, the end of the comparator's window, the start of phase 2) and from 40 to 100 ns
-* after each CLK rise (the start of phase 1). Without them a step of 2 to 5 ns spanned the logic edges at the
-* end of the comparator's window, after which Newton's iteration failed at every retry and the run stopped with
-* "timestep too small" (the CI runs at ss_cold, and 12 of 16 stops in the simulator-settings study). With them
-* 40 clocks at each corner ran through at the same cost, 3.4 iterations a timepoint against 3.9 to 7.8 without,
-* and the run at ss_cold passed the CI's stop at clock 21.5 (design notes, simulator settings). They are a
-* simulator control, not a load: each pulse source sees 1 MOhm to ground and nothing else.
-vguardf1 guardf1 0 pulse(0 1 {0.5/fs+10n} 2.5n 2.5n 2.5n {1/fs})
-vguardf2 guardf2 0 pulse(0 1 {0.5/fs+20n} 2.5n 2.5n 2.5n {1/fs})
-vguardf3 guardf3 0 pulse(0 1 {0.5/fs+30n} 2.5n 2.5n 2.5n {1/fs})
-vguardf4 guardf4 0 pulse(0 1 {0.5/fs+40n} 2.5n 2.5n 2.5n {1/fs})
-vguardf5 guardf5 0 pulse(0 1 {0.5/fs+50n} 2.5n 2.5n 2.5n {1/fs})
-vguardf6 guardf6 0 pulse(0 1 {0.5/fs+60n} 2.5n 2.5n 2.5n {1/fs})
-vguardf7 guardf7 0 pulse(0 1 {0.5/fs+70n} 2.5n 2.5n 2.5n {1/fs})
-vguardr1 guardr1 0 pulse(0 1 40n 2.5n 2.5n 2.5n {1/fs})
-vguardr2 guardr2 0 pulse(0 1 50n 2.5n 2.5n 2.5n {1/fs})
-vguardr3 guardr3 0 pulse(0 1 60n 2.5n 2.5n 2.5n {1/fs})
-vguardr4 guardr4 0 pulse(0 1 70n 2.5n 2.5n 2.5n {1/fs})
-vguardr5 guardr5 0 pulse(0 1 80n 2.5n 2.5n 2.5n {1/fs})
-vguardr6 guardr6 0 pulse(0 1 90n 2.5n 2.5n 2.5n {1/fs})
-rguardf1 guardf1 0 1meg
-rguardf2 guardf2 0 1meg
-rguardf3 guardf3 0 1meg
-rguardf4 guardf4 0 1meg
-rguardf5 guardf5 0 1meg
-rguardf6 guardf6 0 1meg
-rguardf7 guardf7 0 1meg
-rguardr1 guardr1 0 1meg
-rguardr2 guardr2 0 1meg
-rguardr3 guardr3 0 1meg
-rguardr4 guardr4 0 1meg
-rguardr5 guardr5 0 1meg
-rguardr6 guardr6 0 1meg
+* timepoint and restarts with a first step of a tenth of the gap to the next one. Every 1 ns from 12 to 31 ns
+* after each CLK fall, across the rise of CKC (16 to 21 ns) and the latch's regeneration, the steps stay below
+* the 0.3 ns regeneration time constant. Without this the trapezoidal rule took one step of 2 to 3 ns across
+* the regeneration and returned the growing mode with its sign reversed (2 to 16 of some 30 decisions stored
+* wrong in 40 clocks). Every 5 ns from 40 to 70 ns after each CLK fall (the window delay's output and the fall
+* of CKC) and from 80 to 95 ns after each CLK rise (the start of phase 1), because a step across those edges
+* was followed by Newton's iteration failing at every retry ("timestep too small" at ss_cold). With both, 390
+* clocks at tt, ss_cold and ff_hot stored every decision right at about 2,000 Newton iterations a clock, against
+* 4,500 under gear at 0.3 fC (design notes, simulator settings). They are a simulator control, not a load: each
+* pulse source sees 1 MOhm to ground and nothing else.
+vlatch1 latch1 0 pulse(0 1 {0.5/fs+12n} 1n 1n 1n {1/fs})
+vlatch2 latch2 0 pulse(0 1 {0.5/fs+16n} 1n 1n 1n {1/fs})
+vlatch3 latch3 0 pulse(0 1 {0.5/fs+20n} 1n 1n 1n {1/fs})
+vlatch4 latch4 0 pulse(0 1 {0.5/fs+24n} 1n 1n 1n {1/fs})
+vlatch5 latch5 0 pulse(0 1 {0.5/fs+28n} 1n 1n 1n {1/fs})
+vwindow1 window1 0 pulse(0 1 {0.5/fs+40n} 5n 5n 5n {1/fs})
+vwindow2 window2 0 pulse(0 1 {0.5/fs+55n} 5n 5n 5n {1/fs})
+vphase1 phase1 0 pulse(0 1 80n 5n 5n 5n {1/fs})
+rlatch1 latch1 0 1meg
+rlatch2 latch2 0 1meg
+rlatch3 latch3 0 1meg
+rlatch4 latch4 0 1meg
+rlatch5 latch5 0 1meg
+rwindow1 window1 0 1meg
+rwindow2 window2 0 1meg
+rphase1 phase1 0 1meg
 
 .save v(vdd) v(cmp) v(hold) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .save v(code8) v(code9) v(xdut.cks) v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)

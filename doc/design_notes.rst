@@ -392,11 +392,41 @@ Simulator settings of the whole circuit
   runs of c05e8a3 and 15d5a71 went through 30 clocks with a guard from 35 to 72.5 ns alone, at 3.7 iterations a
   timepoint against 7.8 without. With both windows, 40 clocks at tt, ss_cold and ff_hot took 4,560, 4,730 and
   4,380 iterations a clock at 3.4 a timepoint, with every decision right. With gear at 3 fC and the same guard
-  the run at ss_cold still stopped, at clock 32.5, 28 ns after the CLK fall. The test-mode benches carry the
-  guard and keep gear at 0.3 fC. In the CI run of 1f07663 the oscillation bench went through at all three
+  the run at ss_cold still stopped, at clock 32.5, 28 ns after the CLK fall. The test-mode benches then
+  carried the guard with gear at 0.3 fC. In the CI run of 1f07663 the oscillation bench went through at all three
   corners with the guard: eight periods of 35 clocks at tt and ss_cold, 36 and seven of 35 at ff_hot, codes equal
   to the counted clocks and no stray CMP edge, in 76, 78 and 74 minutes; tt and ff_hot gave the same figures as
   without the guard.
+- Breakpoints across the latch's regeneration. The trapezoidal rule's wrong decisions came from one step of 2 to
+  3 ns across the rise of CKC, so breakpoints were put across that rise alone, where each one restarts the
+  rule with a first step of a tenth of the gap to the next. Measured on 40 clocks from rest on the netlist of
+  commit 8dba76a (reduced extraction), the harness's trapezoidal rule (1 fC, xmu 0.4) and KLU, one run a
+  corner with ``signoff sim ... --samples 0`` and seven runs sharing the cores:
+
+  =====================================================  ==========================  ===============  ==========
+  Breakpoints                                            iterations a clock          wrong decisions  Note
+                                                         (tt, ss_cold, ff_hot)
+  =====================================================  ==========================  ===============  ==========
+  every 2.5 ns, 10 to 80 ns after CLK fall, 40 to 100    2,359 (ss_cold only)        0 of 31
+  ns after CLK rise (the guard of the gear runs)
+  same, and every 0.5 ns from 12 to 30 ns after CLK      2,704, 2,708, 2,694         0
+  fall
+  same, every 1 ns from 12 to 31 ns                      2,516, 2,539, 2,510         0
+  every 1 ns from 12 to 31 ns alone                      1,749, stopped, 1,778       0                stopped at
+                                                                                                      clock 11.5
+  every 1 ns from 12 to 31 ns, and every 5 ns from 10    2,246, 2,325, 2,242         0
+  to 85 and 40 to 105 ns
+  every 1 ns from 12 to 31 ns, every 5 ns from 40 to     1,925, 2,101, 1,932         0
+  70 ns after CLK fall and 80 to 95 ns after CLK rise
+  =====================================================  ==========================  ===============  ==========
+
+- The last two were run over the whole 390 clocks at the three corners. Both stored every decision right (380,
+  381 and 380 decisions with more than 1 mV on V1), with no stray CMP edge, and gave the periods and codes of the
+  gear runs: eight periods of 35 clocks and code 280 at tt and ss_cold, and 36 then seven of 35 clocks and code
+  281 at ff_hot. The last took 1,936, 2,126 and 1,943 iterations a clock, or 4.7 to 5.1 s of CPU a clock with
+  six runs and other work sharing the cores, against about 4,500 iterations under gear at 0.3 fC. The test-mode
+  benches now run the trapezoidal rule with that guard. The 2.5 s a clock, about 1,100 iterations, is still
+  missed: the trapezoidal rule with no breakpoints at all took 1,518 iterations a clock at ss_cold.
 
 Drawn integrators
 -----------------

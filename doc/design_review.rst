@@ -106,13 +106,14 @@ that shows the case, or says plainly that nothing covers it yet.
      - The current, start-up, response and distortion benches run the damped trapezoidal rule with 1 fF on
        every node (cshunt, a wire-load estimate) and a 1 fC charge tolerance; on the reduced extraction the
        response and distortion benches take 1,030 to 1,100 Newton iterations a clock against 2,740 under gear.
-       The test-mode benches need gear integration with 0.3 fC, about 4,500 iterations or 10 s a clock,
-       because every cheaper setting decided wrong or stopped (more than twenty settings measured, design notes), and
-       they carry a timestep guard of breakpoints across the logic edges after each CLK edge. The comparator's
-       offset and decision benches take 18 s and about 60 s a run instead of 175 s and 255 s. The integrators'
-       extraction is reduced to one instance for parallel units before the whole-circuit benches simulate it.
-     - README bench times and CI time. The 2.5 s a clock and the 45 minutes are missed and listed in
-       signoff/pending (ci_time) with the three attempts
+       The test-mode benches run the same rule with breakpoints every 1 ns across the rise of CKC and the
+       latch's regeneration, and every 5 ns across the later logic edges, at about 2,000 iterations a clock
+       against 4,500 under gear at 0.3 fC, which they needed before because the trapezoidal rule stored
+       decisions of the wrong sign (design notes, simulator settings). The comparator's offset and decision
+       benches take 18 s and about 60 s a run instead of 175 s and 255 s. The integrators' extraction is reduced
+       to one instance for parallel units before the whole-circuit benches simulate it.
+     - README bench times and CI time. The 2.5 s a clock is missed and listed in signoff/pending (ci_time) with
+       its attempts
    * - R15
      - At ss_cold CMP pulsed low for 17 to 19 ns at almost every decision, because the flop was clocked by the
        CKC edge that also reset the latch.
