@@ -52,6 +52,20 @@ module period_counter_tb;
       failed++;
     end
 
+  // Outputs are also checked 1 ps after every change, because an unknown value that comes and goes between two
+  // falling edges of clk would pass the check above. The delay lets hold, which follows its flop through an
+  // assignment, settle in the same time step as code and done.
+  always @(check_x, code, done, hold) begin
+    #1ps;
+    if (check_x && ($isunknown(code) || $isunknown(done) || $isunknown(hold))) begin
+      if (unknown_count < 5)
+        $display("FAIL unknown output change at %0.3f us: code %b done %b hold %b", $realtime / 1000.0, code, done,
+                 hold);
+      unknown_count++;
+      failed++;
+    end
+  end
+
   // STIMULUS
   task automatic check(input string name, input bit condition);
     if (condition) passed++;
@@ -119,15 +133,19 @@ module period_counter_tb;
     check("model pattern read", pattern_length > 0);
 
     // reset holds outputs clear
-    // The clear is asserted after time zero because a flop that starts cleared never sees its edge.
+    // The clear is asserted after time zero because a flop that starts cleared never sees its edge. Outputs are
+    // checked for unknown values from 1 ns after the clear, for the rest of the run.
     #100;
+    check("unknown outputs before the first reset", $isunknown(code) && $isunknown(done) && $isunknown(hold));
     rst_n = 1'b0;
-    #100;
+    #1;
+    check_x = 1'b1;
+    check("reset clears at once", code == 0 && done == 0 && hold == 1);
+    #99;
     test = 1'b0;
     clocks(4);
     check("reset clears", code == 0 && done == 0 && hold == 1);
     rst_n = 1'b1;
-    check_x = 1'b1;
     clocks(2);
     check("idle with test low", code == 0 && done == 0 && hold == 1);
 
