@@ -28,7 +28,7 @@ if ! (cd "$WORK" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/conf
 fi
 echo "flow took $(($(date +%s) - start)) s on $CORES cores"
 
-for file in 6_final.odb 6_final.spef 6_final.gds; do
+for file in 6_final.odb 6_final.spef 6_final.gds 6_final.v; do
     if [ ! -s "$RESULTS/$file" ]; then
         echo "error: the flow left no $RESULTS/$file" >&2
         exit 1
@@ -63,3 +63,15 @@ fi
 # FIGURES
 python3 flow/flow_figures.py --timing "$WORK/timing/slow.rpt" "$WORK/timing/fast.rpt" \
     --drc "$WORK/timing/final_drc.rpt" --layout "$WORK/timing/layout.rpt"
+
+# NETLIST FOR THE ANALOG BENCHES
+# The current bench simulates circuit/period_counter.spice, so the run fails when that file is not what the
+# fresh netlist gives. `make counter-netlist` copies the fresh one after a run.
+CELLS=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell
+python3 flow/netlist_spice.py "$RESULTS/6_final.v" --cells "$CELLS/spice/sg13g2_stdcell.spice" \
+    --liberty "$CELLS/lib/sg13g2_stdcell_typ_1p20V_25C.lib" --out "$WORK/period_counter.spice"
+if ! cmp -s "$WORK/period_counter.spice" circuit/period_counter.spice; then
+    diff circuit/period_counter.spice "$WORK/period_counter.spice" | head -n 20 >&2
+    echo "error: circuit/period_counter.spice differs from $WORK/period_counter.spice" >&2
+    exit 1
+fi
