@@ -1,4 +1,4 @@
-* current: average supply current over 0.2 ms of normal operation, inputs at VCM
+* current: average supply current over 0.2 ms of normal operation with the period counter, inputs at VCM
 
 .include ../circuit/ota.sp
 .include ../circuit/cmfb.sp
@@ -7,6 +7,7 @@
 .include ../circuit/bias.sp
 .include ../circuit/comparator.sp
 .include ../circuit/biquad.sp
+.include ../circuit/period_counter.spice
 .include harness.inc
 .include initial.inc
 
@@ -16,9 +17,13 @@ vsrc src 0 {vdd/2}
 rinp src inp 10k
 rinn src inn 10k
 
-* HOLD is high in normal mode, as the counter's output is while TEST is low.
-rhold vdd hold 1k
 xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
+
+* PERIOD COUNTER
+* The routed counter as the kit's standard cells, on the macro's clock, with rst_n high and TEST low, so it is
+* cleared and holds HOLD high. Its leakage and the clock gate's switching on CLK are in the figure.
+xcounter vdd 0 clk cmp done hold vdd test code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ period_counter
 
 .save i(vdd) v(outp) v(outn)
 .tran 0.2u 0.3m
