@@ -180,6 +180,15 @@ Period counter
   chain now holds cmp inverted and clears to zero.
 - The first testbench missed a synchroniser cleared to the wrong level and a one-flop synchroniser. A case with
   cmp high when test rises, followed by unequal periods, and an exact latency check were added.
+- The current bench holds the routed counter as the kit's standard cells (circuit/period_counter.spice, typed
+  out of the flow's final netlist by flow/netlist_spice.py, 234 cells and 2,788 transistors). The clock-tree
+  dummy loads leave their outputs open, so the script accepts an open output pin and fails on an open input. At
+  tt the supply current went from 14.21 to 14.28 uA (schematic, ``signoff sim ... current --corner tt``), and
+  the bench's CPU from 93 to 836 s at almost the same iteration count, because every iteration now evaluates
+  the counter's transistors. The flow bench fails when the committed netlist is not what its fresh run gives,
+  so a changed RTL cannot leave a stale netlist behind; ``make counter-netlist`` copies the fresh one.
+- The planted logic fault (tests/faults/counter_first_stage.patch) takes the edge detector from the
+  synchroniser's first stage. Every interval stays the same, so only the testbench's latency check sees it.
 
 Decision store
 --------------
