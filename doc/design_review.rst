@@ -60,7 +60,7 @@ that shows the case, or says plainly that nothing covers it yet.
      - GBW was set at ss_cold, but a weak-inversion pair on a fixed reference is slowest at ff_hot.
      - costs margin
      - GBW at least 0.5 MHz at ff_hot, slew at least 0.05 V/us, first-stage tail at most 0.5 uA.
-     - stability (GBW printed), benches/ota_char.sp
+     - stability (GBW printed), model bench (slew of each OTA in its integrating load; tt in CI)
    * - R9
      - supply_current leaves out the counter, whose flops are clocked in normal mode.
      - the figure is not what the row names

@@ -11,15 +11,16 @@ from .nonideal import Amplifier, feedback_factor, settle_time
 #   --samples 0). The DC gain is 66.5 dB in all four phase configurations. GBW is taken with each OTA's load
 #   in its integrating phase (OTA1 in p2, OTA2 in p1), where the differential margins are 81.8 and 84.0 deg, so
 #   a single-pole settling model holds.
-# - Slew: benches/ota_char.sp, the mean slope over the middle 0.3 V of a 0.5 V differential step in the OTA1
-#   integrating load, which is a lower bound of the slew rate.
+# - Slew: model bench at tt (signoff sim signoff/biquad.toml model --corner tt --samples 0, commit 7ce156f), the
+#   slower edge of a 0.5 V differential output step between 30 and 70 % of the swing: 0.434 V/us for OTA1 in
+#   p2 and 0.481 V/us for OTA2 in p1. The same run gave the DC gain and GBW below within 0.01 dB and 1 %.
 # - Non-overlap: clkgen_timing bench of benches/blocks/crossings.toml at tt.
 # - Input capacitance: an .ac of the OTA alone with its outputs held at VCM, 0.20 to 0.22 pF a side from
 #   550 kHz down to 100 kHz. That deck is not one of the project's benches.
 DC_GAIN_DB = 66.5
 GBW_HZ = {1: 0.663e6, 2: 0.708e6}
 PHASE_MARGIN_DEG = {1: 81.8, 2: 84.0}
-SLEW_V_PER_S = 0.37e6
+SLEW_V_PER_S = 0.434e6
 NONOVERLAP_S = 52.8e-9
 INPUT_CAPACITANCE_F = 0.20e-12
 TEMPERATURE_C = 27.0

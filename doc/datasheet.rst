@@ -1,0 +1,180 @@
+belwood-biquad datasheet
+========================
+
+belwood-biquad is a fully differential switched-capacitor lowpass biquad on IHP SG13G2. It has a 4 kHz
+Butterworth corner at a 128 kHz clock, draws about 14 uA from 1.2 V and band-limits a voice or sensor channel
+ahead of a 16 kS/s ADC, whose sampling capacitor it drives. An off-chip RC removes the images near the clock.
+
+A production test needs only a logic tester. With TEST high the filter becomes an oscillator near its corner
+frequency, and the period counter returns the length of eight oscillation periods in clock cycles.
+
+Figures are labelled by their source: the Python model, the schematic (clock generator, bias, comparator and
+the whole-circuit harness, with wire-load estimates) or the extracted layout (both integrators, from their drawn
+layout). Transistor figures come from the CI run of commit 1f07663 (`signoff run signoff/biquad.toml`, clean
+clone, 2026-12-25) unless another run is named.
+
+Block diagram
+-------------
+
+::
+
+                   +----------------- C1 (V2 back into INT1) ------------------+
+                   v                                                           |
+   INP/INN --> Cin --> [ INT1: OTA, C2, CMFB ] --> V1 --> C3 --> [ INT2: OTA, C4, CMFB ] --> OUTP/OUTN
+   VREFP/N (test) ^           ^                     |                                        (to the ADC)
+                              +-- CQa + CQb <-------+   (CQb parked in test)
+                                                    +--> comparator --> CMP --> period_counter --> CODE, DONE
+   CLK --> clkgen (p1, p1e, p2, p2e)     IBIAS --> bias (mirrors, VREFP/VREFN)     VCM --> every block
+
+Both integrators are parasitic-insensitive bottom-plate LDI integrators with early and late phases. INT1
+samples on p1 and integrates on p2, and INT2 samples V1 on p2 and integrates on p1. Each OTA is a fully
+differential two-stage Miller amplifier with switched-capacitor common-mode feedback.
+
+Pins
+----
+
+Analog macro ``biquad``:
+
+========  =========  =========================================================================
+Pin       Direction  Function
+========  =========  =========================================================================
+VDD, VSS  supply     1.08 to 1.32 V
+INP, INN  input      differential input, common mode at VCM
+OUTP      output     lowpass output, settled in p2, where the ADC samples it
+OUTN      output     complement of OUTP
+VCM       input      common-mode reference, VDD/2 from the system
+IBIAS     input      1 uA reference current, sunk by the macro
+CLK       input      128 kHz clock, 50 % duty, high in p1
+TEST      input      high selects test mode
+HOLD      input      from the period counter, high keeps the comparator's decision cleared
+CMP       output     comparator decision, to the period counter
+========  =========  =========================================================================
+
+Period counter ``period_counter`` (sg13g2_stdcell, 140 um by 140 um):
+
+===========  =========  ===================================================================
+Pin          Direction  Function
+===========  =========  ===================================================================
+clk          input      CLK
+rst_n        input      asynchronous reset, low active
+test         input      TEST; low gates the counter's clock off and clears it
+cmp          input      CMP of the macro
+hold         output     high for the first 8 clocks after test rises, to HOLD of the macro
+code[9:0]    output     clock cycles over eight periods of cmp, 1023 when no oscillation
+done         output     code is valid
+===========  =========  ===================================================================
+
+Transfer function
+-----------------
+
+The capacitors are arrays of a 100 fF cap_cmim unit: Cin = C1 = C3 = 9, C2 = C4 = 49, CQa = 2 and CQb = 10
+units. With V2 read at the end of p2, the transfer function from the drawn ratios is
+
+.. math::
+
+   H(z) = \frac{V_2}{V_{in}} = \frac{0.033736\, z^{-1}}{1 - 1.721366\, z^{-1} + 0.755102\, z^{-2}}
+
+with a DC gain of Cin/C1 = 0 dB, f0 = 4013.9 Hz and Q = 0.701 (model). The numerator is
+(C3/C4)(Cin/C2), and the denominator is 1 - (2 - q - k1 k3) z^-1 + (1 - q) z^-2 with k1 = C1/C2, k3 = C3/C4
+and q = (CQa + CQb)/C2.
+
+.. image:: response.png
+
+The lines come from the model (doc/plots.py), with ideal OTAs and with the typical OTA figures at tt
+(model/typical.py). The points are the response bench on transistors, with the extracted integrators.
+
+==================  ==============  ==============  ==============  ==============  =============
+Figure              Model (ideal)   tt              ss_cold         ff_hot          Limit
+==================  ==============  ==============  ==============  ==============  =============
+Gain at 2 kHz (dB)  -0.286          -0.309          -0.307          -0.309          -0.76 to 0.24
+Gain at 4 kHz (dB)  -3.023          -3.049          -3.045          -3.050
+Gain step (dB)      -2.737          -2.741          -2.738          -2.742          -3.25 to -2.25
+==================  ==============  ==============  ==============  ==============  =============
+
+The model bench characterises each OTA in its integrating phase at the corner (schematic) and runs the
+non-ideal model with those figures against its own 4 kHz run of the whole circuit (extracted integrators). Its
+row is held at tt in CI. The runs below are ``signoff sim signoff/biquad.toml model --corner C --samples 0`` on
+commit 7ce156f, outside CI:
+
+==========================================  =============  =============  =============
+Model bench                                 tt             ss_cold        ff_hot
+==========================================  =============  =============  =============
+OTA DC gain (dB)                            66.5           67.4           66.4
+GBW, OTA1 in p2 / OTA2 in p1 (MHz)          0.66 / 0.71    0.85 / 0.96    0.60 / 0.64
+Feedback factor, OTA1 / OTA2                0.603 / 0.812  0.604 / 0.814  0.601 / 0.809
+Slew, OTA1 / OTA2 (V/us)                    0.43 / 0.48    0.34 / 0.37    0.52 / 0.57
+4 kHz gain, model (dB)                      -3.040         -3.038         -3.040
+4 kHz gain, transistors (dB)                -3.051         -3.047         -3.052
+Model minus transistors (dB, limit 0.3)     0.011          0.008          0.012
+==========================================  =============  =============  =============
+
+Over eight fixed-seed mismatch samples at tt the gain step lies between -2.752 and -2.734 dB (mean and 3 sigma),
+and the sigma of the 4 kHz gain is 0.004 dB.
+
+Production test
+---------------
+
+#. Hold rst_n high, run CLK and keep the inputs at VCM.
+#. Raise TEST. CQb is parked, so Q rises to about 4.5, and Cin takes VREFP or VREFN as the comparator steers it.
+   The counter holds the comparator's decision cleared for 8 clocks, so the loop always starts from a long input
+   step.
+#. Wait for done, which rises after two oscillation periods are let pass and eight more are counted (about 380
+   clocks, 3 ms).
+#. Read code.
+
+The model gives a design frequency of 3657.1 Hz (35 clocks a period) and an expected code of 280 from the drawn
+ratios, with the first rise of cmp 18 clocks after TEST rises. With the OTA figures of the model bench at each
+corner and the nominal 30 mV between VREFP and VREFN, its sampled loop gives the same 35 clocks and code 280 at
+tt, ss_cold and ff_hot. The specification holds the frequency within 2 %
+of the design value, which puts a good part's code between 275 and 285. Code 1023 means that the part did not
+oscillate or that an edge of cmp was missing for 1023 clocks.
+
+=========================  =============  =============  =============
+Test mode, transistors     tt             ss_cold        ff_hot
+=========================  =============  =============  =============
+Expected code (model)      280            280            280
+Code returned              280            280            281
+Periods (clocks)           8 x 35         8 x 35         36, 7 x 35
+Frequency error (%)        0.00           0.00           -0.36
+=========================  =============  =============  =============
+
+Characteristics
+---------------
+
+At tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case
+passives). The comparator offset is the bound of mean plus or minus 3 sigma farthest from zero over 20
+fixed-seed mismatch samples a corner. The noise is an estimate: ngspice has no periodic noise analysis, so each OTA runs through .noise in
+each phase configuration, and the model folds it and adds the kT/C of every switched branch (schematic).
+
+==============================================  ========  ========  ========  ===========  ==========
+Figure                                          tt        ss_cold   ff_hot    Limit        Source
+==============================================  ========  ========  ========  ===========  ==========
+Supply current, whole circuit (uA)              14.21                         20           schematic
+THD at 2 kHz, 0.54 Vpp differential (dBc)       -69.90    -69.95    -70.08    -55          extracted
+Output noise, 100 Hz to 4 kHz (uVrms)           110.8     94.6      129.2     150          estimate
+Differential phase margin, least (deg)          81.5      91.6      71.1      60           schematic
+Common-mode phase margin, least (deg)           91.6      96.3      86.6      45           schematic
+First-stage common-mode loop margin (deg)       70.7      73.9      67.6      45           schematic
+Start-up from the supply ramp (us)              53.2      41.5      53.3      200          schematic
+Comparator offset, mean and 3 sigma (mV)        5.9       5.4       7.3       10           schematic
+==============================================  ========  ========  ========  ===========  ==========
+
+The supply current holds the bias reference's 1 uA. It does not yet hold the period counter's transistors,
+whose clock is gated off in normal mode. The phase margins are the least over every phase configuration (OTA1 in
+p2, OTA2 in p1, OTA2 in p2 holding V2 into the ADC's 2 pF, OTA1 holding V1).
+
+The noise estimate at tt splits into kT/C of the switched branches, OTA thermal noise and flicker noise as in the
+model's spectrum below (typical OTA figures of the noise bench at tt). The budget for the 150 uV limit is about
+95 uV of OTA thermal noise, 80 uV of kT/C and 60 uV of flicker noise.
+
+.. image:: noise.png
+
+Area
+----
+
+The two integrators are drawn with their OTAs, CMFBs, switches and common-centroid capacitor arrays:
+0.443 mm2 for INT1 (int_bp) and 0.285 mm2 for INT2 (int_lp), most of it in the 6 pF Miller capacitors and the
+wiring channels. They pass DRC and LVS in the integrators configuration. The clock generator, bias and
+comparator are not drawn yet. The routed period counter takes a 140 um by 140 um die.
+
+.. image:: integrators_layout.png

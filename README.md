@@ -105,16 +105,18 @@ CI ends within 120. The response, distortion, current and start-up benches run t
 
 | command | what it does |
 |---|---|
-| `make demo` | runs the filter at tt: the 2 and 4 kHz gains, and the test-mode oscillation with its code (the oscillation bench takes about 75 minutes) |
+| `make demo` | runs the filter at tt: the 2 and 4 kHz gains, and the test-mode oscillation with its code (the oscillation bench takes about 30 minutes) |
 | `make check` | the test command: builds the layout and its reduced extraction, runs pytest and the layout rule script, then `signoff run` on each configuration in signoff/, all at once |
 | `make counter-bench` | the period counter's self-checking testbench in Icarus |
 | `make flow` | the period counter through the stock OpenROAD flow, with slack at the slow and fast corners |
-| `make start-from-rest` | the oscillation bench at tt with -10, 0 and +10 mV ahead of the comparator, outside CI (about an hour a run) |
+| `make start-from-rest` | the oscillation bench at tt with -10, 0 and +10 mV ahead of the comparator, outside CI (about 30 minutes a run) |
 | `make layout` | draws both integrators into build/layout with the kit's PCells |
 | `make check-layout` | our own measurement of LU.b and the wide-metal spacing rules on the drawn integrators |
 | `make reduced` | extracts both integrators and merges their parallel transistor units for the whole-circuit benches (build/reduced) |
 | `make crossings` | each block bench at ss_cold, ff_hot with 1.08 V, ss MOS with bcs passives and ff MOS with wcs passives, through benches/blocks/crossings.toml, outside CI (about an hour) |
 | `python3 -m model` | the model's design figures: gains, f0, Q, design test frequency and expected code |
+| `make model-records` | the model's records too long for CI, into build/model: the response from 10 Hz to fs/2, THD against output swing and the noise spectrum, each a table and a plot (needs matplotlib) |
+| `python3 doc/plots.py` | the datasheet's response and noise plots (needs matplotlib) |
 
 `signoff` is a tool that this project needs: it judges the benches, the model and the counter against the
 specification's locked limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -122,7 +124,7 @@ miss is on the list in signoff/pending.
 
 The checks need ngspice 45 with the IHP SG13G2 models and its OSDI devices in $PDK_ROOT, KLayout with the kit's
 PCells, Icarus Verilog 13,
-OpenROAD-flow-scripts in $FLOW_HOME, Python 3.11 with numpy, scipy and pytest, and `signoff`. `.ci/run` installs
+OpenROAD-flow-scripts in $FLOW_HOME, Python 3.11 with numpy, scipy and pytest (matplotlib for the plots, which CI does not draw), and `signoff`. `.ci/run` installs
 the Python packages and the system packages that it uses.
 
 ## Layout of the project
@@ -133,9 +135,9 @@ the Python packages and the system packages that it uses.
 | layout/ | the klayout.db script that draws both integrators, the LU.b and wide-metal spacing measurement, and the reduction of their extraction |
 | benches/ | ngspice testbenches and their shared harness; block benches and the crossings configuration in benches/blocks |
 | measure/ | DFT, THD, start-up, phase-margin, period and decision-store measurements used by the benches |
-| model/ | the Python model: z-domain biquad and sampled test loop |
+| model/ | the Python model: z-domain biquad, finite OTA gain, Martin-Sedra settling, slew distortion, kT/C and folded OTA noise, and the sampled test loop |
 | rtl/ | period counter and its co-simulation wrapper |
 | flow/ | OpenROAD flow configuration and its timing script |
 | signoff/ | the signoff configuration, the copy of the locked limits and the list of open items |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet, design review, design notes, the datasheet's plots with their generator, and the layout picture |
 | tests/ | pytest tests, the counter's testbench, test inputs (tests/cases), planted faults (tests/faults) |
