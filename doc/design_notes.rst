@@ -539,3 +539,29 @@ Drawn integrators
   temporary folder under build/.
 - The kit's DRC deck does not hold the wide-metal spacing rules (a planted 0.22 um Metal5 gap passes it), so our
   own layout/rules.py is the only check of them.
+
+Model
+-----
+
+- The model's integrators are charge transfers with finite OTA gain and the Martin-Sedra settling factor of
+  their integrating phase, and slew distortion is counted from the part of each step that slews. Its records
+  (``make model-records``, typical OTA figures at tt in model/typical.py, run on commit c2e849b):
+
+  - response: f0 = 4012.6 Hz and Q = 0.7007 against 4013.9 Hz and 0.7014 with ideal OTAs, and a gain step of
+    -2.744 dB against -2.737 dB.
+  - THD against swing at 2 kHz: with the typical slew of 0.43 V/us OTA2 does not slew below about 2.8 Vpp
+    differential. At the budget's 0.05 V/us the continuous output reaches -73.6 dBc at 0.5 Vpp and -54.0 dBc at
+    2 Vpp, while the samples that the ADC takes stay below -110 dBc up to 2 Vpp.
+  - noise: 110.6 uVrms from 100 Hz to 4 kHz at the ADC (kT/C 73.8, OTA thermal 78.9, flicker 23.4), against
+    110.8 uVrms from the noise bench at tt.
+
+- The slew harmonic in "Distortion Induced by Opamp Finite Slew Rate" of the reference lecture has 8 where the
+  DFT of a held sine whose every step ends in a slew ramp gives 16, with Vo the amplitude. The model keeps 16,
+  and a test holds it to that DFT. The architecture's 0.012 V/us for -65 dBc follows from the lecture's
+  expression; by the model's count it is about 0.023 V/us, still inside the 0.05 V/us budget.
+- The model bench characterises each OTA in its integrating phase (DC gain and GBW from the loaded OTA's .ac,
+  the feedback factor as loop gain over OTA gain at 10 kHz, which holds the OTA's input capacitance, and slew as
+  the slower edge of a 0.5 V differential output step) and compares the model's 4 kHz gain with its own 4 kHz
+  run of the whole circuit, a window of one tone period after 48 clocks. The ideal model settles within 0.003 dB
+  of its steady state by then. Outside CI it gave 0.011, 0.008 and 0.012 dB at tt, ss_cold and ff_hot (commit
+  7ce156f); the row is held at tt.
