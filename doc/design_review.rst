@@ -65,8 +65,8 @@ that shows the case, or says plainly that nothing covers it yet.
      - supply_current leaves out the counter, whose flops are clocked in normal mode.
      - the figure is not what the row names
      - The counter clock is gated by test with the kit's clock-gate cell.
-     - not covered yet: the current bench runs without the counter, because the routed counter's transistor
-       netlist does not exist yet (listed in signoff/pending)
+     - current bench, which holds the routed counter as the kit's standard cells (circuit/period_counter.spice,
+       checked against the flow's fresh netlist by the flow bench)
    * - R10
      - About 1 s of CPU per clock cycle puts CI at 28 to 45 minutes.
      - breaks the CI time aim
@@ -82,17 +82,18 @@ that shows the case, or says plainly that nothing covers it yet.
      - The noise budget was quoted at tt, but ff_hot with bcs capacitors is the worst corner.
      - costs margin
      - Budget at ff_hot.
-     - noise (an estimate from .noise on each OTA plus kT/C, at every corner); the row is not met and is listed
-       in signoff/pending
+     - noise (an estimate from .noise on each OTA plus kT/C, at every corner); 129.2 uV at ff_hot in the CI run
+       of 1f07663
    * - R13
      - Capacitor area was understated, and C2 and C4 have odd unit counts.
      - costs margin (area)
      - Area restated.
-     - not covered yet: no layout exists
+     - integrators configuration (DRC, LVS and the step row of every branch on the drawn arrays); the drawn
+       cells take 0.443 and 0.285 mm2, listed in signoff/pending (layout_area)
    * - S1
      - A comparator threshold above about 19 mV keeps the test oscillation from starting from rest (V1 peaks
-       near 19 mV after the first input step and then decays). The CI bench starts on the limit cycle, where
-       such an offset does no harm.
+       near 19 mV after the first input step and then decays). The CI bench then started on the limit cycle,
+       where such an offset did no harm.
      - breaks the test on good parts
      - Comparator offset held to 10 mV at 3 sigma at every corner. The model shows a start from rest at
        +-15 mV and none at 20 mV.
