@@ -189,6 +189,10 @@ Period counter
   so a changed RTL cannot leave a stale netlist behind; ``make counter-netlist`` copies the fresh one.
 - The planted logic fault (tests/faults/counter_first_stage.patch) takes the edge detector from the
   synchroniser's first stage. Every interval stays the same, so only the testbench's latency check sees it.
+- In the CI run of cc99366 that fault was not caught: the bench script exited 1 when the testbench counted a
+  failure, so signoff read no figure from the patched copy and saw no row go from pass to fail. The script now
+  exits 0 once the testbench has run and prints the count, and exits non-zero only when it cannot compile, run
+  or read the testbench. ``make counter-bench`` checks the count itself.
 
 Decision store
 --------------
@@ -436,6 +440,11 @@ Simulator settings of the whole circuit
   six runs and other work sharing the cores, against about 4,500 iterations under gear at 0.3 fC. The test-mode
   benches now run the trapezoidal rule with that guard. The 2.5 s a clock, about 1,100 iterations, is still
   missed: the trapezoidal rule with no breakpoints at all took 1,518 iterations a clock at ss_cold.
+- In the CI run of cc99366, the first with these settings, the rows took 40 minutes, set by the oscillation bench
+  (about 38 minutes a corner with up to eight runs sharing the cores), and the planted faults 10 minutes more,
+  because the two circuit faults reran the response bench at three corners, two corners at a time. Both faults
+  also lift the 2 kHz gain out of the window of function_tt (+0.14 and about +1.1 dB against -0.01 dB at most,
+  model), a single run at tt, so they are now aimed at that row.
 
 Drawn integrators
 -----------------

@@ -11,4 +11,5 @@ build/period_counter.vvp: $(COUNTER_SOURCES)
 
 .PHONY: counter-bench
 counter-bench:
-	tests/rtl/run_period_counter.sh
+	tests/rtl/run_period_counter.sh | tee build/counter-bench.log
+	grep -qx 'failures = 0' build/counter-bench.log

@@ -12,18 +12,18 @@ MOVES_THE_MODEL = FAULTS / "branches_at_estimate.patch"
 LEAVES_THE_MODEL = FAULTS / "cqa_uncrossed.patch"
 
 
-def gain_step_window():
+def window(name):
     limits = tomllib.loads((ROOT / "signoff" / "biquad.limits.toml").read_text())
-    row = next(spec for spec in limits["spec"] if spec["name"] == "gain_step")
+    row = next(spec for spec in limits["spec"] if spec["name"] == name)
     return row["min"], row["max"]
 
 
-def model_gain_step(folder):
+def model_figure(folder, name):
     result = subprocess.run([sys.executable, "-m", "model", "--int-bp", str(folder / "circuit" / "int_bp.sp"),
                              "--int-lp", str(folder / "circuit" / "int_lp.sp")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ", 1) for line in result.stdout.splitlines() if " = " in line)
-    return float(values["gain_step_db"])
+    return float(values[name])
 
 
 def patched_copy(patch, folder):
@@ -42,15 +42,18 @@ def test_fault_is_marked_and_applies(patch):
 
 
 def test_count_fault_moves_the_model_out_of_the_window(tmp_path):
-    low, high = gain_step_window()
-    assert low <= model_gain_step(ROOT) <= high
-    moved = model_gain_step(patched_copy(MOVES_THE_MODEL, tmp_path))
-    assert not low <= moved <= high
-    assert moved > high + 0.5
+    low, high = window("function_tt")
+    assert low <= model_figure(ROOT, "gain_2k_db") <= high
+    copy = patched_copy(MOVES_THE_MODEL, tmp_path)
+    assert model_figure(copy, "gain_2k_db") > high + 0.1
+    _, step_high = window("gain_step")
+    assert model_figure(copy, "gain_step_db") > step_high + 0.5
 
 
 def test_wiring_fault_leaves_the_model(tmp_path):
-    assert model_gain_step(patched_copy(LEAVES_THE_MODEL, tmp_path)) == pytest.approx(model_gain_step(ROOT), abs=1e-9)
+    copy = patched_copy(LEAVES_THE_MODEL, tmp_path)
+    for name in ("gain_2k_db", "gain_step_db"):
+        assert model_figure(copy, name) == pytest.approx(model_figure(ROOT, name), abs=1e-9)
 
 
 def test_garbled_patch_fails(tmp_path):

@@ -31,5 +31,6 @@ if [ -z "$summary" ]; then
     echo "failures = 1"
     exit 1
 fi
+# A bench that ran exits 0 whatever it found, so that signoff reads the count; only a bench that could not
+# run exits non-zero.
 echo "failures = $summary"
-[ "$summary" -eq 0 ]
