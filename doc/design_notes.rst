@@ -445,6 +445,11 @@ Simulator settings of the whole circuit
   because the two circuit faults reran the response bench at three corners, two corners at a time. Both faults
   also lift the 2 kHz gain out of the window of function_tt (+0.14 and about +1.1 dB against -0.01 dB at most,
   model), a single run at tt, so they are now aimed at that row.
+- The latch's regeneration (from CKC at 10 % to 0.5 V between its outputs) spans 18.1 to 21.7 ns after the CLK
+  fall at tt, 20.5 to 24.4 ns at ss_cold and 15.9 to 19.0 ns at ff_hot (24 clocks a corner). Breakpoints from
+  14 to 25 ns alone took 2.7 to 6.5 % fewer iterations over the 390 clocks (1,884, 2,007 and 1,817 a clock) and
+  also stored every decision right, but leave less than 2 ns of margin at ss_cold and ff_hot, so the guard keeps
+  12 to 31 ns.
 
 Drawn integrators
 -----------------
