@@ -2,7 +2,7 @@ belwood-biquad datasheet
 ========================
 
 belwood-biquad is a fully differential switched-capacitor lowpass biquad on IHP SG13G2. It has a 4 kHz
-Butterworth corner at a 128 kHz clock, draws about 14 uA from 1.2 V and band-limits a voice or sensor channel
+Butterworth corner at a 128 kHz clock, draws 14.3 uA from 1.2 V and band-limits a voice or sensor channel
 ahead of a 16 kS/s ADC, whose sampling capacitor it drives. An off-chip RC removes the images near the clock.
 
 A production test needs only a logic tester. With TEST high the filter becomes an oscillator near its corner
@@ -10,7 +10,7 @@ frequency, and the period counter returns the length of eight oscillation period
 
 Figures are labelled by their source: the Python model, the schematic (clock generator, bias, comparator and
 the whole-circuit harness, with wire-load estimates) or the extracted layout (both integrators, from their drawn
-layout). Transistor figures come from the CI run of commit 1f07663 (`signoff run signoff/biquad.toml`, clean
+layout). Transistor figures come from the CI run of commit 023d026 (`signoff run signoff/biquad.toml`, clean
 clone, 2026-12-25) unless another run is named.
 
 Block diagram
@@ -93,8 +93,8 @@ Gain step (dB)      -2.737          -2.741          -2.738          -2.742      
 
 The model bench characterises each OTA in its integrating phase at the corner (schematic) and runs the
 non-ideal model with those figures against its own 4 kHz run of the whole circuit (extracted integrators). Its
-row is held at tt in CI. The runs below are ``signoff sim signoff/biquad.toml model --corner C --samples 0`` on
-commit 7ce156f, outside CI:
+row is held at tt in CI, where it gave 0.011 dB. The runs below are ``signoff sim signoff/biquad.toml model
+--corner C --samples 0`` on commit 7ce156f, outside CI:
 
 ==========================================  =============  =============  =============
 Model bench                                 tt             ss_cold        ff_hot
@@ -149,7 +149,7 @@ each phase configuration, and the model folds it and adds the kT/C of every swit
 ==============================================  ========  ========  ========  ===========  ==========
 Figure                                          tt        ss_cold   ff_hot    Limit        Source
 ==============================================  ========  ========  ========  ===========  ==========
-Supply current, whole circuit (uA)              14.21                         20           schematic
+Supply current, whole circuit (uA)              14.28                         20           schematic
 THD at 2 kHz, 0.54 Vpp differential (dBc)       -69.90    -69.95    -70.08    -55          extracted
 Output noise, 100 Hz to 4 kHz (uVrms)           110.8     94.6      129.2     150          estimate
 Differential phase margin, least (deg)          81.5      91.6      71.1      60           schematic
@@ -159,7 +159,7 @@ Start-up from the supply ramp (us)              53.2      41.5      53.3      20
 Comparator offset, mean and 3 sigma (mV)        5.9       5.4       7.3       10           schematic
 ==============================================  ========  ========  ========  ===========  ==========
 
-The supply current holds the bias reference's 1 uA. It does not yet hold the period counter's transistors,
+The supply current holds the bias reference's 1 uA and the routed period counter as the kit's standard cells,
 whose clock is gated off in normal mode. The phase margins are the least over every phase configuration (OTA1 in
 p2, OTA2 in p1, OTA2 in p2 holding V2 into the ADC's 2 pF, OTA1 holding V1).
 

@@ -28,8 +28,8 @@ to the Butterworth gains at 2 and 4 kHz.
 
 ## Results
 
-Figures from `signoff run signoff/biquad.toml` in the clean-clone run of `.ci/run` on commit 1f07663 on
-2026-12-25. The integrators are simulated from their drawn layout (extraction reduced by layout/reduce.py); the
+Figures from `signoff run signoff/biquad.toml` in the clean-clone run of `.ci/run` on commit 023d026 on
+2026-12-25, which ended SIGNOFF PASS for both configurations. The integrators are simulated from their drawn layout (extraction reduced by layout/reduce.py); the
 clock generator, bias, comparator and harness are schematics with wire-load estimates, which is why signoff
 labels the rows "on the schematic". The counter rows come from the logic simulation and the stock OpenROAD flow.
 "Worst" is the figure nearest its limit, at the corner named.
@@ -47,11 +47,11 @@ labels the rows "on the schematic". The counter rows come from the logic simulat
 | differential output swing at which the THD row is measured | at least 0.5 | 0.54059 | V | tt | 0.54059 | 0.54064 | met on the schematic |
 | differential output noise 100 Hz to 4 kHz, estimate from .noise plus kT/C on the schematic | at most 150 | 129.21 | uV | ff_hot | 94.629 | 129.21 | met on the schematic |
 | differential output noise 100 Hz to 4 kHz, estimate | at most 90 | 129.21 | uV | ff_hot | 94.629 | 129.21 | missed on the schematic (stretch) |
-| whole circuit, from a transient, normal mode | at most 20 | 14.21 | uA | tt | 14.21 | 14.21 | met on the schematic |
+| whole circuit, from a transient, normal mode | at most 20 | 14.277 | uA | tt | 14.277 | 14.277 | met on the schematic |
 | differential loop of each OTA in each phase configuration, with its loads (the ADC load in the hold phase) | at least 60 | 71.132 | deg | ff_hot | 71.132 | 94.781 | met on the schematic |
 | common-mode loops of each OTA in each phase configuration | at least 45 | 86.617 | deg | ff_hot | 86.617 | 98.518 | met on the schematic |
 | from the supply ramp until every OTA output common mode is within 10 mV of VCM | at most 200 | 53.283 | us | ff_hot | 41.485 | 53.283 | met on the schematic |
-| model minus transistors, 4 kHz gain | at least -0.3, at most 0.3 |  | dB |  |  |  | not measured |
+| model minus transistors, 4 kHz gain | at least -0.3, at most 0.3 | 0.01116 | dB | tt | 0.01116 | 0.01116 | met on the schematic |
 | self-checking bench around the model and reset test in Icarus | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 6248.2 | ns | tt | 6248.2 | 6248.2 | met |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1244 | ns | tt | 0.1244 | 0.1244 | met |
@@ -64,13 +64,12 @@ labels the rows "on the schematic". The counter rows come from the logic simulat
 
 The test-mode rows are measured at all three corners: eight periods of 35 clocks at tt and ss_cold (3657.14 Hz
 against the model's 3657.14 Hz) and of 36 then seven of 35 clocks at ff_hot (-0.36 %), with code 280, 280 and 281
-equal to the counted clocks and no stray CMP edge. The run at ss_cold went through with the timestep guard that
-the test-mode benches now carry (design notes, simulator settings); without it ngspice stopped there with
-"timestep too small" at clock 21.5 (the CI runs of c05e8a3 and 15d5a71). One run a corner does not show that the
-guard prevents every such stop. The run ended SIGNOFF FAIL only because these two rows
-were still listed in signoff/pending, from which they are removed since; the model row is the one row left
-unmeasured. The integrators configuration in the same run ended SIGNOFF PASS: DRC, LVS, extraction and the step
-row at every corner.
+equal to the counted clocks and no stray CMP edge. These runs use the trapezoidal rule with the timestep guard of
+the test-mode benches (design notes, simulator settings). The model bench gave -3.040 dB at 4 kHz from the
+non-ideal model with the OTAs characterised at tt, against -3.051 dB from its own 4 kHz run of the whole circuit.
+The supply current holds the routed period counter as the kit's standard cells. The four planted faults (two in
+circuits, one in the counter, one in the layout) were each caught by their row. The integrators configuration in
+the same run ended SIGNOFF PASS: DRC, LVS, extraction and the step row at every corner.
 
 The design figures of the model (`python3 -m model`) from the drawn ratios are a 2 kHz gain of -0.29 dB, a
 4 kHz gain of -3.02 dB, a test-mode frequency of 3657 Hz (35 clock periods) and an expected code of 280, with
@@ -84,22 +83,24 @@ one thread, so this is close to its CPU a clock):
 
 | bench | clocks | tt | ss_cold | ff_hot | s a clock |
 |---|---|---|---|---|---|
-| oscillation | 390 | 76.2 | 78.4 | 73.5 | 11.3 to 12.1 |
-| response | 110 | 6.0 | 6.5 | 7.3 | 3.3 to 4.0 |
-| response, 8 mismatch samples at tt | 110 | 6.6 mean, 7.6 longest | | | 3.6 mean |
-| distortion | 110 | 4.7 | 4.8 | 5.0 | 2.6 to 2.7 |
-| startup | 38 | 1.7 | 1.8 | 1.8 | 2.7 to 2.8 |
-| current | 38 | 1.6 | | | 2.5 |
-| decision (comparator and clock generator) | 39 | 2.4 | 2.6 | 2.4 | |
-| offset, 20 samples a corner | | 0.37 mean a sample | | | |
+| oscillation | 390 | 41.0 | 45.4 | 41.2 | 6.3 to 7.0 |
+| response | 110 | 8.4 | 9.8 | 8.2 | 4.5 to 5.3 |
+| response, 8 mismatch samples at tt | 110 | 8.2 mean, 9.4 longest | | | 4.4 mean |
+| distortion | 110 | 5.0 | 5.4 | 5.3 | 2.7 to 2.9 |
+| startup | 38 | 1.8 | 2.0 | 1.6 | 2.5 to 3.2 |
+| current, with the routed counter's 2,788 transistors | 38 | 18.5 | | | 29 |
+| model (OTA characterisation and an 80-clock 4 kHz run) | 80 | 3.7 | | | 2.8 |
+| decision (comparator and clock generator) | 39 | 2.3 | 2.5 | 2.5 | |
+| offset, 20 samples a corner | | 0.4 mean a sample | | | |
+| flow | | 3.3 | | | |
 | noise, stability, counter | | under 1 | under 1 | under 1 | |
 
-The whole of `.ci/run` took 83 minutes, against a budget of 45 (80 minutes in the run of 15d5a71); the two
-planted faults took 5 of them after the corners. The oscillation bench sets that time: it runs gear integration
-with a 0.3 fC charge tolerance, about 4,500 Newton iterations a clock, because every cheaper setting stored
-decisions of the wrong sign or stopped (design notes, simulator settings), and it stops after 90 minutes so that
-CI ends within 120. The response, distortion, current and start-up benches run the damped trapezoidal rule. The
-2.5 s a clock and the 45 minutes are listed in signoff/pending.
+The whole of `.ci/run` took 52 minutes (3100 s), against a budget of 45: 45 minutes for the rows, set by the
+oscillation bench at ss_cold, and 6 for the planted faults after them. The oscillation bench runs
+the trapezoidal rule with breakpoints every 1 ns across the comparator latch's regeneration, at about 2,000 Newton
+iterations a clock against 4,500 under gear at 0.3 fC (83 minutes of CI on commit 1f07663). The same settings took
+50 minutes on commit cc99366, with the faults at three corners. The 2.5 s a clock, missed by the oscillation and
+current benches, and the 45 minutes are listed in signoff/pending.
 
 ## Use
 
