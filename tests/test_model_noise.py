@@ -36,6 +36,11 @@ def test_ktc_of_one_picofarad():
     assert ktc_variance(2e-12, 27.0) == pytest.approx(2 * variance)
 
 
+def test_ktc_of_one_picofarad_at_300_kelvin():
+    variance = ktc_variance(1e-12, 300.0 - 273.15)
+    assert math.sqrt(variance / 2) / 1e-12 == pytest.approx(64.36e-6, rel=1e-3)     # kT/C of one side
+
+
 def test_ktc_rejects_bad_values():
     with pytest.raises(NoiseError):
         ktc_variance(0.0, 27.0)
