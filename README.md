@@ -133,13 +133,13 @@ the Python packages and the system packages that it uses.
 
 | folder | contents |
 |---|---|
-| circuit/ | SPICE subcircuits, one block a file; hand-written but for the capacitor arrays of int_bp.sp and int_lp.sp, which circuit/arrays.py types out unit by unit |
+| circuit/ | SPICE subcircuits, one block a file; hand-written but for the capacitor arrays of int_bp.sp and int_lp.sp, which circuit/arrays.py types out unit by unit, and period_counter.spice, which flow/netlist_spice.py types out of the flow's final netlist |
 | layout/ | the klayout.db script that draws both integrators, the LU.b and wide-metal spacing measurement, and the reduction of their extraction |
 | benches/ | ngspice testbenches and their shared harness; block benches and the crossings configuration in benches/blocks |
 | measure/ | DFT, THD, start-up, phase-margin, period and decision-store measurements used by the benches |
 | model/ | the Python model: z-domain biquad, finite OTA gain, Martin-Sedra settling, slew distortion, kT/C and folded OTA noise, and the sampled test loop |
 | rtl/ | period counter and its co-simulation wrapper |
-| flow/ | OpenROAD flow configuration and its timing script |
+| flow/ | OpenROAD flow configuration, its timing script and the script that types the routed counter out as SPICE |
 | signoff/ | the signoff configuration, the copy of the locked limits and the list of open items |
 | doc/ | datasheet, design review, design notes, the datasheet's plots with their generator, and the layout picture |
 | tests/ | pytest tests, the counter's testbench, test inputs (tests/cases), planted faults (tests/faults) |
