@@ -2,7 +2,6 @@
 
 import importlib
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -13,13 +12,13 @@ from scipy.signal import lfilter
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.noise import FAILURE_WORDS, BenchError, start_up_file, unit_cap, units  # noqa: E402
+from benches.noise import (FAILURE_WORDS, BenchError, common_mode_errors, core_subckt, environment,  # noqa: E402
+                          ngspice_environment, unit_cap, units)
 from measure import loop, ota, spectrum, wrdata  # noqa: E402
 from model import capacitors  # noqa: E402
 from model.biquad import Biquad  # noqa: E402
 from model.design import CLOCK_HZ  # noqa: E402
 
-COMMON_MODE_LIMIT_MV = 10
 SWEEP = "dec 20 1 100meg"
 BETA_HZ = 10e3
 # A 0.3 V step left OTA2's transition partly linear (0.57 V/us, against 0.43 V/us with 0.6 V), so the slew run
@@ -55,22 +54,8 @@ def ota_deck(caps, header, netlist):
         "* ONE OTA WITH ITS CMFB AND INTEGRATING CAPACITOR",
         "* DC paths as in the stability bench: 1 GOhm across the integrating capacitor, and the sense capacitors",
         "* held at VCM - VBN through 100 MOhm.",
-        ".subckt model_core VDD VCM P1 P1B P2 P2B IB INP INN FBP FBN OUTP OUTN integrating=49",
-        "xota VDD 0 INP INN OUTP OUTN CMO VBN IB ota",
-        "xcmfb VDD 0 OUTP OUTN VCM VBN CMO P1 P1B P2 P2B cmfb",
-        unit_cap("xcfbp", "OUTN", "FBP", "{integrating}"),
-        unit_cap("xcfbn", "OUTP", "FBN", "{integrating}"),
-        "rdcp OUTN FBP 1g",
-        "rdcn OUTP FBN 1g",
-        "rsensep OUTP SENSEP 100meg",
-        "rsensen OUTN SENSEN 100meg",
-        "esensep SENSEP CMO VCM VBN 1",
-        "esensen SENSEN CMO VCM VBN 1",
-        "cwirefp FBP 0 20f $ wire estimate",
-        "cwirefn FBN 0 20f $ wire estimate",
-        "cwireop OUTP 0 20f $ wire estimate",
-        "cwireon OUTN 0 20f $ wire estimate",
-        ".ends model_core",
+        *core_subckt("model_core", "", ["rdcp OUTN FBP 1g", "rdcn OUTP FBN 1g",
+                                        "rsensep OUTP SENSEP 100meg", "rsensen OUTN SENSEN 100meg"]),
         "",
         "* SUPPLIES AND BIAS",
         "vdd vdd 0 {vdd}",
@@ -220,11 +205,7 @@ def check_log(folder, name, returncode, solver):
 
 def simulate(folder, decks):
     """Both decks at once, each on one thread."""
-    env = dict(os.environ)
-    if "SPICE_USERINIT_DIR" not in env:
-        start_up_file(folder)
-        env["SPICE_USERINIT_DIR"] = str(folder)
-    env.setdefault("PDK", "ihp-sg13g2")
+    env = ngspice_environment(folder)
     runs = {name: start(folder, name, deck, env) for name, (deck, _) in decks.items()}
     codes = {name: run.wait() for name, run in runs.items()}
     for name, (_, solver) in decks.items():
@@ -232,19 +213,6 @@ def simulate(folder, decks):
 
 
 # OTA FIGURES
-def common_mode_errors(operating):
-    vcm = wrdata.column(operating, "v(vcm)")[0]
-    errors = []
-    for cfg, label in CONFIGURATIONS.items():
-        for side, (plus, minus) in (("output", ("outp", "outn")), ("input", ("inp", "inn"))):
-            mean = (wrdata.column(operating, f"v({plus}{cfg})")[0]
-                    + wrdata.column(operating, f"v({minus}{cfg})")[0]) / 2
-            error = 1000 * (mean - vcm)
-            if abs(error) > COMMON_MODE_LIMIT_MV:
-                errors.append(f"{label} {side} common mode is {error:.1f} mV from VCM")
-    return errors
-
-
 def amplifier_figures(voltage, current, step, cfg):
     """DC gain (V/V), gain-bandwidth (Hz), feedback factor and slew rate (V/s, differential) of one configuration."""
     freq = np.real(wrdata.column(voltage, "frequency"))
@@ -311,13 +279,6 @@ def model_gain(nonideal, caps, amplifiers):
 
 
 # MAIN
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def run():
     # Imported here, so that the decks and the readings can be tested without the non-ideal model.
     nonideal = importlib.import_module("model.nonideal")
@@ -336,7 +297,7 @@ def run():
     operating = wrdata.read(folder / "model_op.txt")
     if abs(wrdata.column(operating, "v(vdd)")[0] - vdd) > 1e-3:
         raise BenchError(f"the deck ran at {wrdata.column(operating, 'v(vdd)')[0]:g} V, not SIGNOFF_VDD = {vdd:g} V")
-    errors = common_mode_errors(operating)
+    errors = common_mode_errors(operating, CONFIGURATIONS, ("inp", "inn"))
     if errors:
         raise BenchError("; ".join(errors))
     voltage, current = wrdata.read(folder / "model_voltage.txt"), wrdata.read(folder / "model_current.txt")

@@ -64,6 +64,27 @@ def unit_cap(instance, plus, minus, count):
     return f"{instance} {plus} {minus} cap_cmim w=8.11u l=8.11u m={count}"
 
 
+def core_subckt(name, extra_ports, dc_paths):
+    """One OTA with its CMFB and integrating capacitor, with the given DC paths across the capacitor and into
+    the sense capacitors."""
+    ports = "VDD VCM P1 P1B P2 P2B IB INP INN FBP FBN OUTP OUTN" + (f" {extra_ports}" if extra_ports else "")
+    return [
+        f".subckt {name} {ports} integrating=49",
+        "xota VDD 0 INP INN OUTP OUTN CMO VBN IB ota",
+        "xcmfb VDD 0 OUTP OUTN VCM VBN CMO P1 P1B P2 P2B cmfb",
+        unit_cap("xcfbp", "OUTN", "FBP", "{integrating}"),
+        unit_cap("xcfbn", "OUTP", "FBN", "{integrating}"),
+        *dc_paths,
+        "esensep SENSEP CMO VCM VBN 1",
+        "esensen SENSEN CMO VCM VBN 1",
+        "cwirefp FBP 0 20f $ wire estimate",
+        "cwirefn FBN 0 20f $ wire estimate",
+        "cwireop OUTP 0 20f $ wire estimate",
+        "cwireon OUTN 0 20f $ wire estimate",
+        f".ends {name}",
+    ]
+
+
 def deck_text(caps, header, netlist):
     n = {name: units(value, name) for name, value in caps.items()}
     summing_1 = n["cin"] + n["c1"] + n["cqa"] + n["cqb"]
@@ -79,22 +100,12 @@ def deck_text(caps, header, netlist):
         "* The DC paths are noiseless G-element conductances (10 GOhm across the integrating capacitor,",
         "* 100 MOhm into the sense capacitors). As resistors their thermal noise would swamp the OTA below",
         "* 1 kHz, and the switches they stand in for are counted as kT/C.",
-        ".subckt noise_core VDD VCM P1 P1B P2 P2B IB INP INN FBP FBN OUTP OUTN CMO VBN integrating=49",
-        "xota VDD 0 INP INN OUTP OUTN CMO VBN IB ota",
-        "xcmfb VDD 0 OUTP OUTN VCM VBN CMO P1 P1B P2 P2B cmfb",
-        unit_cap("xcfbp", "OUTN", "FBP", "{integrating}"),
-        unit_cap("xcfbn", "OUTP", "FBN", "{integrating}"),
-        "gdcp OUTN FBP OUTN FBP 1e-10",
-        "gdcn OUTP FBN OUTP FBN 1e-10",
-        "gsensep OUTP SENSEP OUTP SENSEP 1e-8",
-        "gsensen OUTN SENSEN OUTN SENSEN 1e-8",
-        "esensep SENSEP CMO VCM VBN 1",
-        "esensen SENSEN CMO VCM VBN 1",
-        "cwirefp FBP 0 20f $ wire estimate",
-        "cwirefn FBN 0 20f $ wire estimate",
-        "cwireop OUTP 0 20f $ wire estimate",
-        "cwireon OUTN 0 20f $ wire estimate",
-        ".ends noise_core",
+        *core_subckt("noise_core", "CMO VBN", [
+            "gdcp OUTN FBP OUTN FBP 1e-10",
+            "gdcn OUTP FBN OUTP FBN 1e-10",
+            "gsensep OUTP SENSEP OUTP SENSEP 1e-8",
+            "gsensen OUTN SENSEN OUTN SENSEN 1e-8",
+        ]),
         "",
         "* SUPPLIES AND BIAS",
         "vdd vdd 0 {vdd}",
@@ -186,12 +197,17 @@ def start_up_file(folder):
 FAILURE_WORDS = ("error", "aborted", "timestep too small", "fatal", "no such vector", "unable to open", "not found")
 
 
-def simulate(folder, deck):
+def ngspice_environment(folder):
     env = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in env:
         start_up_file(folder)
         env["SPICE_USERINIT_DIR"] = str(folder)
     env.setdefault("PDK", "ihp-sg13g2")
+    return env
+
+
+def simulate(folder, deck):
+    env = ngspice_environment(folder)
     path = folder / "noise.sp"
     path.write_text(deck)
     try:
@@ -211,11 +227,11 @@ def simulate(folder, deck):
 
 
 # CHECKS
-def common_mode_errors(operating):
+def common_mode_errors(operating, configurations=CONFIGURATIONS, inputs=("inp", "fbn")):
     vcm = wrdata.column(operating, "v(vcm)")[0]
     errors = []
-    for cfg, label in CONFIGURATIONS.items():
-        for side, (plus, minus) in (("output", ("outp", "outn")), ("input", ("inp", "fbn"))):
+    for cfg, label in configurations.items():
+        for side, (plus, minus) in (("output", ("outp", "outn")), ("input", inputs)):
             mean = (wrdata.column(operating, f"v({plus}{cfg})")[0] + wrdata.column(operating, f"v({minus}{cfg})")[0]) / 2
             error = 1000 * (mean - vcm)
             if abs(error) > COMMON_MODE_LIMIT_MV:

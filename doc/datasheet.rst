@@ -129,6 +129,9 @@ tt, ss_cold and ff_hot. The specification holds the frequency within 2 %
 of the design value, which puts a good part's code between 275 and 285. Code 1023 means that the part did not
 oscillate or that an edge of cmp was missing for 1023 clocks.
 
+The oscillation bench below runs the whole circuit (extracted integrators, schematic blocks) with the period
+counter in d_cosim, from TEST rising to done, in the CI run of 023d026.
+
 =========================  =============  =============  =============
 Test mode, transistors     tt             ss_cold        ff_hot
 =========================  =============  =============  =============
@@ -174,7 +177,7 @@ Area
 
 The two integrators are drawn with their OTAs, CMFBs, switches and common-centroid capacitor arrays:
 0.443 mm2 for INT1 (int_bp) and 0.285 mm2 for INT2 (int_lp), most of it in the 6 pF Miller capacitors and the
-wiring channels. They pass DRC and LVS in the integrators configuration. The clock generator, bias and
+wiring channels (drawn layout, integrators configuration of the CI run of 023d026). They pass DRC and LVS there. The clock generator, bias and
 comparator are not drawn yet. The routed period counter takes a 140 um by 140 um die.
 
 .. image:: integrators_layout.png

@@ -579,3 +579,10 @@ Model
   run of the whole circuit, a window of one tone period after 48 clocks. The ideal model settles within 0.003 dB
   of its steady state by then. Outside CI it gave 0.011, 0.008 and 0.012 dB at tt, ss_cold and ff_hot (commit
   7ce156f); the row is held at tt.
+- With only the OTA and CMFB listed as its cells, as the noise bench lists them, the model bench's netlist held
+  no integrator, clock generator or bias, so its 4 kHz run could not be built. The bench lists every leaf block,
+  takes the integrators' reduced extraction from the netlist and biquad from circuit/biquad.sp, and fails when
+  the netlist defines biquad itself.
+- The model's first slew figure (0.37 V/us) came from an older characterisation deck that still held the first
+  capacitor ratios (C2 = 51 and C3 = 10 units against the drawn 49 and 9). The model now takes 0.43 V/us from the
+  model bench at tt, and that deck is removed.

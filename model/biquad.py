@@ -59,18 +59,30 @@ class Biquad:
         return np.roots(self.denominator())
 
     def s_pole(self):
-        """Upper pole mapped to the s-plane by s = fs ln z, which keeps the impulse response exact."""
-        poles = self.poles()
-        pole = poles[np.argmax(poles.imag)]
-        return self.fs * np.log(pole)
+        return s_plane_pole(self.poles(), self.fs)
 
     def f0(self):
-        return abs(self.s_pole()) / (2.0 * math.pi)
+        return pole_frequency(self.s_pole())
 
     def quality(self):
-        pole = self.s_pole()
-        return abs(pole) / (-2.0 * pole.real)
+        return pole_quality(self.s_pole())
 
     def f0_lossless(self):
         """Resonance of the undamped loop, 2 sin(pi f0/fs) = sqrt(a1 a3)."""
         return self.fs / math.pi * math.asin(math.sqrt(self.a1 * self.a3) / 2.0)
+
+
+# POLE FIGURES
+def s_plane_pole(poles, fs):
+    """Upper pole of a complex pair mapped to the s-plane by s = fs ln z, which keeps the impulse response exact."""
+    poles = np.asarray(poles)
+    pole = poles[np.argmax(poles.imag)]
+    return fs * np.log(pole)
+
+
+def pole_frequency(pole):
+    return abs(pole) / (2.0 * math.pi)
+
+
+def pole_quality(pole):
+    return abs(pole) / (-2.0 * pole.real)

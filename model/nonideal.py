@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .biquad import Biquad
+from .biquad import Biquad, pole_frequency, pole_quality, s_plane_pole
 
 # Branches that share each integrator's virtual ground in its integrating phase, and its integrating capacitor
 BRANCHES = {1: ("cin", "c1", "cqa", "cqb"), 2: ("c3",)}
@@ -185,17 +185,13 @@ class NonidealBiquad:
         return 20.0 * np.log10(np.abs(self.response(frequency)))
 
     def s_pole(self):
-        """Upper pole of the complex pair, mapped by s = fs ln z."""
-        poles = np.linalg.eigvals(self.matrices()[0])
-        pole = poles[np.argmax(poles.imag)]
-        return self.fs * np.log(pole)
+        return s_plane_pole(np.linalg.eigvals(self.matrices()[0]), self.fs)
 
     def f0(self):
-        return abs(self.s_pole()) / (2.0 * math.pi)
+        return pole_frequency(self.s_pole())
 
     def quality(self):
-        pole = self.s_pole()
-        return abs(pole) / (-2.0 * pole.real)
+        return pole_quality(self.s_pole())
 
 
 def response(caps, fs, frequency, int1, int2, test=False):
