@@ -450,6 +450,11 @@ Simulator settings of the whole circuit
   14 to 25 ns alone took 2.7 to 6.5 % fewer iterations over the 390 clocks (1,884, 2,007 and 1,817 a clock) and
   also stored every decision right, but leave less than 2 ns of margin at ss_cold and ff_hot, so the guard keeps
   12 to 31 ns.
+- The start-from-rest bench carries the same settings. One run at tt with +10 mV ahead of the comparator
+  (``signoff sim signoff/biquad.toml rest --corner tt --at offset=0.01``, commit 2f3955b) stopped at the default
+  30-minute limit while it shared the cores with a whole CI run, before the end of its 390 clocks, so it gave no
+  figure. The bench now has 60 minutes, as the oscillation bench has. It has not been run to its end with these
+  settings.
 
 Drawn integrators
 -----------------
