@@ -10,7 +10,7 @@ frequency, and the period counter returns the length of eight oscillation period
 
 Figures are labelled by their source: the Python model, the schematic (clock generator, bias, comparator and
 the whole-circuit harness, with wire-load estimates) or the extracted layout (both integrators, from their drawn
-layout). Transistor figures come from the CI run of commit 023d026 (`signoff run signoff/biquad.toml`, clean
+layout). Transistor figures come from the CI run of commit 2f3955b (`signoff run signoff/biquad.toml`, clean
 clone, 2026-12-25) unless another run is named.
 
 Block diagram
@@ -130,7 +130,7 @@ of the design value, which puts a good part's code between 275 and 285. Code 102
 oscillate or that an edge of cmp was missing for 1023 clocks.
 
 The oscillation bench below runs the whole circuit (extracted integrators, schematic blocks) with the period
-counter in d_cosim, from TEST rising to done, in the CI run of 023d026.
+counter in d_cosim, from TEST rising to done, in the CI run of 2f3955b.
 
 =========================  =============  =============  =============
 Test mode, transistors     tt             ss_cold        ff_hot
@@ -177,7 +177,7 @@ Area
 
 The two integrators are drawn with their OTAs, CMFBs, switches and common-centroid capacitor arrays:
 0.443 mm2 for INT1 (int_bp) and 0.285 mm2 for INT2 (int_lp), most of it in the 6 pF Miller capacitors and the
-wiring channels (drawn layout, integrators configuration of the CI run of 023d026). They pass DRC and LVS there. The clock generator, bias and
+wiring channels (drawn layout, integrators configuration of the CI run of 2f3955b). They pass DRC and LVS there. The clock generator, bias and
 comparator are not drawn yet. The routed period counter takes a 140 um by 140 um die.
 
 .. image:: integrators_layout.png

@@ -16,7 +16,7 @@ from model.design import CLOCK_HZ  # noqa: E402
 from model.nonideal import NonidealBiquad  # noqa: E402
 
 # TRANSISTOR POINTS
-# Gains at 2 and 4 kHz of the response bench (extracted integrators), CI run of 023d026
+# Gains at 2 and 4 kHz of the response bench (extracted integrators), CI run of 2f3955b
 TRANSISTOR_GAINS_DB = {
     "tt": (-0.30863, -3.04946),
     "ss_cold": (-0.30712, -3.04523),

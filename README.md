@@ -28,8 +28,8 @@ to the Butterworth gains at 2 and 4 kHz.
 
 ## Results
 
-Figures from `signoff run signoff/biquad.toml` in the clean-clone run of `.ci/run` on commit 023d026 on
-2026-12-25, which ended SIGNOFF PASS for both configurations. The integrators are simulated from their drawn layout (extraction reduced by layout/reduce.py); the
+Figures from `signoff run signoff/biquad.toml` in the clean-clone run of `.ci/run` on commit 2f3955b on
+2026-12-25, which ended SIGNOFF PASS for both configurations. Every figure is the same as in the run of 023d026. The integrators are simulated from their drawn layout (extraction reduced by layout/reduce.py); the
 clock generator, bias, comparator and harness are schematics with wire-load estimates, which is why signoff
 labels the rows "on the schematic". The counter rows come from the logic simulation and the stock OpenROAD flow.
 "Worst" is the figure nearest its limit, at the corner named.
@@ -83,23 +83,24 @@ one thread, so this is close to its CPU a clock):
 
 | bench | clocks | tt | ss_cold | ff_hot | s a clock |
 |---|---|---|---|---|---|
-| oscillation | 390 | 41.0 | 45.4 | 41.2 | 6.3 to 7.0 |
-| response | 110 | 8.4 | 9.8 | 8.2 | 4.5 to 5.3 |
-| response, 8 mismatch samples at tt | 110 | 8.2 mean, 9.4 longest | | | 4.4 mean |
-| distortion | 110 | 5.0 | 5.4 | 5.3 | 2.7 to 2.9 |
-| startup | 38 | 1.8 | 2.0 | 1.6 | 2.5 to 3.2 |
-| current, with the routed counter's 2,788 transistors | 38 | 18.5 | | | 29 |
-| model (OTA characterisation and an 80-clock 4 kHz run) | 80 | 3.7 | | | 2.8 |
-| decision (comparator and clock generator) | 39 | 2.3 | 2.5 | 2.5 | |
+| oscillation | 390 | 41.7 | 45.0 | 42.5 | 6.4 to 6.9 |
+| response | 110 | 10.9 | 11.1 | 11.2 | 5.9 to 6.1 |
+| response, 8 mismatch samples at tt | 110 | 8.8 mean, 11.3 longest | | | 4.8 mean |
+| distortion | 110 | 5.0 | 5.3 | 5.0 | 2.7 to 2.9 |
+| startup | 38 | 1.5 | 1.8 | 1.8 | 2.4 to 2.8 |
+| current, with the routed counter's 2,788 transistors | 38 | 17.6 | | | 28 |
+| model (OTA characterisation and an 80-clock 4 kHz run) | 80 | 3.5 | | | 2.6 |
+| decision (comparator and clock generator) | 39 | 2.5 | 2.5 | 2.2 | |
 | offset, 20 samples a corner | | 0.4 mean a sample | | | |
-| flow | | 3.3 | | | |
+| flow | | 3.5 | | | |
 | noise, stability, counter | | under 1 | under 1 | under 1 | |
 
-The whole of `.ci/run` took 52 minutes (3100 s), against a budget of 45: 45 minutes for the rows, set by the
-oscillation bench at ss_cold, and 6 for the planted faults after them. The oscillation bench runs
+The whole of `.ci/run` took 50 minutes (3004 s), against a budget of 45: 45 minutes for the rows, set by the
+oscillation bench at ss_cold, and 5 for the planted faults after them. Two runs outside CI (the current and
+start-from-rest benches) shared the cores with it for its first 28 minutes. The oscillation bench runs
 the trapezoidal rule with breakpoints every 1 ns across the comparator latch's regeneration, at about 2,000 Newton
 iterations a clock against 4,500 under gear at 0.3 fC (83 minutes of CI on commit 1f07663). The same settings took
-50 minutes on commit cc99366, with the faults at three corners. The 2.5 s a clock, missed by the oscillation and
+52 minutes on commit 023d026, and 50 on cc99366 with the faults at three corners. The 2.5 s a clock, missed by the oscillation and
 current benches, and the 45 minutes are listed in signoff/pending.
 
 ## Use
