@@ -37,10 +37,11 @@ XSET SETN SETA CKS CLEARB VDD VSS sg13g2_nand3_1
 XRST RSTN SETB CKS VDD VSS sg13g2_nand2_1
 XQ CMP SETN CMPB VDD VSS sg13g2_nand2_1
 XQB CMPB RSTN CMP CLEARB VDD VSS sg13g2_nand3_1
-* The store latch's two outputs carry about 150 fF each, so that it holds its state through a kick shorter than
-* about 2 ns. With 10 fF of wiring alone, the whole-circuit runs showed CMP pulses of 0.01 to 0.9 ns and the
-* latch landing in its other state within one simulator step of 1 to 1.5 ns, where C/h was far below the
-* NANDs' gain (design notes, simulator settings). The NANDs still move CMP within about 3 ns of the store pulse.
+* Simulator control. With about 10 fF of wiring alone on CMP and CMPB, the whole-circuit runs landed this latch
+* in its other state within one step of 1 to 1.5 ns while neither set nor reset moved. That was a second
+* solution of the implicit step, with C/h far below the NANDs' gain, and not a physical kick, so each output
+* carries about 150 fF. On silicon they only slow the outputs (CMP still moves within about 3 ns of the store
+* pulse, well ahead of p2) and cost a little area and switching charge.
 XCHQ CMP VSS cap_cmim w=9.9u l=9.9u $ about 150 fF
 XCHQB CMPB VSS cap_cmim w=9.9u l=9.9u $ matches XCHQ
 
