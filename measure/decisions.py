@@ -28,6 +28,18 @@ def first_after(instants, start, end=np.inf):
     return later[0] if later.size else None
 
 
+def decision_margin(store, opened, reset, decisions):
+    """Time from the latch's decision to the store clock, negative when the decision comes after it.
+
+    The decision is the last rise of SETA or SETB through VDD/2 between the latch clock and the latch reset,
+    the instant at which the store's gates see it.
+    """
+    taken = decisions[(decisions > opened) & (decisions < reset)]
+    if taken.size == 0:
+        raise WaveformError(f"the latch does not decide between {opened:.9g} s and {reset:.9g} s")
+    return store - taken[-1]
+
+
 def stray_edges(cmp_edges, stores, window=WINDOW, lead=LEAD):
     """Edges of CMP outside the window about each store clock, plus every edge beyond the first in a window."""
     if stores.size == 0:
@@ -86,8 +98,7 @@ def measure(columns, window=WINDOW, decided=DECIDED):
             held_high += int(stored)
             continue
         if abs(taken) >= decided:
-            decided_at = set_rises[(set_rises > opened[-1]) & (set_rises < store)]
-            decide_margin.append(store - decided_at[-1] if decided_at.size else -np.inf)
+            decide_margin.append(decision_margin(store, opened[-1], reset, set_rises))
             wrong += int(stored != (taken > 0))
 
     if not gap_margin or not decide_margin:
