@@ -34,9 +34,10 @@ check: build test check-layout signoff
 demo: build
 	$(SIGNOFF) sim signoff/biquad.toml response oscillation --corner tt
 
-# The oscillation bench with the comparator's offset budget inserted in both signs, and with none.
+# Start from rest with the comparator's offset budget in both signs at the two extreme corners, the four runs
+# at once.
 start-from-rest: build
-	$(SIGNOFF) sim signoff/biquad.toml rest --corner tt --at offset=-0.01,0,0.01
+	$(SIGNOFF) sim signoff/biquad.toml rest --corner ss_cold,ff_hot --at offset=-0.01,0.01 -j 4
 
 # Each block bench at the crossings of the supply, temperature and passive ranges, outside CI. Both runs go
 # through even when the first misses a row, so that every crossing is recorded.

@@ -112,7 +112,7 @@ current benches, and the 45 minutes are listed in signoff/pending.
 | `make counter-bench` | the period counter's self-checking testbench in Icarus |
 | `make flow` | the period counter through the stock OpenROAD flow, with slack at the slow and fast corners |
 | `make counter-netlist` | after `make flow`, copies the routed counter's standard-cell SPICE netlist (flow/netlist_spice.py) into circuit/period_counter.spice, which the current bench simulates and the flow bench checks |
-| `make start-from-rest` | the oscillation bench at tt with -10, 0 and +10 mV ahead of the comparator, outside CI (30 to 45 minutes a run; not yet run to its end with the trapezoidal settings) |
+| `make start-from-rest` | the start-from-rest bench at ss_cold and ff_hot with -10 and +10 mV ahead of the comparator, the four runs at once, outside CI (about 50 minutes a run on commit b7976a7) |
 | `make layout` | draws both integrators into build/layout with the kit's PCells |
 | `make check-layout` | our own measurement of LU.b and the wide-metal spacing rules on the drawn integrators |
 | `make reduced` | extracts both integrators and merges their parallel transistor units for the whole-circuit benches (build/reduced) |
