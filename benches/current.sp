@@ -1,4 +1,4 @@
-* current: average supply current over 0.2 ms of normal operation with the period counter, inputs at VCM
+* current: average supply current over 24 clocks of normal operation with the period counter, inputs at VCM
 
 .include ../circuit/ota.sp
 .include ../circuit/cmfb.sp
@@ -25,14 +25,19 @@ xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 xcounter vdd 0 clk cmp done hold vdd test code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + period_counter
 
+* AVERAGING WINDOW
+* Clocks 13 to 37, three whole frames of the ADC load's eight-clock pattern, after the settling from the .ic.
+.csparam settle={13/fs}
+.csparam finish={37/fs}
+
 .save i(vdd) v(outp) v(outn)
-.tran 0.2u 0.3m
+.tran 0.2u {37/fs}
 
 * The bias reference is drawn from vdd, so the figure holds the 1 uA of IBIAS too.
 .control
 set num_threads=1
 run
-meas tran idd_avg avg i(vdd) from=0.1m to=0.3m
+meas tran idd_avg avg i(vdd) from=$&settle to=$&finish
 let idd_ua = -idd_avg * 1e6
 print idd_ua
 .endc
