@@ -64,6 +64,28 @@ code[9:0]    output     clock cycles over eight periods of cmp, 1023 when no osc
 done         output     code is valid
 ===========  =========  ===================================================================
 
+Application requirements
+------------------------
+
+The system must meet the conditions below, which every whole-circuit bench applies. Other conditions have not
+been simulated.
+
+=================  ==================================================  ====================================================
+Item               Requirement                                         Reason
+=================  ==================================================  ====================================================
+VCM source         VDD/2 through at most 100 Ohm, with at least        the switched branches and the ADC reset draw charge
+                   100 pF to VSS at the pin                            from VCM at every phase edge, which the 100 pF
+                                                                       keeps small and 100 Ohm restores with a time
+                                                                       constant of 10 ns
+ADC track window   inside p2 of a clock, from 100 ns after CLK falls   OUTP and OUTN are settled only in p2, and INT2
+                   to 140 ns before CLK rises, onto at most 2 pF a     integrates in p1, so a track that reaches into the
+                   side reset to VCM between samples                   non-overlap gaps or p1 takes a moving output
+=================  ==================================================  ====================================================
+
+The track window is that of the bench harness, with 10 ns edges on every eighth clock. P2 rises 62 to 86 ns after
+CLK falls and p2e falls 1 to 3 ns after CLK rises (clock generator bench at tt, ss_cold and ff_hot, schematic),
+so the window lies inside p2 with at least 14 ns to spare at its start (ss_cold) and about 140 ns at its end.
+
 Transfer function
 -----------------
 
@@ -147,7 +169,12 @@ Characteristics
 At tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case
 passives). The comparator offset is the bound of mean plus or minus 3 sigma farthest from zero over 20
 fixed-seed mismatch samples a corner. The noise is an estimate: ngspice has no periodic noise analysis, so each OTA runs through .noise in
-each phase configuration, and the model folds it and adds the kT/C of every switched branch (schematic).
+each phase configuration, and the model folds it and adds the kT/C of every switched branch (schematic). The
+noise bench feeds each OTA its 0.25 uA from an ideal, noiseless current source, so the noise of the bias block's
+mirrors is not in the figure. With the bias block in place of that source, on a copy of the noise bench at tt
+and ff_hot, the mirrors' devices added less than 0.01 uV, because a bias current moves both halves of the OTA
+alike and the differential output rejects it. Mismatch, which .noise does not hold, turns part of it into
+differential noise, and that part is not estimated.
 
 ==============================================  ========  ========  ========  ===========  ==========
 Figure                                          tt        ss_cold   ff_hot    Limit        Source

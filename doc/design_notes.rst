@@ -81,6 +81,10 @@ Whole-circuit benches
   clock through an XSPICE flip-flop.
 - With gear integration and reltol = 1e-4 the response bench needed about 8 s of CPU a clock cycle. The default
   trapezoidal integration and tolerances take about 1.3 s, and the gains agree with the model within 0.02 dB.
+- Every whole-circuit bench drives VCM from VDD/2 through 100 Ohm with 100 pF, and tracks the ADC load from
+  100 ns after CLK falls to 140 ns before it rises, but the datasheet gave neither as a requirement on the
+  system. Both now stand in its application requirements. P2 rises up to 86 ns after CLK falls (ss_cold), so
+  the window's start has 14 ns to spare.
 
 Noise
 -----
@@ -98,6 +102,15 @@ Noise
 - Broken at the load gates, the first-stage loop returns near 180 degrees at low frequency. With it open, the
   path through the second stage, C2 and the tail is positive feedback above unity. The loop has one
   counter-clockwise encirclement and 68 to 77 degrees of margin at its 0.3 MHz crossing.
+- The noise bench feeds each OTA its 0.25 uA bias from an ideal current source, which makes no noise, and this
+  was not written down. On a copy of the bench with the bias block's mirror in its place (schematic, circuit of
+  commit ebe5759, tt and ff_hot, outside CI) the bias block's devices added less than 0.01 uV in the folded
+  band and 1e-7 % of the in-band noise, as little as the OTA's own bias devices (0.001 uV). A bias current moves
+  both halves of the OTA alike, and the differential output rejects it. The estimate moved from 110.833 to
+  110.893 uV at tt and from 129.212 to 129.205 uV at ff_hot, through the mirror's slightly different bias
+  current.
+  The part that mismatch turns into differential noise is not estimated. The datasheet says so beside the
+  figure.
 
 Capacitor mismatch
 ------------------
@@ -187,6 +200,11 @@ Period counter
   the bench's CPU from 93 to 836 s at almost the same iteration count, because every iteration now evaluates
   the counter's transistors. The flow bench fails when the committed netlist is not what its fresh run gives,
   so a changed RTL cannot leave a stale netlist behind; ``make counter-netlist`` copies the fresh one.
+- The current bench averaged from 0.1 to 0.3 ms, 25.6 clocks, so part of a clock weighed in the mean twice. It
+  now averages clocks 13 to 37, set from fs, which are three whole frames of the ADC load's eight-clock pattern,
+  and stops at clock 37. At tt it gives 14.277 uA, the same as before to four figures (schematic, commit
+  92b88b0, ``signoff sim ... current --corner tt --samples 0``), with 1,616 s of CPU and 27 minutes of wall time
+  while some eight runs shared the eight cores.
 - The planted logic fault (tests/faults/counter_first_stage.patch) takes the edge detector from the
   synchroniser's first stage. Every interval stays the same, so only the testbench's latency check sees it.
 - In the CI run of cc99366 that fault was not caught: the bench script exited 1 when the testbench counted a
@@ -209,6 +227,26 @@ Decision store
 - With the new store the decision bench (schematic, 40 decisions, `signoff sim ... decision --samples 0`) gives
   a store margin of 21.8 ns at tt, 21.8 ns at ss_cold and 19.5 ns at ff_hot, and one CMP edge a decision at
   every corner, with every decision of 1 mV and more right.
+- The comment beside the 150 fF capacitors on the store latch's outputs gave them as protection against a kick
+  of up to 2 ns. The flips they stop were a second solution of the simulator's implicit step (see the simulator
+  settings below), not a physical kick, so the netlist now marks them as a simulator control. On silicon they
+  only slow CMP, which moves at most 2.9 ns after the store clock rises (ss_cold), where p2e rises 38 ns or more
+  after it (ff_hot), and they cost about 200 um2 and 0.18 pC a CMP edge.
+- The latch's decision came 3.6 ns ahead of the store clock at ff_hot with 1.08 V, and no row held that margin.
+  The decision bench's measurement now takes the decision as the last rise of SETA or SETB through VDD/2 between
+  the latch clock and its reset, reads a decision after the store clock as a negative margin, and fails when the
+  latch does not decide. A project row holds the least margin over inputs of 1 mV and more to 1 ns, two to four
+  regeneration time constants (0.27 to 0.34 ns at the corners and 0.53 ns at ff_hot with 1.08 V, from the
+  decision time against the log of the input). The decision bench (schematic, 40 decisions, commit f22e2b6)
+  gives:
+
+  =========================  =======  =======  =======  ===============
+  Figure                     tt       ss_cold  ff_hot   ff_hot, 1.08 V
+  =========================  =======  =======  =======  ===============
+  decision margin (ns)       5.72     7.55     4.17     3.64
+  store margin (ns)          22.02    22.08    19.62    19.92
+  stray edges, wrong         0, 0     0, 0     0, 0     0, 0
+  =========================  =======  =======  =======  ===============
 
 Crossings
 ---------
@@ -251,7 +289,8 @@ least GBW of the four configurations (MHz)                        0.87          
   input common mode stayed within 3.3 mV and the margins moved by less than 0.1 degree (ff_hot after the change:
   71.1, 86.6 and 67.6 deg). The margins given above for that crossing were read from the first run's files.
 - The least margin from the latch's decision to the store clock is 3.6 ns at ff_hot with 1.08 V and 4.7 ns at
-  ss_bcs, where short bcs delays meet a slow latch. It is printed, with no row.
+  ss_bcs, where short bcs delays meet a slow latch. A project row now holds it to 1 ns (see the decision store
+  notes).
 
 Simulator settings of the whole circuit
 ---------------------------------------
@@ -455,6 +494,10 @@ Simulator settings of the whole circuit
   30-minute limit while it shared the cores with a whole CI run, before the end of its 390 clocks, so it gave no
   figure. The bench now has 60 minutes, as the oscillation bench has. It has not been run to its end with these
   settings.
+- ``make start-from-rest`` now runs -10 and +10 mV at ss_cold and ff_hot, the four runs at once, in place of
+  tt with -10, 0 and +10 mV, because the offset's 3 sigma reaches 7.3 mV at ff_hot and the start has to be shown
+  at the extreme corners. The four took about 50 minutes each on commit b7976a7, so the bench's bound is now
+  100 minutes.
 
 Drawn integrators
 -----------------
