@@ -237,8 +237,8 @@ Decision store
   the latch clock and its reset, reads a decision after the store clock as a negative margin, and fails when the
   latch does not decide. A project row holds the least margin over inputs of 1 mV and more to 1 ns, two to four
   regeneration time constants (0.27 to 0.34 ns at the corners and 0.53 ns at ff_hot with 1.08 V, from the
-  decision time against the log of the input). The decision bench (schematic, 40 decisions, commit f22e2b6)
-  gives:
+  decision time against the log of the input). The decision bench (schematic, 40 decisions, commit dfc781c,
+  ``signoff sim ... decision --samples 0``, the last column with ``--at vdd=1.08``) gives:
 
   =========================  =======  =======  =======  ===============
   Figure                     tt       ss_cold  ff_hot   ff_hot, 1.08 V
