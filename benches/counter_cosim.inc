@@ -3,14 +3,9 @@
 * INPUT BRIDGES
 * The deck must hold RSTN or TEST low at the start of the run, because the counter's flops start
 * unknown and only the clear defines them.
-* The counter is clocked a quarter period after CLK, and cmp is taken on that clock, because d_cosim
-* stops when ngspice steps back in time after a rejected timepoint, which happens most often at the
-* phase edges that follow CLK. The code counts the same periods of the same clock, so it is unchanged.
-vcounter_clock counter_clock_source 0 pulse(0 {vdd} {0.25/fs} 10n 10n {0.5/fs-10n} {1/fs})
-acounter_in [CMP TEST RSTN counter_clock_source] [counter_cmp_raw counter_test counter_rstn counter_clk] counter_adc
+* The counter runs on the macro's CLK and takes CMP through its own synchroniser, as on silicon.
+acounter_in [CMP TEST RSTN CLK] [counter_cmp counter_test counter_rstn counter_clk] counter_adc
 .model counter_adc adc_bridge in_low = {counter_threshold} in_high = {counter_threshold}
-acounter_take counter_cmp_raw counter_clk NULL NULL counter_cmp NULL counter_take
-.model counter_take d_dff
 
 * COUNTER
 * Vector bits are listed from the most significant: inputs = {cmp, test, rst_n, clk}, outputs = {hold, done, code}.
