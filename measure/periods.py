@@ -108,10 +108,10 @@ def measure(columns, clock_hz, skip, periods):
 def design_frequency():
     """The model's test frequency from the bench's start: from rest, with the counter's start hold."""
     from model.capacitors import read_capacitors
-    from model.design import CLOCK_HZ, OFFSET_V, VREF_V
-    from model.testloop import LoopState, limit_cycle
+    from model.design import CLOCK_HZ, OFFSET_V, TEST_PHASE, VREF_V
+    from model.testloop import LoopState, held_decisions, limit_cycle
 
-    hold = counter_parameter("HOLD_CLOCKS")
+    hold = held_decisions(counter_parameter("HOLD_CLOCKS"), TEST_PHASE)
     cycle = limit_cycle(read_capacitors(), VREF_V, OFFSET_V, start=LoopState(0.0, 0.0, False), hold=hold)
     return cycle.frequency(CLOCK_HZ), CLOCK_HZ
 

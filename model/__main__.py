@@ -4,8 +4,8 @@ import sys
 
 from .biquad import Biquad
 from .capacitors import INT_BP, INT_LP, NetlistError, read_capacitors
-from .design import CLOCK_HZ, OFFSET_V, START_HOLD_CLOCKS, VREF_V
-from .testloop import LoopState, frequency_spread, limit_cycle, worst_settling
+from .design import CLOCK_HZ, HOLD_CLOCKS, OFFSET_V, TEST_PHASE, VREF_V
+from .testloop import LoopState, frequency_spread, held_decisions, limit_cycle, worst_settling
 
 
 REST = LoopState(0.0, 0.0, False)
@@ -23,7 +23,8 @@ def main(argv=None):
     parser.add_argument("--vref", type=float, default=VREF_V, help="VREFP - VREFN in V")
     parser.add_argument("--offset", type=float, default=OFFSET_V, help="comparator threshold in V")
     parser.add_argument("--tones", type=float, nargs=2, default=(2e3, 4e3), help="bench tones in Hz")
-    parser.add_argument("--hold", type=int, default=START_HOLD_CLOCKS, help="decisions kept cleared after TEST rises")
+    parser.add_argument("--hold-clocks", type=int, default=HOLD_CLOCKS, help="CLK rises with HOLD high after TEST rises")
+    parser.add_argument("--test-phase", type=int, choices=(1, 2), default=TEST_PHASE, help="phase in which TEST rises")
     parser.add_argument("--spread", action="store_true", help="also run the test loop over its spread")
     args = parser.parse_args(argv)
 
@@ -44,14 +45,16 @@ def main(argv=None):
     figure("gain_step_db", high - low)
 
     # TEST MODE
+    hold = held_decisions(args.hold_clocks, args.test_phase)
     test = Biquad.from_capacitors(caps, args.fs, test=True)
     figure("test_f0_hz", test.f0())
     figure("test_q", test.quality())
     try:
-        cycle = limit_cycle(caps, args.vref, args.offset, start=REST, hold=args.hold)
+        cycle = limit_cycle(caps, args.vref, args.offset, start=REST, hold=hold)
     except RuntimeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    figure("held_decisions", hold)
     figure("f_design_hz", cycle.frequency(args.fs))
     figure("mean_period_clocks", cycle.mean_period)
     print("period_pattern_clocks = " + " ".join(str(interval) for interval in cycle.pattern))
@@ -63,7 +66,7 @@ def main(argv=None):
     if args.spread:
         try:
             low, high = frequency_spread(caps, args.vref, args.offset)
-            settle = worst_settling(caps, args.vref, REST, hold=args.hold)
+            settle = worst_settling(caps, args.vref, REST, hold=hold)
         except RuntimeError as error:
             print(f"error: spread: {error}", file=sys.stderr)
             return 1

@@ -27,9 +27,24 @@ class LoopRun:
         return np.flatnonzero(np.diff(decisions) == 1)
 
 
+def held_decisions(hold_clocks, test_phase):
+    """Decisions kept cleared by HOLD, which stays high for hold_clocks rises of CLK after TEST rises.
+
+    The counter's clock gate latches TEST only while CLK is low. TEST rising in p1 is first clocked at the next
+    CLK rise, so the decision at the end of that same p1 is held as well. TEST rising in p2 starts the loop at
+    the next clock with one held decision fewer.
+    """
+    if test_phase == 1:
+        return hold_clocks
+    if test_phase == 2:
+        return hold_clocks - 1
+    raise ValueError(f"TEST rises in phase 1 or 2, not {test_phase}")
+
+
 def simulate(caps, vref, offset=0.0, clocks=4000, start=LoopState(0.0, 0.0, False), hold=0, amplifiers=None):
     """Test-mode loop: CQ = CQa and the input is +Vref or -Vref as steered by the delayed decision. The first
-    hold decisions keep the start's decision, as the counter's start hold keeps the comparator cleared.
+    hold decisions (see held_decisions) keep the start's decision, as the counter's HOLD keeps the comparator
+    cleared.
     amplifiers, a pair of nonideal.Amplifier for INT1 and INT2, makes both integrators charge transfers."""
     if amplifiers is not None:
         return _simulate_nonideal(caps, vref, offset, clocks, start, hold, amplifiers)

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from model.capacitors import INT_BP, INT_LP, read_capacitors
-from model.design import START_HOLD_CLOCKS, VREF_V
-from model.testloop import LoopState, simulate
+from model.design import HOLD_CLOCKS, VREF_V
+from model.testloop import LoopState, held_decisions, simulate
 
 CAPS = read_capacitors(INT_BP, INT_LP)
 
@@ -27,8 +27,10 @@ def test_no_start_from_rest_beyond_twenty_millivolts(offset):
 
 @pytest.mark.parametrize("offset", [x / 2000 for x in range(-6, 7)])
 @pytest.mark.parametrize("held", [False, True])
-def test_start_hold_removes_the_chatter(offset, held):
-    run = simulate(CAPS, VREF_V, offset, 1500, LoopState(0.0, 0.0, held), hold=START_HOLD_CLOCKS)
+@pytest.mark.parametrize("phase", [1, 2])
+def test_start_hold_removes_the_chatter(offset, held, phase):
+    hold = held_decisions(HOLD_CLOCKS, phase)
+    run = simulate(CAPS, VREF_V, offset, 1500, LoopState(0.0, 0.0, held), hold=hold)
     periods = np.diff(run.rising_edges())
     assert periods.size > 20 and set(periods[2:]) == {35}
 

@@ -8,11 +8,14 @@ from measure.periods import counter_parameter
 from model.biquad import Biquad
 from model.capacitors import read_capacitors
 from model import testloop
-from model.testloop import LoopState, limit_cycle, settling_periods, simulate, worst_settling
+from model.testloop import LoopState, held_decisions, limit_cycle, settling_periods, simulate, worst_settling
 
 CASES = Path(__file__).parent / "cases"
 FS = 128e3
 VREF = 0.030
+REST = LoopState(0.0, 0.0, False)
+DRAWN = {name: units * 1e-15 for name, units in
+         (("cin", 9), ("c1", 9), ("c2", 49), ("cqa", 2), ("cqb", 10), ("c3", 9), ("c4", 49))}
 
 
 @pytest.fixture
@@ -97,3 +100,45 @@ def test_spread_takes_both_extremes_in_either_order(caps, monkeypatch, ratios):
 def test_settling_from_rest(caps):
     assert settling_periods(caps, VREF, 0.0, LoopState(0.0, 0.0, False)) == 1
     assert settling_periods(caps, VREF, 0.0, LoopState(0.0, 0.0, False), tolerance=0.5) > 40
+
+
+# START HOLD
+@pytest.mark.parametrize("phase, held", [(1, 8), (2, 7)])
+def test_test_rising_in_p2_holds_one_decision_fewer(phase, held):
+    assert held_decisions(8, phase) == held
+
+
+@pytest.mark.parametrize("phase", [0, 3])
+def test_test_phase_outside_the_clock_fails(phase):
+    with pytest.raises(ValueError):
+        held_decisions(8, phase)
+
+
+@pytest.mark.parametrize("hold", [7, 8])
+@pytest.mark.parametrize("held, edges", [(False, [18, 54, 89]), (True, [36, 72, 107])])
+def test_start_from_rest_at_both_holds(hold, held, edges):
+    cycle = limit_cycle(DRAWN, VREF, start=LoopState(0.0, 0.0, held), hold=hold)
+    assert list(cycle.edges[:3]) == edges
+    assert cycle.pattern == [35]
+    assert cycle.expected_code == 280
+    assert cycle.frequency(FS) == pytest.approx(3657.14, abs=0.01)
+
+
+@pytest.mark.parametrize("offset", [-0.010, -0.003, 0.0, 0.003, 0.010])
+@pytest.mark.parametrize("held", [False, True])
+def test_seven_and_eight_held_decisions_give_the_same_decisions(offset, held):
+    seven = simulate(DRAWN, VREF, offset, 400, LoopState(0.0, 0.0, held), hold=7)
+    eight = simulate(DRAWN, VREF, offset, 400, LoopState(0.0, 0.0, held), hold=8)
+    assert np.array_equal(seven.cmp, eight.cmp)
+
+
+def test_a_hold_past_the_first_rise_delays_the_start():
+    cycle = limit_cycle(DRAWN, VREF, start=REST, hold=20)
+    assert list(cycle.edges[:3]) == [20, 56, 91]
+    assert cycle.expected_code == 280
+
+
+def test_no_hold_from_a_high_decision_chatters():
+    cycle = limit_cycle(DRAWN, VREF, start=LoopState(0.0, 0.0, True), hold=0)
+    assert cycle.pattern == [2]
+    assert cycle.expected_code == 16

@@ -182,3 +182,10 @@ def test_a_repeated_timepoint_is_read_once(tmp_path):
     assert result.code_error == pytest.approx(0.0, abs=1e-6)
     assert list(np.round(result.periods_clocks, 6)) == INTERVALS[SKIP:SKIP + PERIODS]
 
+
+
+def test_design_frequency_takes_the_counter_hold_of_the_bench():
+    from model.design import HOLD_CLOCKS, TEST_PHASE
+
+    assert HOLD_CLOCKS == counter_parameter("HOLD_CLOCKS")
+    assert TEST_PHASE == 1
