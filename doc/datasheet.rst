@@ -59,7 +59,7 @@ clk          input      CLK
 rst_n        input      asynchronous reset, low active
 test         input      TEST; low gates the counter's clock off and clears it
 cmp          input      CMP of the macro
-hold         output     high for the first 8 clocks after test rises, to HOLD of the macro
+hold         output     high after test rises until the eighth rise of clk, to HOLD of the macro
 code[9:0]    output     clock cycles over eight periods of cmp, 1023 when no oscillation
 done         output     code is valid
 ===========  =========  ===================================================================
@@ -116,8 +116,8 @@ Production test
 
 #. Hold rst_n high, run CLK and keep the inputs at VCM.
 #. Raise TEST. CQb is parked, so Q rises to about 4.5, and Cin takes VREFP or VREFN as the comparator steers it.
-   The counter holds the comparator's decision cleared for 8 clocks, so the loop always starts from a long input
-   step.
+   The counter holds the comparator's decision cleared until the eighth rise of CLK, so the loop always starts
+   from a long input step.
 #. Wait for done, which rises after two oscillation periods are let pass and eight more are counted (about 380
    clocks, 3 ms).
 #. Read code.
@@ -129,8 +129,24 @@ tt, ss_cold and ff_hot. The specification holds the frequency within 2 %
 of the design value, which puts a good part's code between 275 and 285. Code 1023 means that the part did not
 oscillate or that an edge of cmp was missing for 1023 clocks.
 
+HOLD falls at the eighth rise of CLK after TEST rises. The counter's clock gate passes TEST only while CLK is
+low, so the number of decisions cleared depends on the phase in which TEST rises:
+
+=========================  =================  =============
+TEST rises                 Decisions cleared  Code (model)
+=========================  =================  =============
+with CLK high (p1)         8                  280
+with CLK low (p2)          7                  280
+=========================  =================  =============
+
+The codes are from the model (``python3 -m model --test-phase 1`` and ``2``, drawn ratios, at 8e3ee5c). Both
+starts give the same decisions in the model, because V1 is still about 25 mV below zero when the hold ends, so the
+next decisions are low either way. The design frequency and the expected code are taken with 8 held decisions,
+as the oscillation bench raises TEST 100 ns after CLK rises.
+
 The oscillation bench below runs the whole circuit (extracted integrators, schematic blocks) with the period
-counter in d_cosim, from TEST rising to done, in the CI run of 2f3955b.
+counter in d_cosim, from TEST rising to done, in the CI run of 2f3955b. In that run the bench clocked the
+counter a quarter period after CLK, so HOLD cleared 7 decisions although TEST rose with CLK high.
 
 =========================  =============  =============  =============
 Test mode, transistors     tt             ss_cold        ff_hot

@@ -76,9 +76,10 @@ Whole-circuit benches
   flop (see the oscillation bench notes), so part of what was seen may have been the simulator's.
 - The period measurement first counted every crossing of CMP. It now reads CMP once a clock, just before CLK
   rises, where CMP holds the decision, so a glitch inside a decision window is not taken for an edge.
-- d_cosim stops with "time reversal" when ngspice steps back after a rejected timepoint, which happened at the
-  CLK edges. The counter is clocked a quarter period after CLK, in a quiet part of p1, and takes CMP on that
-  clock through an XSPICE flip-flop.
+- d_cosim stopped with "time reversal" when ngspice stepped back after a rejected timepoint, which happened at
+  the CLK edges. The counter was then clocked a quarter period after CLK, in a quiet part of p1, and took CMP on
+  that clock through an XSPICE flip-flop. That changed the start hold, and the counter now runs on CLK again
+  (see the period counter notes).
 - With gear integration and reltol = 1e-4 the response bench needed about 8 s of CPU a clock cycle. The default
   trapezoidal integration and tolerances take about 1.3 s, and the gains agree with the model within 0.02 dB.
 
@@ -187,6 +188,20 @@ Period counter
   the bench's CPU from 93 to 836 s at almost the same iteration count, because every iteration now evaluates
   the counter's transistors. The flow bench fails when the committed netlist is not what its fresh run gives,
   so a changed RTL cannot leave a stale netlist behind; ``make counter-netlist`` copies the fresh one.
+- The test-mode benches clocked the co-simulated counter a quarter period after CLK and took CMP through an
+  XSPICE flip-flop on that clock. Neither is on the part. With TEST rising 100 ns after CLK, the counter's clock
+  gate passed TEST at once, its first edge came at 2.25 clocks and HOLD cleared 7 decisions, while the part,
+  whose gate latch is closed while CLK is high, clears 8. The benches now clock the counter from CLK through
+  the input bridge (1 ns) and leave CMP to the counter's own synchroniser. In the first 50 clocks of the
+  oscillation bench at tt (extracted integrators, at 869d5fe, 490 s of CPU, 5,209 of 25,428 timepoints
+  rejected) d_cosim ran through without a time reversal. HOLD fell at the CLK rise of clock 10 and cleared
+  the 8 decisions of clocks 2 to 9, and CMP first rose at the end of p1 of clock 20 and stayed high for 18
+  clocks, as the model's start (first rise 18 clocks after TEST) gives.
+- The model takes the hold as the counter's HOLD_CLOCKS and the phase in which TEST rises, which give 8 held
+  decisions in p1 and 7 in p2. From rest both give the same decisions for thresholds from -10 to +10 mV and
+  either held level, a first rise 18 clocks after TEST and code 280, because V1 is still about 25 mV below
+  zero when the hold ends. A hold of 20 delays the first rise to clock 20, and no hold from a high decision
+  chatters at two clocks (code 16).
 - The planted logic fault (tests/faults/counter_first_stage.patch) takes the edge detector from the
   synchroniser's first stage. Every interval stays the same, so only the testbench's latency check sees it.
 - In the CI run of cc99366 that fault was not caught: the bench script exited 1 when the testbench counted a
