@@ -198,10 +198,10 @@ Period counter
   the 8 decisions of clocks 2 to 9, and CMP first rose at the end of p1 of clock 20 and stayed high for 18
   clocks, as the model's start (first rise 18 clocks after TEST) gives.
 - The model takes the hold as the counter's HOLD_CLOCKS and the phase in which TEST rises, which give 8 held
-  decisions in p1 and 7 in p2. From rest both give the same decisions for thresholds from -10 to +10 mV and
-  either held level, a first rise 18 clocks after TEST and code 280, because V1 is still about 25 mV below
-  zero when the hold ends. A hold of 20 delays the first rise to clock 20, and no hold from a high decision
-  chatters at two clocks (code 16).
+  decisions in p1 and 7 in p2. From rest both give the same decisions for every threshold from -20 to +20 mV
+  (in steps of 0.25 mV) and either held level, because V1 is still about 25 mV below zero when the hold ends.
+  At zero threshold both give the first rise 18 clocks after TEST and code 280. A hold of 20 delays the first
+  rise to clock 20, and no hold from a high decision chatters at two clocks (code 16).
 - The planted logic fault (tests/faults/counter_first_stage.patch) takes the edge detector from the
   synchroniser's first stage. Every interval stays the same, so only the testbench's latency check sees it.
 - In the CI run of cc99366 that fault was not caught: the bench script exited 1 when the testbench counted a
