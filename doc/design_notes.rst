@@ -199,7 +199,7 @@ Period counter
   clocks, as the model's start (first rise 18 clocks after TEST) gives.
 - The model takes the hold as the counter's HOLD_CLOCKS and the phase in which TEST rises, which give 8 held
   decisions in p1 and 7 in p2. From rest both give the same decisions for every threshold from -20 to +20 mV
-  (in steps of 0.25 mV) and either held level, because V1 is still about 25 mV below zero when the hold ends.
+  (in steps of 0.25 mV) and either held level, because V1 is still about 25 mV from zero when the hold ends.
   At zero threshold both give the first rise 18 clocks after TEST and code 280. A hold of 20 delays the first
   rise to clock 20, and no hold from a high decision chatters at two clocks (code 16).
 - The planted logic fault (tests/faults/counter_first_stage.patch) takes the edge detector from the
