@@ -157,6 +157,10 @@ Periods (clocks)           8 x 35         8 x 35         36, 7 x 35
 Frequency error (%)        0.00           0.00           -0.36
 =========================  =============  =============  =============
 
+With the counter clocked from CLK as on the part (8 held decisions), the oscillation bench at 869d5fe (extracted
+integrators, schematic blocks) returned code 280 with eight periods of 35 clocks and a frequency error of 0.00 %
+at tt and at ss_cold. It was not run at ff_hot on that commit.
+
 Characteristics
 ---------------
 
