@@ -7,6 +7,7 @@ import pytest
 
 from measure.periods import counter_parameter, measure
 from measure.wrdata import WaveformError, read
+from model.design import HOLD_CLOCKS, TEST_PHASE
 
 ROOT = Path(__file__).resolve().parent.parent
 FS = 128e3
@@ -183,9 +184,6 @@ def test_a_repeated_timepoint_is_read_once(tmp_path):
     assert list(np.round(result.periods_clocks, 6)) == INTERVALS[SKIP:SKIP + PERIODS]
 
 
-
 def test_design_frequency_takes_the_counter_hold_of_the_bench():
-    from model.design import HOLD_CLOCKS, TEST_PHASE
-
     assert HOLD_CLOCKS == counter_parameter("HOLD_CLOCKS")
     assert TEST_PHASE == 1
