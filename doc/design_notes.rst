@@ -202,7 +202,7 @@ Period counter
   done at clock 374. At ss_cold (same commit, 67 minutes) HOLD also cleared 8 decisions, CMP first rose one
   clock earlier, at the end of p1 of clock 19, and the run gave the same eight periods of 35 clocks, code 280,
   no stray edge and done at clock 373. The first 50 clocks of the start-from-rest bench at tt with no offset
-  (7 minutes) ran through as well, with the same start as the oscillation bench.
+  (same benches, 7 minutes) ran through as well, with the same start as the oscillation bench.
 - The model takes the hold as the counter's HOLD_CLOCKS and the phase in which TEST rises, which give 8 held
   decisions in p1 and 7 in p2. From rest both give the same decisions for every threshold from -20 to +20 mV
   (in steps of 0.25 mV) and either held level, because V1 is still about 25 mV from zero when the hold ends.
