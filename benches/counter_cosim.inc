@@ -4,7 +4,7 @@
 * The deck must hold RSTN or TEST low at the start of the run, because the counter's flops start
 * unknown and only the clear defines them.
 * The counter runs on the macro's CLK and takes CMP through its own synchroniser, as on silicon. d_cosim had
-* stopped with "time reversal" at timepoints rejected after CLK edges under earlier simulator settings; with
+* stopped with "time reversal" at timepoints rejected after CLK edges under earlier simulator settings. With
 * the present ones 390 clocks at tt and ss_cold ran through (design notes, period counter).
 acounter_in [CMP TEST RSTN CLK] [counter_cmp counter_test counter_rstn counter_clk] counter_adc
 .model counter_adc adc_bridge in_low = {counter_threshold} in_high = {counter_threshold}
