@@ -76,9 +76,10 @@ Whole-circuit benches
   flop (see the oscillation bench notes), so part of what was seen may have been the simulator's.
 - The period measurement first counted every crossing of CMP. It now reads CMP once a clock, just before CLK
   rises, where CMP holds the decision, so a glitch inside a decision window is not taken for an edge.
-- d_cosim stops with "time reversal" when ngspice steps back after a rejected timepoint, which happened at the
-  CLK edges. The counter is clocked a quarter period after CLK, in a quiet part of p1, and takes CMP on that
-  clock through an XSPICE flip-flop.
+- d_cosim stopped with "time reversal" when ngspice stepped back after a rejected timepoint, which happened at
+  the CLK edges. The counter was then clocked a quarter period after CLK, in a quiet part of p1, and took CMP on
+  that clock through an XSPICE flip-flop. That changed the start hold, and the counter now runs on CLK again
+  (see the period counter notes).
 - With gear integration and reltol = 1e-4 the response bench needed about 8 s of CPU a clock cycle. The default
   trapezoidal integration and tolerances take about 1.3 s, and the gains agree with the model within 0.02 dB.
 - Every whole-circuit bench drives VCM from VDD/2 through 100 Ohm with 100 pF, and tracks the ADC load from
@@ -205,6 +206,26 @@ Period counter
   and stops at clock 37. At tt it gives 14.277 uA, the same as before to four figures (schematic, commit
   92b88b0, ``signoff sim ... current --corner tt --samples 0``), with 1,616 s of CPU and 27 minutes of wall time
   while some eight runs shared the eight cores.
+- The test-mode benches clocked the co-simulated counter a quarter period after CLK and took CMP through an
+  XSPICE flip-flop on that clock. Neither is on the part. With TEST rising 100 ns after CLK, the counter's clock
+  gate passed TEST at once, its first edge came at 2.25 clocks and HOLD cleared 7 decisions, while the part,
+  whose gate latch is closed while CLK is high, clears 8. The benches now clock the counter from CLK through
+  the input bridge (1 ns) and leave CMP to the counter's own synchroniser. In the first 50 clocks of the
+  oscillation bench at tt (extracted integrators, at 869d5fe, 490 s of CPU, 5,209 of 25,428 timepoints
+  rejected) d_cosim ran through without a time reversal. HOLD fell at the CLK rise of clock 10 and cleared
+  the 8 decisions of clocks 2 to 9, and CMP first rose at the end of p1 of clock 20 and stayed high for 18
+  clocks, as the model's start (first rise 18 clocks after TEST) gives. The whole oscillation bench (390
+  clocks, tt, at 869d5fe, extracted integrators) then ran through in 65 minutes with the same start, eight
+  periods of 35 clocks, code 280 against the model's 280, a frequency error of 0.00 %, no stray CMP edge and
+  done at clock 374. At ss_cold (same commit, 67 minutes) HOLD also cleared 8 decisions, CMP first rose one
+  clock earlier, at the end of p1 of clock 19, and the run gave the same eight periods of 35 clocks, code 280,
+  no stray edge and done at clock 373. The first 50 clocks of the start-from-rest bench at tt with no offset
+  (same benches, 7 minutes) ran through as well, with the same start as the oscillation bench.
+- The model takes the hold as the counter's HOLD_CLOCKS and the phase in which TEST rises, which give 8 held
+  decisions in p1 and 7 in p2. From rest both give the same decisions for every threshold from -20 to +20 mV
+  (in steps of 0.25 mV) and either held level, because V1 is still about 25 mV from zero when the hold ends.
+  At zero threshold both give the first rise 18 clocks after TEST and code 280. A hold of 20 delays the first
+  rise to clock 20, and no hold from a high decision chatters at two clocks (code 16).
 - The planted logic fault (tests/faults/counter_first_stage.patch) takes the edge detector from the
   synchroniser's first stage. Every interval stays the same, so only the testbench's latency check sees it.
 - In the CI run of cc99366 that fault was not caught: the bench script exited 1 when the testbench counted a

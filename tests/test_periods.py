@@ -7,6 +7,7 @@ import pytest
 
 from measure.periods import counter_parameter, measure
 from measure.wrdata import WaveformError, read
+from model.design import HOLD_CLOCKS, TEST_PHASE
 
 ROOT = Path(__file__).resolve().parent.parent
 FS = 128e3
@@ -182,3 +183,7 @@ def test_a_repeated_timepoint_is_read_once(tmp_path):
     assert result.code_error == pytest.approx(0.0, abs=1e-6)
     assert list(np.round(result.periods_clocks, 6)) == INTERVALS[SKIP:SKIP + PERIODS]
 
+
+def test_design_frequency_takes_the_counter_hold_of_the_bench():
+    assert HOLD_CLOCKS == counter_parameter("HOLD_CLOCKS")
+    assert TEST_PHASE == 1
