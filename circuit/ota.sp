@@ -38,9 +38,9 @@ xm8 OUTN CMO VSS VSS sg13_lv_nmos w=1.05u l=4u ng=1 m=5 as=0.357p ad=0.357p ps=2
 * second stage and the nulling resistor add noise from the unity-gain frequency up to the output pole, which
 * only a larger output capacitance narrows.
 xcp X1 ZP cap_cmim w=63u l=63u $ 6 pF, a sixth of the first-stage noise power of 1 pF, GBW 0.6 MHz at ff_hot
-xrp ZP OUTP VSS rppd w=0.5u l=115u b=0 $ 60 kOhm, about 1.6/gm5, zero near 1.2 MHz; less lowers the margin and raises the noise peak
+xrp ZP OUTP VSS rppd w=0.5u l=13.74u b=7 $ 60 kOhm, 115 um folded in eight stripes, about 1.6/gm5, zero near 1.2 MHz; less lowers the margin and raises the noise peak
 xcn X2 ZN cap_cmim w=63u l=63u $ matches xcp
-xrn ZN OUTN VSS rppd w=0.5u l=115u b=0 $ matches xrp
+xrn ZN OUTN VSS rppd w=0.5u l=13.74u b=7 $ matches xrp
 xco OUTP OUTN cap_cmim w=36u l=36u $ 2 pF across the outputs, 4 pF a side in differential mode only, so the common-mode loops do not see it
 
 .ends ota_core

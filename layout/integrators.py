@@ -185,27 +185,25 @@ class Drawing:
         row.bottom = min(row.bottom, y - 2.6)
         return x + size + (UNIT_PITCH - UNIT)
 
-    def resistor(self, row, x, device, segments):
-        width, length = device.um("w"), device.um("l")
-        piece = length / segments
-        for index in range(segments):
-            self.pcell(row.cell, "rppd", {"w": f"{width:g}u", "l": f"{piece:g}u", "b": 0}, x + 2.0 * index, 0)
-        ends = [(x + 2.0 * index + width / 2, index) for index in range(segments)]
-        for index in range(segments - 1):
-            y = piece + 0.28 if index % 2 == 0 else -0.28
-            self.box(row.cell, "Metal1", ends[index][0] - 0.2, y - 0.15, ends[index + 1][0] + 0.2, y + 0.15)
-        first, last = ends[0][0], ends[-1][0]
-        self.stack(row.cell, first, -0.28, "Metal1", "Metal2")
-        row.terminals.append(Terminal(device.nets[0], first, -0.28, "down"))
-        if segments % 2 == 0:
-            self.stack(row.cell, last, -0.28, "Metal1", "Metal2")
-            row.terminals.append(Terminal(device.nets[1], last, -0.28, "down"))
-        else:
-            self.stack(row.cell, last, piece + 0.28, "Metal1", "Metal4")
-            row.terminals.append(Terminal(device.nets[1], last, piece + 0.28, "up"))
-        row.top = max(row.top, piece + 0.7)
-        row.bottom = min(row.bottom, -0.7)
-        return x + 2.0 * segments + 1.0
+    def resistor(self, row, x, device):
+        """One rppd PCell instance, folded by the PCell's own bends, so that the extraction keeps one device."""
+        width, length, bends = device.um("w"), device.um("l"), int(round(device.params.get("b", 0)))
+        child = self.pcell(row.cell, "rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": bends}, x, 0)
+        pins = []
+        for shape in child.shapes(self.layout.layer(8, 2)).each():
+            pins.append(shape.dbbox())
+        if len(pins) != 2:
+            raise LayoutError(f"{device.name}: the rppd PCell has {len(pins)} Metal1 pins")
+        pins.sort(key=lambda pin: (pin.center().x, pin.center().y))
+        for net, pin in zip(device.nets[:2], pins):
+            px, py = x + pin.center().x, pin.center().y
+            side = "down" if py < length / 2 else "up"
+            self.stack(row.cell, px, py, "Metal1", "Metal2" if side == "down" else "Metal4")
+            row.terminals.append(Terminal(net, px, py, side))
+        box = child.dbbox()
+        row.top = max(row.top, box.top + 0.3)
+        row.bottom = min(row.bottom, box.bottom - 0.1)
+        return x + box.right + 1.0
 
     def ring(self, row, net, well):
         """Tie ring around a transistor row, on Metal1 and diffusion; one pad takes it to its net."""
@@ -385,7 +383,7 @@ def build(drawing, name, files):
             x = drawing.capacitor(row, x, 0.0, device.um("w"), device.nets[0], device.nets[1])
     for device in devices:
         if device.model == "rppd":
-            x = drawing.resistor(row, x, device, 8 if device.um("l") > 50 else 1)
+            x = drawing.resistor(row, x, device)
     row.right = x
     rows.append(row)
 
