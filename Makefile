@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test check demo signoff start-from-rest crossings clean
+.PHONY: all build test check demo signoff start-from-rest crossings cpu-probe clean
 
 all: build
 
@@ -49,6 +49,13 @@ crossings:
 	$(SIGNOFF) sim benches/blocks/crossings.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.08 -j 2 \
 	  --out build/crossings/low_supply || status=1; \
 	exit $$status
+
+# CPU of a test-mode clock: the first 40 clocks of the oscillation bench at one corner, outside CI. Compare
+# settings only with runs made side by side on one machine, because the seconds vary with the load.
+CORNER ?= ss_cold
+
+cpu-probe: build
+	$(SIGNOFF) sim signoff/biquad.toml probe --corner $(CORNER) --samples 0 --out build/cpu-probe/$(CORNER)
 
 clean:
 	rm -rf build
