@@ -2,12 +2,15 @@
 
 * SIMULATOR AND WIRE LOADS
 * cshunt puts 1 fF from every node to ground. It stands for the wiring and junctions that the netlists leave
-* out, the standard cells' inner nodes above all, which otherwise carry no capacitance at all. A charge
-* tolerance of 1 fC, below the default 10 fC, keeps the timestep honest on those nodes. The 1 TOhm shunt is far
-* below a switch's junction leakage. The trapezoidal rule is damped slightly (xmu 0.4, against 0.5 undamped),
-* because undamped it rang at the integrating-phase edge and stopped one mismatch sample of the response
-* bench with "timestep too small" on VCM. The test-mode benches add gear integration of their own.
-.option rshunt=1e12 cshunt=1f chgtol=1e-15 xmu=0.4
+* out, the standard cells' inner nodes above all, which otherwise carry no capacitance at all. The 1 TOhm shunt
+* is far below a switch's junction leakage. The trapezoidal rule is damped slightly (xmu 0.4, against 0.5
+* undamped), because undamped it rang at the integrating-phase edge and stopped one mismatch sample of the
+* response bench with "timestep too small" on VCM. The test-mode benches add a timestep guard and a trtol of
+* their own.
+* Simulator control: the charge tolerance is left at ngspice's default of 10 fC. The former 1 fC cost about a
+* fifth more iterations for the same gains at tt and the same decisions in test mode (design notes, simulator
+* settings).
+.option rshunt=1e12 cshunt=1f xmu=0.4
 
 * REFERENCES
 * VCM follows VDD/2 through 100 Ohm with 100 pF of decoupling, as the system's reference does; IBIAS is

@@ -24,8 +24,10 @@ xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 
 .control
 set num_threads=1
-* The XSPICE bridges would lower trtol to 1, which triples the timepoints; the other benches run at 7.
-set xtrtol=7
+* Simulator control: trtol 14, twice the default, so the truncation-error check allows steps about 1.4 times
+* as long. The guard of test_mode.inc is sized for it and holds the short steps where the decisions need them.
+* Without xtrtol the XSPICE bridges would lower trtol to 1, which triples the timepoints.
+set xtrtol=14
 run
 set wr_singlescale
 set wr_vecnames

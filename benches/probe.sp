@@ -19,7 +19,7 @@ xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=14
 run
 rusage all
 set wr_singlescale

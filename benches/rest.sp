@@ -22,7 +22,8 @@ xdut vdd 0 inp inn outp outn vcm ibias clk test hold cmp biquad_offset
 
 .control
 set num_threads=1
-set xtrtol=7
+* Simulator control: trtol 14, as in the oscillation bench, for which the guard of test_mode.inc is sized
+set xtrtol=14
 run
 set wr_singlescale
 set wr_vecnames

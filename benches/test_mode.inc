@@ -16,33 +16,46 @@ rinp src inp 10k
 rinn src inn 10k
 
 * TIMESTEP GUARD
-* Sources that drive only a resistor each. The corners of their pulses are breakpoints, where ngspice lands a
-* timepoint and restarts with a first step of a tenth of the gap to the next one. Every 1 ns from 12 to 31 ns
-* after each CLK fall, across the rise of CKC (16 to 21 ns) and the latch's regeneration, the steps stay below
-* the 0.3 ns regeneration time constant. Without this the trapezoidal rule took one step of 2 to 3 ns across
-* the regeneration and returned the growing mode with its sign reversed (2 to 16 of some 30 decisions stored
-* wrong in 40 clocks). Every 5 ns from 40 to 70 ns after each CLK fall (the window delay's output and the fall
-* of CKC) and from 80 to 95 ns after each CLK rise (the start of phase 1), because a step across those edges
-* was followed by Newton's iteration failing at every retry ("timestep too small" at ss_cold). With both, 390
-* clocks at tt, ss_cold and ff_hot stored every decision right at about 2,000 Newton iterations a clock, against
-* 4,500 under gear at 0.3 fC (design notes, simulator settings). They are a simulator control, not a load: each
-* pulse source sees 1 MOhm to ground and nothing else.
-vlatch1 latch1 0 pulse(0 1 {0.5/fs+12n} 1n 1n 1n {1/fs})
-vlatch2 latch2 0 pulse(0 1 {0.5/fs+16n} 1n 1n 1n {1/fs})
-vlatch3 latch3 0 pulse(0 1 {0.5/fs+20n} 1n 1n 1n {1/fs})
-vlatch4 latch4 0 pulse(0 1 {0.5/fs+24n} 1n 1n 1n {1/fs})
-vlatch5 latch5 0 pulse(0 1 {0.5/fs+28n} 1n 1n 1n {1/fs})
-vwindow1 window1 0 pulse(0 1 {0.5/fs+40n} 5n 5n 5n {1/fs})
-vwindow2 window2 0 pulse(0 1 {0.5/fs+55n} 5n 5n 5n {1/fs})
-vphase1 phase1 0 pulse(0 1 80n 5n 5n 5n {1/fs})
-rlatch1 latch1 0 1meg
-rlatch2 latch2 0 1meg
-rlatch3 latch3 0 1meg
-rlatch4 latch4 0 1meg
-rlatch5 latch5 0 1meg
-rwindow1 window1 0 1meg
-rwindow2 window2 0 1meg
-rphase1 phase1 0 1meg
+* A simulator control, not a load: each guard node is driven by its own behavioural source, carries 1 pF to
+* ground and touches no circuit node. ngspice's truncation-error check of a capacitor whose voltage is a sine of
+* angular frequency w allows steps of about 1/w at trtol 14 (the test-mode decks' xtrtol), so sines switched on
+* in a window bound the step there without a breakpoint. Three phases 60 degrees apart keep the bound nearly
+* even over a period; with two, a fifth of the guard's steps were rejected. The former guard put pulse corners
+* every 1 ns and every 5 ns, and each breakpoint restarted the rule at first order with a tenth of the gap as
+* its first step, about 150 timepoints a clock (design notes, simulator settings).
+* - 0.3 ns steps from 10 to 31 ns after each CLK fall, across the rise of CKC and the latch's regeneration
+*   (0.3 ns time constant). A longer step there returned the growing mode with its sign reversed.
+* - 2 ns steps from 28 to 72 ns after each CLK fall (the window delay's output and the fall of CKC) and from
+*   78 to 98 ns after each CLK rise (the start of phase 1), because a long step across those edges was followed
+*   by Newton's iteration failing at every retry ("timestep too small" at ss_cold).
+* Each window opens at the end of a CLK edge, where the steps are still short, and the phase-1 window sweeps its
+* frequency up from 10 ns steps. A sine first met with steps longer than about its period is sampled at
+* nearly one phase and bounds nothing; at trtol 20 the steps grew that long even inside a window.
+.param guard_latch_w = {1/0.3n}
+.param guard_edge_w = {1/2n}
+.param guard_sweep_w = {1/10n}
+.param guard_sweep_time = 42.25n   $ from 10 ns to 2 ns steps between 10 and 78 ns after the CLK rise
+.func clock_phase(t) {t - floor(t*fs)/fs}
+.func guard_envelope(x, start, width) {u(x - start)*u(start + width - x)*pow(sin(pi*(x - start)/width), 2)}
+.func sweep_phase(x) {guard_sweep_w*guard_sweep_time*(exp((min(x, 78n) - 10n)/guard_sweep_time) - 1) + guard_edge_w*max(x - 78n, 0)}
+blatch1 guard_latch1 0 v = guard_envelope(clock_phase(time), 0.5/fs + 10n, 21n)*sin(guard_latch_w*time)
+blatch2 guard_latch2 0 v = guard_envelope(clock_phase(time), 0.5/fs + 10n, 21n)*sin(guard_latch_w*time + pi/3)
+blatch3 guard_latch3 0 v = guard_envelope(clock_phase(time), 0.5/fs + 10n, 21n)*sin(guard_latch_w*time + 2*pi/3)
+bwindow1 guard_window1 0 v = guard_envelope(clock_phase(time), 0.5/fs + 28n, 44n)*sin(guard_edge_w*time)
+bwindow2 guard_window2 0 v = guard_envelope(clock_phase(time), 0.5/fs + 28n, 44n)*sin(guard_edge_w*time + pi/3)
+bwindow3 guard_window3 0 v = guard_envelope(clock_phase(time), 0.5/fs + 28n, 44n)*sin(guard_edge_w*time + 2*pi/3)
+bphase1 guard_phase1 0 v = guard_envelope(clock_phase(time), 10n, 88n)*sin(sweep_phase(clock_phase(time)))
+bphase2 guard_phase2 0 v = guard_envelope(clock_phase(time), 10n, 88n)*sin(sweep_phase(clock_phase(time)) + pi/3)
+bphase3 guard_phase3 0 v = guard_envelope(clock_phase(time), 10n, 88n)*sin(sweep_phase(clock_phase(time)) + 2*pi/3)
+clatch1 guard_latch1 0 1p
+clatch2 guard_latch2 0 1p
+clatch3 guard_latch3 0 1p
+cwindow1 guard_window1 0 1p
+cwindow2 guard_window2 0 1p
+cwindow3 guard_window3 0 1p
+cphase1 guard_phase1 0 1p
+cphase2 guard_phase2 0 1p
+cphase3 guard_phase3 0 1p
 
 .save v(vdd) v(cmp) v(hold) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .save v(code8) v(code9) v(xdut.cks) v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
