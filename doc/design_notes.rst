@@ -455,6 +455,134 @@ Simulator settings of the whole circuit
   30-minute limit while it shared the cores with a whole CI run, before the end of its 390 clocks, so it gave no
   figure. The bench now has 60 minutes, as the oscillation bench has. It has not been run to its end with these
   settings.
+- The CPU of a test-mode clock was cut against the landed netlist (commit b7976a7) on the probe, the oscillation
+  bench's first 40 clocks from rest (``make cpu-probe CORNER=ss_cold``, benches/probe.sp), which prints the
+  transient's Newton iterations, accepted and rejected timepoints and CPU seconds a clock from ngspice's
+  ``rusage all``. Each setting ran once a corner with ``signoff sim ... --samples 0``, on the reduced extraction
+  and one thread, the levers on copies of the decks. The iteration counts repeat exactly. The CPU seconds vary by
+  a fifth with the load on the cores, so they are compared only between runs started together. A decision is
+  right when CMP, read once a clock 100 ns before CLK rises, changes at the same clocks as in the landed probe at
+  that corner, with no CMP edge outside a store window and one at most in it, and when CMP after each store
+  has the sign of V1 at the latch clock (30 or 31 decisions a corner with more than 1 mV on V1 and HOLD low).
+  In the landed probe at ss_cold the accepted timepoints fell about 150 a clock in 10 to 35 ns after each CLK
+  fall, where the guard's breakpoints every 1 ns restart the trapezoidal rule at first order, 75 in 40 to 100 ns
+  after the CLK fall and 50 in 80 to 100 ns after the CLK rise (the breakpoints every 5 ns), 26 at the counter's
+  clock edges and one every 0.2 us elsewhere.
+- The levers at ss_cold, each against the landed settings (a guard of breakpoints, trtol 7, 1 fC). The smooth
+  guards are described below. Each row changes only what it names, and "adopted" stands for the row so marked:
+
+  ========================================================  =======  ==========  ===========  ================
+  Setting                                                   commit   iterations  accepted,    decisions
+                                                                     a clock     rejected a
+                                                                                 clock
+  ========================================================  =======  ==========  ===========  ================
+  landed                                                    b7976a7  2,101       449, 117     reference
+  charge tolerance 10 fC                                    ebe5759                           stopped at clock
+                                                                                              4.0 on VCM
+  largest step 0.5 us                                       ebe5759  2,070       432, 120     right
+  first smooth guard, across the latch alone, trtol 7       ebe5759  2,010       398, 127     right
+  first smooth guard, 0.3 ns and 2 ns steps, trtol 7        ebe5759  1,790       341, 123     right
+  one rppd a nulling resistor                               f351a21  2,103       448, 118     right
+  first smooth guard, 0.5 ns and 3 ns steps, trtol 7        f351a21  1,699       316, 115     right
+  first smooth guard, trtol 7, 10 fC                        f351a21  1,375       252, 68      right
+  first smooth guard, trtol 14                              f351a21  1,151       230, 53      right, but the
+                                                                                              guard bounded
+                                                                                              nothing from 12
+                                                                                              to 19.5 ns
+  first smooth guard, trtol 14, 10 fC                       f351a21  881         163, 28      one wrong
+                                                                                              (clock 39)
+  first smooth guard, trtol 20                              f351a21  907         182, 23      wrong from
+                                                                                              clock 14
+  breakpoints, trtol 14, 10 fC                              f351a21  1,203       284, 22      right
+  smooth guard, trtol 14                                    f351a21  1,359       285, 67      right
+  smooth guard, trtol 7, 10 fC                              f351a21  1,369       273, 68      right
+  smooth guard, trtol 7, reltol 2e-3, 10 fC                 f351a21  1,097       232, 42      right
+  smooth guard, trtol 14, 10 fC                             f351a21  1,107       232, 42      right
+  smooth guard, trtol 14, 10 fC, latch window to 28 ns      f351a21  1,109       229, 44      right
+  smooth guard, trtol 14, 10 fC, largest step 0.5 us        f351a21  1,080       217, 42      right
+  smooth guard, trtol 14, 10 fC, three phases (adopted)     f351a21  1,095       241, 30      right
+  adopted, 0.4 ns across the latch, largest step 0.5 us     f351a21                           stopped at clock
+                                                                                              10.0 on VCM
+  adopted, no phase-1 window, largest step 0.5 us           f351a21  972         203, 23      right
+  adopted, no phase-1 window                                f351a21  1,002       218, 23      right at ss_cold,
+                                                                                              stray CMP pulse
+                                                                                              at ff_hot
+  ========================================================  =======  ==========  ===========  ================
+
+- The smooth guard. ngspice's truncation-error check of a capacitor whose voltage is a sine of angular frequency
+  w under the trapezoidal rule settles at steps of about 0.7/w at trtol 7 and 1/w at trtol 14, whatever the
+  amplitude, because its tolerance follows the capacitor's own current. Sines switched on by a smooth window, on
+  nodes of their own with 1 pF each, therefore bound the step without a breakpoint: 0.3 ns from 10 to 31 ns
+  after each CLK fall, 2 ns from 28 to 72 ns after it and from 78 to 98 ns after each CLK rise. It is a bench-only
+  simulator control in test_mode.inc and loads no circuit node.
+- A sine met with steps longer than about a third of its period is sampled near one phase and bounds nothing.
+  The first smooth guard opened its windows at 12, 38 and 78 ns, where the steps were already 1 to 2 ns at trtol
+  14, and from 12.5 to 19.5 ns after the CLK fall the run at trtol 14 took steps of 1 ns; with 10 fC it stored
+  one decision wrong. Even at trtol 7 its phase-1 window held 3 timepoints a clock where the breakpoints had
+  held 50, so it bounded nothing there. On a deck of the guard alone the steps grew past the bound from trtol 8 on and reached 2 ns
+  at trtol 14. The windows now open at the end of a CLK edge (10 ns after it), where ngspice restarts with short
+  steps, and the phase-1 window sweeps its frequency up from 10 ns steps at 10 ns to 2 ns steps at 78 ns. On the
+  guard-alone deck this held the bound at trtol 14 (at most 0.41 ns from 12 to 31 ns) and lost it again at trtol
+  20. With two phases (sine and cosine) a fifth of the guard's steps were rejected, because the check's
+  tolerance and its third difference of the charge are taken a step and a half apart; three phases 60 degrees
+  apart cut the rejections from 73 to 12 over four clocks of that deck.
+- Without the phase-1 window the probe took 1,002, 923 and 944 iterations a clock at ss_cold, tt and ff_hot, but
+  at ff_hot CMP pulsed high for 2 ns 79 ns after the CLK rise of clock 11, at the start of phase 1 where no
+  decision is taken, as in the CI run of b70b276 (two stray edges). The window stays. Its share is about 8 % of
+  the iterations.
+- The largest step of 0.5 us saved 2 to 3 % of the iterations and stopped one run on "timestep too small" at a
+  CLK rise, as 2 us had in an earlier record, so the step stays 0.2 us. A relative tolerance of 2e-3 with trtol
+  7 gave the same iterations as trtol 14, because the guard then has to be sized for the same truncation
+  tolerance and Newton's iteration was not the limit, so reltol stays at its default. Closing the latch window at
+  28 ns saved nothing.
+- The adopted settings (commit 81c0eb0): the smooth guard of three phases, trtol 14 in the test-mode decks, and
+  the default 10 fC charge tolerance in the harness. The probe at each corner, the landed figures from the same
+  probe on b7976a7 (reduced extraction):
+
+  =======  ====================  ====================  ==================  ==========
+  corner   iterations a clock    accepted, rejected a  CPU s a clock       decisions
+           (landed, adopted)     clock (landed;        (landed, adopted)
+                                 adopted)
+  =======  ====================  ====================  ==================  ==========
+  ss_cold  2,101, 1,099 (52 %)   449, 117; 243, 30     9.46, 5.16 (55 %)   right
+  tt       1,925, 1,026 (53 %)   426, 103; 236, 25     not run, 5.10       right
+  ff_hot   1,932, 1,030 (53 %)   420, 102; 228, 25     not run, 5.50       right
+  =======  ====================  ====================  ==================  ==========
+
+  The CPU seconds at ss_cold come from the two probes started together on one machine (b7976a7 in its own
+  worktree, 81c0eb0 with ``make cpu-probe``); at tt and ff_hot the adopted probe ran with other work on the cores
+  and no landed probe beside it. The landed iteration counts at tt and ff_hot are those of the landed probe's
+  earlier runs.
+  The 40 % goal for the CPU of a test-mode clock is not reached: 55 % at ss_cold side by side. The three nearest
+  attempts, by iterations a clock at ss_cold, were the adopted settings without the phase-1 window and with a
+  0.5 us largest step (972, 46 %, decisions right at ss_cold, but without that window ff_hot gave a stray CMP
+  pulse and the 0.5 us step stopped another run), the first smooth guard at trtol 14 and 10 fC (881, 42 %, one
+  decision wrong) and the same at trtol 20 with 1 fC (907, 43 %, wrong from clock 14).
+- One rppd a nulling resistor. The layout script drew each 115 um nulling resistor as eight rppd PCells in
+  series, so the extraction held eight r3_cmc devices, each with a thermal node, for every resistor. Each is now
+  one PCell folded by its own bends (b = 7, 13.74 um stripes), and the schematic gives the same device, whose model
+  length equals the former 115 um. The integrators configuration ended SIGNOFF PASS on commit f351a21 (DRC, LVS,
+  extraction, and the step row within -0.68 to +0.04 % at the three corners) and ``make check-layout`` found no
+  violation. The probe at ss_cold with the landed settings on this netlist, started together with the landed
+  probe, took the same iterations (2,103 against 2,101 a clock) with 196 fewer equations and 10.16 against 10.39 s
+  of CPU a clock, 2 % less, where an earlier record had 11 %: the r3_cmc devices cost little beside the PSP
+  transistors. The extracted resistor lost the contact resistance of 14 segment ends (about 1.4 %), which
+  moved THD at tt from -69.902 to -69.870 dBc (distortion bench, 1 fC).
+- The oscillation bench over its 390 clocks at ss_cold with the adopted settings (commit 81c0eb0, ``signoff sim
+  signoff/biquad.toml oscillation --corner ss_cold --samples 0``) gave eight periods of 35 clocks, 3657.1 Hz
+  against the model's 3657.1 Hz, code 280 equal to the counted clocks and no stray CMP edge, as the landed
+  settings had, in 33 minutes of wall time with up to four runs of ours and other work on the cores.
+- The decision bench keeps its own settings, which no lever changed. On commit 81c0eb0 it gave store margins of
+  22.015, 22.083 and 19.616 ns at tt, ss_cold and ff_hot, with no stray edge and no wrong decision.
+- The normal-mode benches with the default 10 fC, on the netlist of commit f351a21 with copies of the decks, and
+  the landed b7976a7 run beside them: response at tt -0.3086, -3.0495 and step
+  -2.7409 dB against -0.30863, -3.0495 and -2.7408 dB (483 s against 623 s of wall time, started two minutes
+  apart). The distortion bench at tt gave -69.873 dBc with 10 fC against -69.870 dBc with 1 fC on the same
+  netlist and -69.902 dBc on b7976a7, each at a swing of 0.54059 V. The startup, current and model benches, which
+  also take the harness's options, were not run with 10 fC.
+- Fewer devices an iteration (lever of the switched-capacitor CMFBs' 64 switch transistors) was not measured,
+  and no circuit was changed for the simulator. The start-from-rest bench carries the new settings and has not
+  been run with them.
 
 Drawn integrators
 -----------------

@@ -64,8 +64,8 @@ labels the rows "on the schematic". The counter rows come from the logic simulat
 
 The test-mode rows are measured at all three corners: eight periods of 35 clocks at tt and ss_cold (3657.14 Hz
 against the model's 3657.14 Hz) and of 36 then seven of 35 clocks at ff_hot (-0.36 %), with code 280, 280 and 281
-equal to the counted clocks and no stray CMP edge. These runs use the trapezoidal rule with the timestep guard of
-the test-mode benches (design notes, simulator settings). The model bench gave -3.040 dB at 4 kHz from the
+equal to the counted clocks and no stray CMP edge. These runs used the trapezoidal rule with the former timestep
+guard of the test-mode benches (design notes, simulator settings). The model bench gave -3.040 dB at 4 kHz from the
 non-ideal model with the OTAs characterised at tt, against -3.051 dB from its own 4 kHz run of the whole circuit.
 The supply current holds the routed period counter as the kit's standard cells. The four planted faults (two in
 circuits, one in the counter, one in the layout) were each caught by their row. The integrators configuration in
@@ -97,11 +97,18 @@ one thread, so this is close to its CPU a clock):
 
 The whole of `.ci/run` took 50 minutes (3004 s), against a budget of 45: 45 minutes for the rows, set by the
 oscillation bench at ss_cold, and 5 for the planted faults after them. Two runs outside CI (the current and
-start-from-rest benches) shared the cores with it for its first 28 minutes. The oscillation bench runs
+start-from-rest benches) shared the cores with it for its first 28 minutes. In that run the oscillation bench ran
 the trapezoidal rule with breakpoints every 1 ns across the comparator latch's regeneration, at about 2,000 Newton
 iterations a clock against 4,500 under gear at 0.3 fC (83 minutes of CI on commit 1f07663). The same settings took
 52 minutes on commit 023d026, and 50 on cc99366 with the faults at three corners. The 2.5 s a clock, missed by the oscillation and
 current benches, and the 45 minutes are listed in signoff/pending.
+
+The CPU probe (`make cpu-probe`) at ss_cold, run side by side with the same probe on the landed b7976a7 on one
+machine, took 1,099 Newton iterations and 5.16 s of CPU a test-mode clock against 2,101 and 9.46 s (55 %), with
+the smooth timestep guard, trtol 14 in the test-mode decks, the default charge tolerance and one rppd a nulling
+resistor (commit 81c0eb0). At tt and ff_hot it took 1,026 and 1,030 iterations a clock against 1,925 and 1,932,
+with the CMP edges at the same clocks as the landed probe's. The goal of 40 % is not reached (design notes,
+simulator settings).
 
 ## Use
 
@@ -112,6 +119,7 @@ current benches, and the 45 minutes are listed in signoff/pending.
 | `make counter-bench` | the period counter's self-checking testbench in Icarus |
 | `make flow` | the period counter through the stock OpenROAD flow, with slack at the slow and fast corners |
 | `make counter-netlist` | after `make flow`, copies the routed counter's standard-cell SPICE netlist (flow/netlist_spice.py) into circuit/period_counter.spice, which the current bench simulates and the flow bench checks |
+| `make cpu-probe CORNER=ss_cold` | the oscillation bench's first 40 clocks at one corner, printing Newton iterations, accepted and rejected timepoints and CPU seconds a clock, outside CI (about 4 minutes) |
 | `make start-from-rest` | the oscillation bench at tt with -10, 0 and +10 mV ahead of the comparator, outside CI (30 to 45 minutes a run; not yet run to its end with the trapezoidal settings) |
 | `make layout` | draws both integrators into build/layout with the kit's PCells |
 | `make check-layout` | our own measurement of LU.b and the wide-metal spacing rules on the drawn integrators |
