@@ -501,6 +501,8 @@ Simulator settings of the whole circuit
   smooth guard, trtol 14, 10 fC, latch window to 28 ns      f351a21  1,109       229, 44      right
   smooth guard, trtol 14, 10 fC, largest step 0.5 us        f351a21  1,080       217, 42      right
   smooth guard, trtol 14, 10 fC, three phases (adopted)     f351a21  1,095       241, 30      right
+  adopted, 0.4 ns across the latch                          f351a21  1,052       226, 29      right
+  adopted, 3 ns steps in the edge windows                   f351a21  1,071       231, 30      right
   adopted, 0.4 ns across the latch, largest step 0.5 us     f351a21                           stopped at clock
                                                                                               10.0 on VCM
   adopted, no phase-1 window, largest step 0.5 us           f351a21  972         203, 23      right
@@ -510,10 +512,11 @@ Simulator settings of the whole circuit
   ========================================================  =======  ==========  ===========  ================
 
 - The smooth guard. ngspice's truncation-error check of a capacitor whose voltage is a sine of angular frequency
-  w under the trapezoidal rule settles at steps of about 0.7/w at trtol 7 and 1/w at trtol 14, whatever the
-  amplitude, because its tolerance follows the capacitor's own current. Sines switched on by a smooth window, on
-  nodes of their own with 1 pF each, therefore bound the step without a breakpoint: 0.3 ns from 10 to 31 ns
-  after each CLK fall, 2 ns from 28 to 72 ns after it and from 78 to 98 ns after each CLK rise. It is a bench-only
+  w under the trapezoidal rule settles at steps of about 0.8/w at trtol 7 and 1.1/w at trtol 14 (a sine alone,
+  steady state), whatever the amplitude, because its tolerance follows the capacitor's own current. Sines
+  switched on by a smooth window, on nodes of their own with 1 pF each, therefore bound the step without a
+  breakpoint: about 0.3 ns from 10 to 31 ns after each CLK fall (at most 0.35 ns on a deck of the guard alone),
+  2 ns from 28 to 72 ns after it and from 78 to 98 ns after each CLK rise. It is a bench-only
   simulator control in test_mode.inc and loads no circuit node.
 - A sine met with steps longer than about a third of its period is sampled near one phase and bounds nothing.
   The first smooth guard opened its windows at 12, 38 and 78 ns, where the steps were already 1 to 2 ns at trtol
@@ -530,6 +533,13 @@ Simulator settings of the whole circuit
   at ff_hot CMP pulsed high for 2 ns 79 ns after the CLK rise of clock 11, at the start of phase 1 where no
   decision is taken, as in the CI run of b70b276 (two stray edges). The window stays. Its share is about 8 % of
   the iterations.
+- Steps of 0.4 ns across the latch took 1,052 and 1,013 iterations a clock at ss_cold and ff_hot, 4 and 2 % fewer
+  than the adopted 0.3 ns, with the decisions right at both. They are not adopted, because the trapezoidal rule
+  returns a mode of 0.3 ns time constant with its sign reversed beyond 0.6 ns, and 0.4 ns leaves too little of
+  that margin for so small a saving. Steps of 3 ns in place of 2 ns in the edge windows took 1,071 and 980
+  iterations a clock at ss_cold and ff_hot (3 and 5 % fewer), also with the decisions right, and are not
+  adopted either: those windows are there against stops that came once in hundreds of clocks, which 40 clocks
+  do not test, and the 390-clock run was made with 2 ns.
 - The largest step of 0.5 us saved 2 to 3 % of the iterations and stopped one run on "timestep too small" at a
   CLK rise, as 2 us had in an earlier record, so the step stays 0.2 us. A relative tolerance of 2e-3 with trtol
   7 gave the same iterations as trtol 14, because the guard then has to be sized for the same truncation
