@@ -588,8 +588,10 @@ Simulator settings of the whole circuit
   the landed b7976a7 run beside them: response at tt -0.3086, -3.0495 and step
   -2.7409 dB against -0.30863, -3.0495 and -2.7408 dB (483 s against 623 s of wall time, started two minutes
   apart). The distortion bench at tt gave -69.873 dBc with 10 fC against -69.870 dBc with 1 fC on the same
-  netlist and -69.902 dBc on b7976a7, each at a swing of 0.54059 V. The startup, current and model benches, which
-  also take the harness's options, were not run with 10 fC.
+  netlist and -69.902 dBc on b7976a7, each at a swing of 0.54059 V. On commit 707bc38 at tt the start-up bench settled at
+  53.17 us with V1 4.47 mV and V2 0.16 mV (53.2 us, 4.5 and 0.1 mV in the record above), and the model bench gave
+  0.0111 dB between the model and the transistors (0.0112 dB in the README). The current bench, which also takes
+  the harness's options, was not run with 10 fC.
 - Fewer devices an iteration (lever of the switched-capacitor CMFBs' 64 switch transistors) was not measured,
   and no circuit was changed for the simulator. The start-from-rest bench carries the new settings and has not
   been run with them.
