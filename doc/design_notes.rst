@@ -581,7 +581,9 @@ Simulator settings of the whole circuit
 - The oscillation bench over its 390 clocks at ss_cold with the adopted settings (commit 81c0eb0, ``signoff sim
   signoff/biquad.toml oscillation --corner ss_cold --samples 0``) gave eight periods of 35 clocks, 3657.1 Hz
   against the model's 3657.1 Hz, code 280 equal to the counted clocks and no stray CMP edge, as the landed
-  settings had, in 33 minutes of wall time with up to four runs of ours and other work on the cores.
+  settings had, in 33 minutes of wall time with up to four runs of ours and other work on the cores. At tt it gave
+  the same periods and code, and at ff_hot 3644.1 Hz (-0.36 %) and code 281 equal to the counted clocks, also as
+  before, both with no stray CMP edge and in 29 minutes.
 - The decision bench keeps its own settings, which no lever changed. On commit 81c0eb0 it gave store margins of
   22.015, 22.083 and 19.616 ns at tt, ss_cold and ff_hot, with no stray edge and no wrong decision.
 - The normal-mode benches with the default 10 fC, on the netlist of commit f351a21 with copies of the decks, and

@@ -107,8 +107,9 @@ The CPU probe (`make cpu-probe`) at ss_cold, run side by side with the same prob
 machine, took 1,099 Newton iterations and 5.16 s of CPU a test-mode clock against 2,101 and 9.46 s (55 %), with
 the smooth timestep guard, trtol 14 in the test-mode decks, the default charge tolerance and one rppd a nulling
 resistor (commit 81c0eb0). At tt and ff_hot it took 1,026 and 1,030 iterations a clock against 1,925 and 1,932,
-with the CMP edges at the same clocks as the landed probe's. The goal of 40 % is not reached (design notes,
-simulator settings).
+with the CMP edges at the same clocks as the landed probe's. The whole oscillation bench with these settings gave
+the periods and codes above at all three corners, with no stray CMP edge, in 29 to 33 minutes of wall time with
+four runs and other work sharing the cores. The goal of 40 % is not reached (design notes, simulator settings).
 
 ## Use
 
