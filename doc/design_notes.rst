@@ -565,6 +565,8 @@ Simulator settings of the whole circuit
   smooth guard, trtol 14, 10 fC, latch window to 28 ns      f351a21  1,109       229, 44      right
   smooth guard, trtol 14, 10 fC, largest step 0.5 us        f351a21  1,080       217, 42      right
   smooth guard, trtol 14, 10 fC, three phases (adopted)     f351a21  1,095       241, 30      right
+  adopted, 0.4 ns across the latch                          f351a21  1,052       226, 29      right
+  adopted, 3 ns steps in the edge windows                   f351a21  1,071       231, 30      right
   adopted, 0.4 ns across the latch, largest step 0.5 us     f351a21                           stopped at clock
                                                                                               10.0 on VCM
   adopted, no phase-1 window, largest step 0.5 us           f351a21  972         203, 23      right
@@ -574,10 +576,11 @@ Simulator settings of the whole circuit
   ========================================================  =======  ==========  ===========  ================
 
 - The smooth guard. ngspice's truncation-error check of a capacitor whose voltage is a sine of angular frequency
-  w under the trapezoidal rule settles at steps of about 0.7/w at trtol 7 and 1/w at trtol 14, whatever the
-  amplitude, because its tolerance follows the capacitor's own current. Sines switched on by a smooth window, on
-  nodes of their own with 1 pF each, therefore bound the step without a breakpoint: 0.3 ns from 10 to 31 ns
-  after each CLK fall, 2 ns from 28 to 72 ns after it and from 78 to 98 ns after each CLK rise. It is a bench-only
+  w under the trapezoidal rule settles at steps of about 0.8/w at trtol 7 and 1.1/w at trtol 14 (a sine alone,
+  steady state), whatever the amplitude, because its tolerance follows the capacitor's own current. Sines
+  switched on by a smooth window, on nodes of their own with 1 pF each, therefore bound the step without a
+  breakpoint: about 0.3 ns from 10 to 31 ns after each CLK fall (at most 0.35 ns on a deck of the guard alone),
+  2 ns from 28 to 72 ns after it and from 78 to 98 ns after each CLK rise. It is a bench-only
   simulator control in test_mode.inc and loads no circuit node.
 - A sine met with steps longer than about a third of its period is sampled near one phase and bounds nothing.
   The first smooth guard opened its windows at 12, 38 and 78 ns, where the steps were already 1 to 2 ns at trtol
@@ -594,6 +597,13 @@ Simulator settings of the whole circuit
   at ff_hot CMP pulsed high for 2 ns 79 ns after the CLK rise of clock 11, at the start of phase 1 where no
   decision is taken, as in the CI run of b70b276 (two stray edges). The window stays. Its share is about 8 % of
   the iterations.
+- Steps of 0.4 ns across the latch took 1,052 and 1,013 iterations a clock at ss_cold and ff_hot, 4 and 2 % fewer
+  than the adopted 0.3 ns, with the decisions right at both. They are not adopted, because the trapezoidal rule
+  returns a mode of 0.3 ns time constant with its sign reversed beyond 0.6 ns, and 0.4 ns leaves too little of
+  that margin for so small a saving. Steps of 3 ns in place of 2 ns in the edge windows took 1,071 and 980
+  iterations a clock at ss_cold and ff_hot (3 and 5 % fewer), also with the decisions right, and are not
+  adopted either: those windows are there against stops that came once in hundreds of clocks, which 40 clocks
+  do not test, and the 390-clock run was made with 2 ns.
 - The largest step of 0.5 us saved 2 to 3 % of the iterations and stopped one run on "timestep too small" at a
   CLK rise, as 2 us had in an earlier record, so the step stays 0.2 us. A relative tolerance of 2e-3 with trtol
   7 gave the same iterations as trtol 14, because the guard then has to be sized for the same truncation
@@ -635,15 +645,19 @@ Simulator settings of the whole circuit
 - The oscillation bench over its 390 clocks at ss_cold with the adopted settings (commit 81c0eb0, ``signoff sim
   signoff/biquad.toml oscillation --corner ss_cold --samples 0``) gave eight periods of 35 clocks, 3657.1 Hz
   against the model's 3657.1 Hz, code 280 equal to the counted clocks and no stray CMP edge, as the landed
-  settings had, in 33 minutes of wall time with up to four runs of ours and other work on the cores.
+  settings had, in 33 minutes of wall time with up to four runs of ours and other work on the cores. At tt it gave
+  the same periods and code, and at ff_hot 3644.1 Hz (-0.36 %) and code 281 equal to the counted clocks, also as
+  before, both with no stray CMP edge and in 29 minutes.
 - The decision bench keeps its own settings, which no lever changed. On commit 81c0eb0 it gave store margins of
   22.015, 22.083 and 19.616 ns at tt, ss_cold and ff_hot, with no stray edge and no wrong decision.
 - The normal-mode benches with the default 10 fC, on the netlist of commit f351a21 with copies of the decks, and
   the landed b7976a7 run beside them: response at tt -0.3086, -3.0495 and step
   -2.7409 dB against -0.30863, -3.0495 and -2.7408 dB (483 s against 623 s of wall time, started two minutes
   apart). The distortion bench at tt gave -69.873 dBc with 10 fC against -69.870 dBc with 1 fC on the same
-  netlist and -69.902 dBc on b7976a7, each at a swing of 0.54059 V. The startup, current and model benches, which
-  also take the harness's options, were not run with 10 fC.
+  netlist and -69.902 dBc on b7976a7, each at a swing of 0.54059 V. On commit 707bc38 at tt the start-up bench settled at
+  53.17 us with V1 4.47 mV and V2 0.16 mV (53.2 us, 4.5 and 0.1 mV in the record above), and the model bench gave
+  0.0111 dB between the model and the transistors (0.0112 dB in the README). The current bench, which also takes
+  the harness's options, was not run with 10 fC.
 - Fewer devices an iteration (lever of the switched-capacitor CMFBs' 64 switch transistors) was not measured,
   and no circuit was changed for the simulator. The start-from-rest bench carries the new settings and has not
   been run with them.
