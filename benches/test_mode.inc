@@ -15,6 +15,15 @@ vsrc src 0 {vdd/2}
 rinp src inp 10k
 rinn src inn 10k
 
+* NEWTON TOLERANCE
+* Simulator control: a voltage tolerance of 10 uV, against the default 1 uV. With the guard below, trtol 14 and
+* the default charge tolerance, the run at ss_cold stopped on "timestep too small" at the CLK rise of clock 10,
+* after one Newton attempt diverged (rppd nodes past their vmax) and every retry started from it. With 10 uV it
+* ran through with every decision right, at 1,036 against 1,099 iterations a clock, where a charge tolerance of
+* 1 fC took 1,272 (design notes, simulator settings). 10 uV is a hundredth of the smallest input the latch must
+* decide.
+.option vntol=1e-5
+
 * TIMESTEP GUARD
 * A simulator control, not a load: each guard node is driven by its own behavioural source, carries 1 pF to
 * ground and touches no circuit node. ngspice's truncation-error check of a capacitor whose voltage is a sine of
