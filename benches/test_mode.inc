@@ -5,8 +5,8 @@
 .include initial.inc
 
 vdd vdd 0 {vdd}
-* TEST rises just after CLK at the start of the third clock, while the counter's clock is low, so the first
-* gated counter clock comes a quarter period later and HOLD clears the first 8 decisions of the loop.
+* TEST rises just after CLK at the start of the third clock, while CLK is high, so the counter's clock gate
+* passes it at the next CLK fall and HOLD clears the decisions of clocks 2 to 9, as on the part.
 .param test_rise={2/fs+100n}
 vtest test_source 0 pwl(0 0 {test_rise} 0 {test_rise+10n} {vdd})
 vrstn rstn_source 0 pwl(0 0 1u 0 1.01u {vdd})

@@ -221,6 +221,17 @@ Period counter
   clock earlier, at the end of p1 of clock 19, and the run gave the same eight periods of 35 clocks, code 280,
   no stray edge and done at clock 373. The first 50 clocks of the start-from-rest bench at tt with no offset
   (same benches, 7 minutes) ran through as well, with the same start as the oscillation bench.
+- Those runs used the former test-mode settings. With the cheaper ones (smooth guard, trtol 14, 10 fC) and the
+  counter on CLK, the 40-clock probe (merge commit be223d5) stopped on "timestep too small" at the CLK rise of
+  clock 10 at ss_cold, where HOLD falls, and ``make start-from-rest`` on the same commit met "time reversal" in
+  d_cosim there at ss_cold. With the bridge delaying the counter's inputs by 40 ns, the probe still met "time
+  reversal" at HOLD's release at tt and ff_hot. The bridge now delays all four inputs (CMP, TEST, RSTN, CLK) by a
+  quarter clock, so the counter's events come in a quiet part of p1, as the former pulse clock's did. Delayed
+  together, the inputs keep the part's order: TEST rises while the counter's clock is high, so HOLD clears the
+  decisions of clocks 2 to 9 and falls a quarter clock after the CLK rise of clock 10, half a clock before the
+  first free decision, and CMP is read half a clock after its last change. With it the probe ran 40 clocks at tt
+  and ff_hot with the first CMP rise at the end of p1 of clock 20, as in the runs above, and no wrong decision.
+  At ss_cold it still stopped at clock 10, until the Newton tolerance was raised (simulator settings).
 - The model takes the hold as the counter's HOLD_CLOCKS and the phase in which TEST rises, which give 8 held
   decisions in p1 and 7 in p2. From rest both give the same decisions for every threshold from -20 to +20 mV
   (in steps of 0.25 mV) and either held level, because V1 is still about 25 mV from zero when the hold ends.
@@ -661,6 +672,15 @@ Simulator settings of the whole circuit
 - Fewer devices an iteration (lever of the switched-capacitor CMFBs' 64 switch transistors) was not measured,
   and no circuit was changed for the simulator. The start-from-rest bench carries the new settings and has not
   been run with them.
+- With the counter's inputs delayed a quarter clock (period counter notes) the probe at ss_cold stopped on
+  "timestep too small" at the CLK rise of clock 10, where HOLD now falls, after one Newton attempt diverged
+  (the nulling resistors' nodes past the model's vmax) and every retry started from it. Probes at ss_cold on
+  copies of the decks equal to commit e27026c's: a 1 fC charge tolerance ran through at 1,272 iterations a clock,
+  an iteration limit of 40 stopped at the same place, and a voltage tolerance (vntol) of 10 uV ran through at
+  1,036, with every decision right and the first CMP rise at the end of p1 of clock 19. The test-mode benches
+  now take vntol = 10 uV, a hundredth of the smallest input the latch must decide. At tt and ff_hot the same
+  probe took 956 and 973 iterations a clock, with the first CMP rise at clock 20 and no wrong decision. Against
+  the landed 2,101, 1,925 and 1,932 that is 49 to 50 % of the iterations.
 
 Drawn integrators
 -----------------

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation. Each finding below was accepted and
 the plan was changed for it. A second review of the plan added case S1, and a review of the first transistor
-circuit added R14 to R24. "Covered by" names the bench or test
-that shows the case, or says plainly that nothing covers it yet.
+circuit added R14 to R24, and a review of the signed-off circuit and its drawn core added R25 to R39. "Covered
+by" names the bench or test that shows the case, or says plainly that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -182,4 +182,76 @@ that shows the case, or says plainly that nothing covers it yet.
      - The oscillation bench starts from rest, TEST raised from normal mode with the input at VCM; the limit-cycle
        .ic is gone; HOLD is a port of the macro; the model's expected code comes from the same start.
      - oscillation
-
+   * - R25
+     - The layout script placed OTA devices by names that no longer exist, so the OTA's interleaving was lost
+       without a message (xm3 and xm4 centroids 188 um apart).
+     - the drawn OTA is unmatched
+     - Not built yet: the OTA drawn as a cell of its own by explicit placement.
+     - nothing yet
+   * - R26
+     - The arrays are concentric rings, not interdigitated, with branch centroids up to 10 um from C2's.
+     - matching claimed and not drawn
+     - Not built yet: common-centroid arrays on a uniform pitch, with each branch's centroid offset printed.
+     - nothing yet; the datasheet's layout text still describes the present drawing
+   * - R27
+     - INT1 and INT2 take 0.443 and 0.285 mm2, half of it empty.
+     - costs area
+     - Not built yet: a compact floorplan, goal 0.13 mm2 for both.
+     - layout_area in signoff/pending
+   * - R28
+     - p and n wiring differ by up to 60 %, and logic tracks cross LOADG.
+     - costs noise, settling and common-mode rejection
+     - Not built yet: mirrored p and n routing, shields, a p/n comparison of the extraction.
+     - nothing yet
+   * - R29
+     - Rails are 0.3 um wide, the VSS trunk doubles as shield and logic return, and the OTA has no guard ring.
+     - costs supply noise and latch-up margin
+     - Not built yet: rails of at least 2 um, a separate logic return, guard rings, an IR-drop estimate.
+     - nothing yet
+   * - R30
+     - The co-simulated counter ran on an ideal clock a quarter period after CLK and took CMP through an ideal
+       flip-flop, so HOLD cleared 7 decisions where the part, counting on CLK, clears 8.
+     - the start that the test relies on is not the one simulated
+     - The counter takes CLK, CMP, TEST and RSTN through the bridge and CMP through its own synchroniser. The
+       bridge delays all four by a quarter clock, because d_cosim cannot step back and met "time reversal" with
+       its events near the CLK edges. Delayed together they keep the part's order, so HOLD clears 8 decisions.
+       The model runs holds of 7 and 8 (TEST rising in p2 or p1), and the datasheet states both.
+     - oscillation (HOLD clears the decisions of clocks 2 to 9, first CMP rise at clock 19 to 20);
+       tests/test_model_testloop.py and tests/test_model_offset_start.py at both holds
+   * - R31
+     - The stability rows are shown on the schematic OTA, not on the drawn one with its internal wiring.
+     - a margin row holds for a circuit that is not the drawn one
+     - Not built yet: the OTA cell's extraction in the stability bench.
+     - nothing yet
+   * - R32
+     - No transistor run showed a good part starting from rest with the comparator's offset budget.
+     - the test's yield on good parts rests on the model alone
+     - ``make start-from-rest`` runs -10 and +10 mV ahead of the comparator at ss_cold and ff_hot, four runs
+       at once, outside CI.
+     - R32_RESULT
+   * - R33
+     - Lesser items: the 150 fF on the decision store unexplained, no figure for the latch's decision ahead of
+       the store clock, the noise estimate's ideal bias unstated, no requirement on VCM or on the ADC's track
+       window, and a current average over 25.6 clocks.
+     - small
+     - The comparator netlist calls the 150 fF a simulator control and gives its cost on silicon. The decision
+       bench prints the decision margin, held by the project's row decision_margin (at least 1 ns). The
+       datasheet states the ideal bias of the noise estimate and the VCM and track-window requirements. The
+       current bench averages clocks 13 to 37.
+     - decision (decision margin 5.72, 7.55 and 4.17 ns at tt, ss_cold and ff_hot, 3.64 ns at ff_hot with
+       1.08 V, commit f22e2b6, schematic); noise with the bias mirror in place of the ideal source (110.89 against
+       110.83 uV at tt, a copy of the bench outside the project); current (14.277 uA at tt)
+   * - R34 to R38
+     - The programmable corner's CI time, area, warping at 8 kHz, noise at 8 kHz and the start at 2 kHz.
+     - costs CI time, area or margin
+     - Not built yet.
+     - nothing yet
+   * - R39
+     - CI depended on the machine: on a second machine the oscillation bench ran past its 60-minute bound at
+       every corner, at 10.6 s of CPU a test-mode clock.
+     - breaks CI on a slower machine
+     - A timestep guard without breakpoints (windowed sines on bench-only nodes), trtol 14 and a 10 uV voltage
+       tolerance in the test-mode benches, the default charge tolerance, one rppd a nulling resistor and the
+       counter's events in a quiet part of the clock. Every bench has a bound of at least twice its time in the
+       slowest CI run measured. The 40 % goal is not met.
+     - the CPU probe (``make cpu-probe``): R39_RESULT; ci_time in signoff/pending

@@ -7,9 +7,9 @@ band-limits a voice or sensor channel ahead of a 16 kS/s ADC.
 Its production test needs no analog instrument. When TEST is raised, the damping capacitor CQb is parked, which
 lifts Q to about 4.5, and a dynamic latched comparator on the bandpass output steers plus or minus Vref into the
 input branch. The resonator then oscillates near f0, and an on-chip counter returns the length of eight periods
-in clock cycles as a code. For the first 8 clocks after TEST rises the counter's HOLD output keeps the
-comparator's decision cleared, so the loop always starts from a long input step and never settles into a
-two-clock chatter near zero.
+in clock cycles as a code. Until the eighth rise of CLK after TEST rises the counter's HOLD output keeps the
+comparator's decision cleared (8 decisions, or 7 when TEST rises with CLK low), so the loop always starts from a
+long input step and never settles into a two-clock chatter near zero.
 
 ```
                  +----------------- C1 (V2 back into INT1) ------------------+
