@@ -10,7 +10,7 @@ frequency, and the period counter returns the length of eight oscillation period
 
 Figures are labelled by their source: the Python model, the schematic (clock generator, bias, comparator and
 the whole-circuit harness, with wire-load estimates) or the extracted layout (both integrators, from their drawn
-layout). Transistor figures come from the CI run of commit 2f3955b (`signoff run signoff/biquad.toml`, clean
+layout). Transistor figures come from the CI run of commit e27026c (`signoff run signoff/biquad.toml`, clean
 clone, 2026-12-25) unless another run is named.
 
 Block diagram
@@ -110,7 +110,7 @@ Figure              Model (ideal)   tt              ss_cold         ff_hot      
 ==================  ==============  ==============  ==============  ==============  =============
 Gain at 2 kHz (dB)  -0.286          -0.309          -0.307          -0.309          -0.76 to 0.24
 Gain at 4 kHz (dB)  -3.023          -3.049          -3.045          -3.050
-Gain step (dB)      -2.737          -2.741          -2.738          -2.742          -3.25 to -2.25
+Gain step (dB)      -2.737          -2.741          -2.738          -2.741          -3.25 to -2.25
 ==================  ==============  ==============  ==============  ==============  =============
 
 The model bench characterises each OTA in its integrating phase at the corner (schematic) and runs the
@@ -130,8 +130,8 @@ Slew, OTA1 / OTA2 (V/us)                    0.43 / 0.48    0.34 / 0.37    0.52 /
 Model minus transistors (dB, limit 0.3)     0.011          0.008          0.012
 ==========================================  =============  =============  =============
 
-Over eight fixed-seed mismatch samples at tt the gain step lies between -2.752 and -2.734 dB (mean and 3 sigma),
-and the sigma of the 4 kHz gain is 0.004 dB.
+Over eight fixed-seed mismatch samples at tt the gain step lies between -2.752 and -2.731 dB (mean and 3 sigma),
+and the sigma of the 4 kHz gain is 0.005 dB.
 
 Production test
 ---------------
@@ -167,8 +167,9 @@ next decisions are low either way. The design frequency and the expected code ar
 as the oscillation bench raises TEST 100 ns after CLK rises.
 
 The oscillation bench below runs the whole circuit (extracted integrators, schematic blocks) with the period
-counter in d_cosim, from TEST rising to done, in the CI run of 2f3955b. In that run the bench clocked the
-counter a quarter period after CLK, so HOLD cleared 7 decisions although TEST rose with CLK high.
+counter in d_cosim, from TEST rising to done, in the CI run of e27026c. The bench takes the counter's CLK, CMP,
+TEST and RSTN through the bridge a quarter clock late, which keeps the part's order, so HOLD clears 8 decisions
+as on the part.
 
 =========================  =============  =============  =============
 Test mode, transistors     tt             ss_cold        ff_hot
@@ -178,10 +179,6 @@ Code returned              280            280            281
 Periods (clocks)           8 x 35         8 x 35         36, 7 x 35
 Frequency error (%)        0.00           0.00           -0.36
 =========================  =============  =============  =============
-
-With the counter clocked from CLK as on the part (8 held decisions), the oscillation bench at 869d5fe (extracted
-integrators, schematic blocks) returned code 280 with eight periods of 35 clocks and a frequency error of 0.00 %
-at tt and at ss_cold. It was not run at ff_hot on that commit.
 
 Characteristics
 ---------------
@@ -199,13 +196,13 @@ differential noise, and that part is not estimated.
 ==============================================  ========  ========  ========  ===========  ==========
 Figure                                          tt        ss_cold   ff_hot    Limit        Source
 ==============================================  ========  ========  ========  ===========  ==========
-Supply current, whole circuit (uA)              14.28                         20           schematic
-THD at 2 kHz, 0.54 Vpp differential (dBc)       -69.90    -69.95    -70.08    -55          extracted
+Supply current, whole circuit (uA)              14.27                         20           schematic
+THD at 2 kHz, 0.54 Vpp differential (dBc)       -69.87    -69.96    -70.09    -55          extracted
 Output noise, 100 Hz to 4 kHz (uVrms)           110.8     94.6      129.2     150          estimate
 Differential phase margin, least (deg)          81.5      91.6      71.1      60           schematic
 Common-mode phase margin, least (deg)           91.6      96.3      86.6      45           schematic
 First-stage common-mode loop margin (deg)       70.7      73.9      67.6      45           schematic
-Start-up from the supply ramp (us)              53.2      41.5      53.3      200          schematic
+Start-up from the supply ramp (us)              53.2      41.5      53.2      200          schematic
 Comparator offset, mean and 3 sigma (mV)        5.9       5.4       7.3       10           schematic
 ==============================================  ========  ========  ========  ===========  ==========
 
@@ -222,9 +219,12 @@ model's spectrum below (typical OTA figures of the noise bench at tt). The budge
 Area
 ----
 
-The two integrators are drawn with their OTAs, CMFBs, switches and common-centroid capacitor arrays:
-0.443 mm2 for INT1 (int_bp) and 0.285 mm2 for INT2 (int_lp), most of it in the 6 pF Miller capacitors and the
-wiring channels (drawn layout, integrators configuration of the CI run of 2f3955b). They pass DRC and LVS there. The clock generator, bias and
+The two integrators are drawn with their OTAs, CMFBs, switches and capacitor arrays with dummy rings:
+0.443 mm2 for INT1 (int_bp) and 0.285 mm2 for INT2 (int_lp) (drawn layout, integrators configuration of the CI
+run of e27026c). Devices fill 13 and 18 % of that and wiring channels about a quarter, and about half is empty
+(design review R27, read from the layout of b7976a7, which differs only in its nulling resistors).
+The 6 pF Miller capacitors take 9,234 um2 an OTA. The present drawing does not interdigitate the arrays' units
+or the OTA's pairs, so neither is common centroid. They pass DRC and LVS there. The clock generator, bias and
 comparator are not drawn yet. The routed period counter takes a 140 um by 140 um die.
 
 .. image:: integrators_layout.png

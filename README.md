@@ -28,8 +28,8 @@ to the Butterworth gains at 2 and 4 kHz.
 
 ## Results
 
-Figures from `signoff run signoff/biquad.toml` in the clean-clone run of `.ci/run` on commit 2f3955b on
-2026-12-25, which ended SIGNOFF PASS for both configurations. Every figure is the same as in the run of 023d026. The integrators are simulated from their drawn layout (extraction reduced by layout/reduce.py); the
+Figures from `signoff run signoff/biquad.toml` in the clean-clone run of `.ci/run` on commit e27026c on
+2026-12-25, which ended SIGNOFF PASS for both configurations. The integrators are simulated from their drawn layout (extraction reduced by layout/reduce.py); the
 clock generator, bias, comparator and harness are schematics with wire-load estimates, which is why signoff
 labels the rows "on the schematic". The counter rows come from the logic simulation and the stock OpenROAD flow.
 "Worst" is the figure nearest its limit, at the corner named.
@@ -38,38 +38,41 @@ labels the rows "on the schematic". The counter rows come from the logic simulat
 |---|---|---|---|---|---|---|---|
 | test-mode oscillation frequency against the model's design value, transistors | at least -2, at most 2 | -0.35587 | % | ff_hot | -0.35587 | -1.2434e-14 | met on the schematic |
 | counter code minus eight measured periods in clock cycles, transistors | at least -1, at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
-| gain at 4 kHz minus gain at 2 kHz, extracted integrators, transistors | at least -3.25, at most -2.25 | -2.7381 | dB | ss_cold | -2.7415 | -2.7381 | met on the schematic |
-| passband gain at 2 kHz, whole circuit on transistors | at least -0.51, at most -0.01 | -0.30863 | dB | tt | -0.30863 | -0.30863 | met on the schematic |
-| passband gain at 2 kHz, whole circuit on transistors | at least -0.76, at most 0.24 | -0.30863 | dB | tt | -0.30863 | -0.30712 | met on the schematic |
-| gain step, mean and 3 sigma over fixed-seed mismatch samples | at least -3.25, at most -2.25 | -2.7343 | dB | tt, 3sigma of 8 samples | -2.7524 | -2.7343 | met on the schematic |
-| sigma of the 4 kHz gain over fixed-seed mismatch samples, reported | at most 0.1 | 0.0040044 | dB | tt, sigma of 8 samples | 0.0040044 | 0.0040044 | met on the schematic (stretch) |
-| THD at 2 kHz, 0.5 Vpp differential output, extracted integrators, transistors | at most -55 | -69.902 | dBc | tt | -70.084 | -69.902 | met on the schematic |
+| gain at 4 kHz minus gain at 2 kHz, extracted integrators, transistors | at least -3.25, at most -2.25 | -2.7382 | dB | ss_cold | -2.7414 | -2.7382 | met on the schematic |
+| passband gain at 2 kHz, whole circuit on transistors | at least -0.51, at most -0.01 | -0.3086 | dB | tt | -0.3086 | -0.3086 | met on the schematic |
+| passband gain at 2 kHz, whole circuit on transistors | at least -0.76, at most 0.24 | -0.3086 | dB | tt | -0.3086 | -0.30716 | met on the schematic |
+| gain step, mean and 3 sigma over fixed-seed mismatch samples | at least -3.25, at most -2.25 | -2.7312 | dB | tt, 3sigma of 8 samples | -2.7515 | -2.7312 | met on the schematic |
+| sigma of the 4 kHz gain over fixed-seed mismatch samples, reported | at most 0.1 | 0.0046422 | dB | tt, sigma of 8 samples | 0.0046422 | 0.0046422 | met on the schematic (stretch) |
+| THD at 2 kHz, 0.5 Vpp differential output, extracted integrators, transistors | at most -55 | -69.873 | dBc | tt | -70.094 | -69.873 | met on the schematic |
 | differential output swing at which the THD row is measured | at least 0.5 | 0.54059 | V | tt | 0.54059 | 0.54064 | met on the schematic |
 | differential output noise 100 Hz to 4 kHz, estimate from .noise plus kT/C on the schematic | at most 150 | 129.21 | uV | ff_hot | 94.629 | 129.21 | met on the schematic |
 | differential output noise 100 Hz to 4 kHz, estimate | at most 90 | 129.21 | uV | ff_hot | 94.629 | 129.21 | missed on the schematic (stretch) |
-| whole circuit, from a transient, normal mode | at most 20 | 14.277 | uA | tt | 14.277 | 14.277 | met on the schematic |
-| differential loop of each OTA in each phase configuration, with its loads (the ADC load in the hold phase) | at least 60 | 71.132 | deg | ff_hot | 71.132 | 94.781 | met on the schematic |
-| common-mode loops of each OTA in each phase configuration | at least 45 | 86.617 | deg | ff_hot | 86.617 | 98.518 | met on the schematic |
-| from the supply ramp until every OTA output common mode is within 10 mV of VCM | at most 200 | 53.283 | us | ff_hot | 41.485 | 53.283 | met on the schematic |
-| model minus transistors, 4 kHz gain | at least -0.3, at most 0.3 | 0.01116 | dB | tt | 0.01116 | 0.01116 | met on the schematic |
+| whole circuit, from a transient, normal mode | at most 20 | 14.272 | uA | tt | 14.272 | 14.272 | met on the schematic |
+| differential loop of each OTA in each phase configuration, with its loads (the ADC load in the hold phase) | at least 60 | 71.136 | deg | ff_hot | 71.136 | 94.783 | met on the schematic |
+| common-mode loops of each OTA in each phase configuration | at least 45 | 86.618 | deg | ff_hot | 86.618 | 98.52 | met on the schematic |
+| from the supply ramp until every OTA output common mode is within 10 mV of VCM | at most 200 | 53.248 | us | ff_hot | 41.496 | 53.248 | met on the schematic |
+| model minus transistors, 4 kHz gain | at least -0.3, at most 0.3 | 0.011086 | dB | tt | 0.011086 | 0.011086 | met on the schematic |
 | self-checking bench around the model and reset test in Icarus | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 6248.2 | ns | tt | 6248.2 | 6248.2 | met |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1244 | ns | tt | 0.1244 | 0.1244 | met |
 | routing and antenna violations after the stock flow | at most 0 | 0 | markers | tt | 0 | 0 | met |
-| first-stage common-mode loop of each OTA, broken at the load gates, in each phase configuration | at least 45 | 67.624 | deg | ff_hot | 67.624 | 77.001 | met on the schematic |
+| first-stage common-mode loop of each OTA, broken at the load gates, in each phase configuration | at least 45 | 67.625 | deg | ff_hot | 67.625 | 77.002 | met on the schematic |
 | time from the decision store's clock to the latch reset or the first change of its data | at least 5 | 19.616 | ns | ff_hot | 19.616 | 22.083 | met on the schematic |
+| time from the latch's decision, SETA or SETB at VDD/2, to the rise of the store clock, comparator bench | at least 1 | 4.1652 | ns | ff_hot | 4.1652 | 7.5538 | met on the schematic |
 | CMP edges outside the window after a store clock, or more than one in it, comparator bench | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | stored decisions of the wrong sign for inputs of 1 mV and more, comparator bench | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
 | comparator input offset, mean and 3 sigma over fixed-seed mismatch samples | at least -10, at most 10 | 7.2962 | mV | ff_hot, 3sigma of 20 samples | -5.5758 | 7.2962 | met on the schematic |
 
 The test-mode rows are measured at all three corners: eight periods of 35 clocks at tt and ss_cold (3657.14 Hz
 against the model's 3657.14 Hz) and of 36 then seven of 35 clocks at ff_hot (-0.36 %), with code 280, 280 and 281
-equal to the counted clocks and no stray CMP edge. These runs used the trapezoidal rule with the former timestep
-guard of the test-mode benches (design notes, simulator settings). The model bench gave -3.040 dB at 4 kHz from the
-non-ideal model with the OTAs characterised at tt, against -3.051 dB from its own 4 kHz run of the whole circuit.
-The supply current holds the routed period counter as the kit's standard cells. The four planted faults (two in
-circuits, one in the counter, one in the layout) were each caught by their row. The integrators configuration in
-the same run ended SIGNOFF PASS: DRC, LVS, extraction and the step row at every corner.
+equal to the counted clocks and no stray CMP edge, the same as in the run of 2f3955b. These runs take the counter's
+inputs through the bridge a quarter clock late, so HOLD clears the 8 decisions that the part clears, and use the
+smooth timestep guard of the test-mode benches (design notes, simulator settings and period counter). The model
+bench gave -3.040 dB at 4 kHz from the non-ideal model with the OTAs characterised at tt, against -3.051 dB from
+its own 4 kHz run of the whole circuit. The supply current holds the routed period counter as the kit's standard
+cells. The four planted faults (two in circuits, one in the counter, one in the layout) were each caught by their
+row. The integrators configuration in the same run ended SIGNOFF PASS: DRC, LVS, extraction and the step row at
+every corner.
 
 The design figures of the model (`python3 -m model`) from the drawn ratios are a 2 kHz gain of -0.29 dB, a
 4 kHz gain of -3.02 dB, a test-mode frequency of 3657 Hz (35 clock periods) and an expected code of 280, with
@@ -77,39 +80,39 @@ the first cmp rise 18 clocks after TEST rises.
 
 ## Run times
 
-Wall-clock minutes of each bench in the same CI run, with up to eight runs sharing the 8 cores, read from the
-times of its run folder's files, and the seconds a clock that follow for the whole-circuit benches (each run is
-one thread, so this is close to its CPU a clock):
+Wall-clock minutes of each bench in the same CI run, with up to eight runs of the biquad configuration and three
+of the integrators configuration sharing the 8 cores, read from the times of its run folder's files, and the
+seconds a clock that follow for the whole-circuit benches (each run is one thread, so this is close to its CPU a
+clock). Every bench finished within half of its bound.
 
-| bench | clocks | tt | ss_cold | ff_hot | s a clock |
-|---|---|---|---|---|---|
-| oscillation | 390 | 41.7 | 45.0 | 42.5 | 6.4 to 6.9 |
-| response | 110 | 10.9 | 11.1 | 11.2 | 5.9 to 6.1 |
-| response, 8 mismatch samples at tt | 110 | 8.8 mean, 11.3 longest | | | 4.8 mean |
-| distortion | 110 | 5.0 | 5.3 | 5.0 | 2.7 to 2.9 |
-| startup | 38 | 1.5 | 1.8 | 1.8 | 2.4 to 2.8 |
-| current, with the routed counter's 2,788 transistors | 38 | 17.6 | | | 28 |
-| model (OTA characterisation and an 80-clock 4 kHz run) | 80 | 3.5 | | | 2.6 |
-| decision (comparator and clock generator) | 39 | 2.5 | 2.5 | 2.2 | |
-| offset, 20 samples a corner | | 0.4 mean a sample | | | |
-| flow | | 3.5 | | | |
-| noise, stability, counter | | under 1 | under 1 | under 1 | |
+| bench | clocks | tt | ss_cold | ff_hot | s a clock | bound (minutes) |
+|---|---|---|---|---|---|---|
+| oscillation | 390 | 34.9 | 36.0 | 33.8 | 5.2 to 5.5 | 90 |
+| response | 110 | 9.4 | 9.4 | 9.0 | 4.9 to 5.1 | 40 |
+| response, 8 mismatch samples at tt | 110 | 8.8 mean, 9.3 longest | | | 4.8 mean | 40 |
+| distortion | 110 | 9.1 | 8.3 | 8.2 | 4.5 to 5.0 | 40 |
+| startup | 38 | 2.5 | 2.4 | 2.4 | 3.8 to 3.9 | 30 |
+| current, with the routed counter's 2,788 transistors | 37 | 18.9 | | | 31 | 60 |
+| model (OTA characterisation and an 80-clock 4 kHz run) | 80 | 4.5 | | | 3.4 | 30 |
+| decision (comparator and clock generator) | 39 | 3.9 | 3.8 | 3.6 | | 30 |
+| offset, 20 samples a corner | | 0.53 mean, 0.70 longest a sample | | | | 30 |
+| flow | | 5.8 | | | | 20 |
+| step (integrators configuration, whole extraction) | | 23.4 | 23.7 | 23.5 | | 50 |
+| noise, stability, counter | | under 1 | under 1 | under 1 | | 30 |
 
-The whole of `.ci/run` took 50 minutes (3004 s), against a budget of 45: 45 minutes for the rows, set by the
-oscillation bench at ss_cold, and 5 for the planted faults after them. Two runs outside CI (the current and
-start-from-rest benches) shared the cores with it for its first 28 minutes. In that run the oscillation bench ran
-the trapezoidal rule with breakpoints every 1 ns across the comparator latch's regeneration, at about 2,000 Newton
-iterations a clock against 4,500 under gear at 0.3 fC (83 minutes of CI on commit 1f07663). The same settings took
-52 minutes on commit 023d026, and 50 on cc99366 with the faults at three corners. The 2.5 s a clock, missed by the oscillation and
-current benches, and the 45 minutes are listed in signoff/pending.
+The whole of `.ci/run` took 46 minutes (2746 s), against a budget of 45: 39 minutes for the rows, set by the
+oscillation bench at ss_cold, and 6 for the planted faults after them. For the last 6 minutes six runs outside CI
+(the start-from-rest bench and the CPU probe) shared the cores with it. The run of 2f3955b, with the former
+test-mode settings, took 50 minutes, 45 of them for the rows. The 45 minutes are listed in signoff/pending.
 
-The CPU probe (`make cpu-probe`) at ss_cold, run side by side with the same probe on the landed b7976a7 on one
-machine, took 1,099 Newton iterations and 5.16 s of CPU a test-mode clock against 2,101 and 9.46 s (55 %), with
-the smooth timestep guard, trtol 14 in the test-mode decks, the default charge tolerance and one rppd a nulling
-resistor (commit 81c0eb0). At tt and ff_hot it took 1,026 and 1,030 iterations a clock against 1,925 and 1,932,
-with the CMP edges at the same clocks as the landed probe's. The whole oscillation bench with these settings gave
-the periods and codes above at all three corners, with no stray CMP edge, in 29 to 33 minutes of wall time with
-four runs and other work sharing the cores. The goal of 40 % is not reached (design notes, simulator settings).
+The CPU probe (`make cpu-probe`) at ss_cold, run side by side with the same probe on b7976a7 on one machine,
+took 1,036 Newton iterations and 4.52 s of CPU a test-mode clock on commit 9165ced (test-mode benches as in
+e27026c), against 2,101 and 8.69 s on b7976a7 (52 % of the CPU, 49 % of the iterations). At tt and ff_hot the same
+settings took 956 and 973 iterations a clock against 1,925 and 1,932, with every decision right. The goal of 40 %
+is not reached (design notes, simulator settings). The settings are a timestep guard of windowed sines on
+bench-only nodes in place of breakpoints, trtol 14 and a 10 uV voltage tolerance in the test-mode decks, the
+default charge tolerance in the harness, one rppd a nulling resistor, and the counter's events a quarter clock
+after the CLK edges.
 
 ## Use
 
