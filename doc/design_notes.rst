@@ -179,6 +179,27 @@ Oscillation bench on transistors
   differential V1 amplitude of 214 mV. Before that run the start-from-rest bench held TEST high from time zero,
   which left the decision flop's state to the operating point; TEST now rises after 0.5 us, as in the
   oscillation bench.
+- Start from rest with the comparator's offset budget (``make start-from-rest``, commit 9165ced, extracted
+  integrators, schematic blocks, the four runs at once, 24 to 26 minutes each). The offset source adds to the
+  comparator's plus input, so +10 mV there is a threshold of -10 mV on V1 in the model's terms. In every run
+  HOLD cleared the decisions of clocks 2 to 9.
+
+  ===========================  ===============  ===============  ==========================  =========  =======
+  Run                          first CMP rise,  first rise,      periods (clocks)            code       stray
+                               clock            model            (model 280)                            edges
+  ===========================  ===============  ===============  ==========================  =========  =======
+  ss_cold, -10 mV              21               22               8 x 35                      280        0
+  ss_cold, +10 mV              stopped                                                                  
+  ss_cold, +10 mV, 1 fC        17               17               8 x 35                      280        0
+  ff_hot, -10 mV               23               22               8 x 35                      280        0
+  ff_hot, +10 mV               17               17               8 x 35                      280        0
+  ===========================  ===============  ===============  ==========================  =========  =======
+
+  The run at ss_cold with +10 mV stopped on "timestep too small" on VCM at the CLK rise of clock 10, the stop
+  that the 10 uV voltage tolerance removed from the probe. A copy of the deck with a 1 fC charge tolerance in
+  place of the default (``signoff sim`` on a copy of the configuration, same commit, 27 minutes) ran through and
+  is the row marked 1 fC. Every run that ran through returned the model's code, 280, for its offset. The stop
+  stays listed in signoff/pending as rest_ss_cold. The model's first rise is counted from TEST rising in clock 2.
 - The start-up bench stopped at ss_cold with "timestep too small" on VCM at a CLK edge under these settings,
   where the trapezoidal rule had run through. It converges with a voltage tolerance of 10 uV, a thousandth of
   its 10 mV settling window. The comparator's offset bench, which runs gear integration of its own, stopped in
@@ -670,8 +691,8 @@ Simulator settings of the whole circuit
   0.0111 dB between the model and the transistors (0.0112 dB in the README). The current bench, which also takes
   the harness's options, was not run with 10 fC.
 - Fewer devices an iteration (lever of the switched-capacitor CMFBs' 64 switch transistors) was not measured,
-  and no circuit was changed for the simulator. The start-from-rest bench carries the new settings and has not
-  been run with them.
+  and no circuit was changed for the simulator. The start-from-rest bench carries the new settings (runs in the
+  oscillation bench notes).
 - With the counter's inputs delayed a quarter clock (period counter notes) the probe at ss_cold stopped on
   "timestep too small" at the CLK rise of clock 10, where HOLD now falls, after one Newton attempt diverged
   (the nulling resistors' nodes past the model's vmax) and every retry started from it. Probes at ss_cold on

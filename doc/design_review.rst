@@ -228,7 +228,11 @@ by" names the bench or test that shows the case, or says plainly that nothing co
      - the test's yield on good parts rests on the model alone
      - ``make start-from-rest`` runs -10 and +10 mV ahead of the comparator at ss_cold and ff_hot, four runs
        at once, outside CI.
-     - R32_RESULT
+     - rest, commit 9165ced (design notes, oscillation bench): at ss_cold with -10 mV and at ff_hot with -10
+       and +10 mV the loop started (first CMP rise at clocks 21, 23 and 17) and returned code 280, the model's
+       for the same offset, with eight periods of 35 clocks and no stray CMP edge. At ss_cold with +10 mV the
+       run stopped on "timestep too small" at clock 10, and a copy with a 1 fC charge tolerance gave clock 17
+       and code 280; the stop is listed in signoff/pending.
    * - R33
      - Lesser items: the 150 fF on the decision store unexplained, no figure for the latch's decision ahead of
        the store clock, the noise estimate's ideal bias unstated, no requirement on VCM or on the ADC's track
@@ -254,4 +258,6 @@ by" names the bench or test that shows the case, or says plainly that nothing co
        tolerance in the test-mode benches, the default charge tolerance, one rppd a nulling resistor and the
        counter's events in a quiet part of the clock. Every bench has a bound of at least twice its time in the
        slowest CI run measured. The 40 % goal is not met.
-     - the CPU probe (``make cpu-probe``): R39_RESULT; ci_time in signoff/pending
+     - the CPU probe (``make cpu-probe``): 1,036 Newton iterations and 4.52 s of CPU a test-mode clock at
+       ss_cold against 2,101 and 8.69 s on b7976a7 side by side (52 %), decisions right at three corners; the
+       CI run of e27026c (46 minutes, every bench within half of its bound); ci_time in signoff/pending

@@ -124,7 +124,7 @@ after the CLK edges.
 | `make flow` | the period counter through the stock OpenROAD flow, with slack at the slow and fast corners |
 | `make counter-netlist` | after `make flow`, copies the routed counter's standard-cell SPICE netlist (flow/netlist_spice.py) into circuit/period_counter.spice, which the current bench simulates and the flow bench checks |
 | `make cpu-probe CORNER=ss_cold` | the oscillation bench's first 40 clocks at one corner, printing Newton iterations, accepted and rejected timepoints and CPU seconds a clock, outside CI (about 4 minutes) |
-| `make start-from-rest` | the start-from-rest bench at ss_cold and ff_hot with -10 and +10 mV ahead of the comparator, the four runs at once, outside CI (about 50 minutes a run on commit b7976a7) |
+| `make start-from-rest` | the start-from-rest bench at ss_cold and ff_hot with -10 and +10 mV ahead of the comparator, the four runs at once, outside CI (24 to 26 minutes a run on commit 9165ced) |
 | `make layout` | draws both integrators into build/layout with the kit's PCells |
 | `make check-layout` | our own measurement of LU.b and the wide-metal spacing rules on the drawn integrators |
 | `make reduced` | extracts both integrators and merges their parallel transistor units for the whole-circuit benches (build/reduced) |
