@@ -260,4 +260,5 @@ by" names the bench or test that shows the case, or says plainly that nothing co
        slowest CI run measured. The 40 % goal is not met.
      - the CPU probe (``make cpu-probe``): 1,036 Newton iterations and 4.52 s of CPU a test-mode clock at
        ss_cold against 2,101 and 8.69 s on b7976a7 side by side (52 %), decisions right at three corners; the
-       CI run of e27026c (46 minutes, every bench within half of its bound); ci_time in signoff/pending
+       CI runs of e27026c and 3d38d27 (46 and 42 minutes, every bench within half of its bound in the second);
+       ci_time in signoff/pending

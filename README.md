@@ -28,8 +28,9 @@ to the Butterworth gains at 2 and 4 kHz.
 
 ## Results
 
-Figures from `signoff run signoff/biquad.toml` in the clean-clone run of `.ci/run` on commit e27026c on
-2026-12-25, which ended SIGNOFF PASS for both configurations. The integrators are simulated from their drawn layout (extraction reduced by layout/reduce.py); the
+Figures from `signoff run signoff/biquad.toml` in the clean-clone run of `.ci/run` on commit 3d38d27 on
+2026-12-25, which ended SIGNOFF PASS for both configurations, with every figure equal to that of the run of
+e27026c. The integrators are simulated from their drawn layout (extraction reduced by layout/reduce.py); the
 clock generator, bias, comparator and harness are schematics with wire-load estimates, which is why signoff
 labels the rows "on the schematic". The counter rows come from the logic simulation and the stock OpenROAD flow.
 "Worst" is the figure nearest its limit, at the corner named.
@@ -80,30 +81,30 @@ the first cmp rise 18 clocks after TEST rises.
 
 ## Run times
 
-Wall-clock minutes of each bench in the same CI run, with up to eight runs of the biquad configuration and three
-of the integrators configuration sharing the 8 cores, read from the times of its run folder's files, and the
-seconds a clock that follow for the whole-circuit benches (each run is one thread, so this is close to its CPU a
-clock). Every bench finished within half of its bound.
+Wall-clock minutes of each bench in the same CI run (3d38d27), with up to eight runs of the biquad configuration
+and three of the integrators configuration sharing the 8 cores, read from the times of its run folder's files,
+and the seconds a clock that follow for the whole-circuit benches (each run is one thread, so this is close to
+its CPU a clock). Every bench finished within half of its bound.
 
 | bench | clocks | tt | ss_cold | ff_hot | s a clock | bound (minutes) |
 |---|---|---|---|---|---|---|
-| oscillation | 390 | 34.9 | 36.0 | 33.8 | 5.2 to 5.5 | 90 |
-| response | 110 | 9.4 | 9.4 | 9.0 | 4.9 to 5.1 | 40 |
-| response, 8 mismatch samples at tt | 110 | 8.8 mean, 9.3 longest | | | 4.8 mean | 40 |
-| distortion | 110 | 9.1 | 8.3 | 8.2 | 4.5 to 5.0 | 40 |
-| startup | 38 | 2.5 | 2.4 | 2.4 | 3.8 to 3.9 | 30 |
-| current, with the routed counter's 2,788 transistors | 37 | 18.9 | | | 31 | 60 |
-| model (OTA characterisation and an 80-clock 4 kHz run) | 80 | 4.5 | | | 3.4 | 30 |
-| decision (comparator and clock generator) | 39 | 3.9 | 3.8 | 3.6 | | 30 |
-| offset, 20 samples a corner | | 0.53 mean, 0.70 longest a sample | | | | 30 |
-| flow | | 5.8 | | | | 20 |
-| step (integrators configuration, whole extraction) | | 23.4 | 23.7 | 23.5 | | 50 |
+| oscillation | 390 | 31.6 | 33.4 | 31.8 | 4.9 to 5.1 | 90 |
+| response | 110 | 9.5 | 9.6 | 8.6 | 4.7 to 5.2 | 40 |
+| response, 8 mismatch samples at tt | 110 | 8.5 mean, 9.5 longest | | | 4.6 mean | 40 |
+| distortion | 110 | 7.0 | 7.2 | 6.1 | 3.3 to 3.9 | 40 |
+| startup | 38 | 2.0 | 2.0 | 1.9 | 3.0 to 3.2 | 30 |
+| current, with the routed counter's 2,788 transistors | 37 | 17.2 | | | 28 | 60 |
+| model (OTA characterisation and an 80-clock 4 kHz run) | 80 | 4.2 | | | 3.2 | 30 |
+| decision (comparator and clock generator) | 39 | 3.8 | 4.2 | 3.5 | | 30 |
+| offset, 20 samples a corner | | 0.50 mean, 0.69 longest a sample | | | | 30 |
+| flow | | 5.3 | | | | 20 |
+| step (integrators configuration, whole extraction) | | 22.1 | 21.1 | 21.1 | | 50 |
 | noise, stability, counter | | under 1 | under 1 | under 1 | | 30 |
 
-The whole of `.ci/run` took 46 minutes (2746 s), against a budget of 45: 39 minutes for the rows, set by the
-oscillation bench at ss_cold, and 6 for the planted faults after them. For the last 6 minutes six runs outside CI
-(the start-from-rest bench and the CPU probe) shared the cores with it. The run of 2f3955b, with the former
-test-mode settings, took 50 minutes, 45 of them for the rows. The 45 minutes are listed in signoff/pending.
+The whole of `.ci/run` took 42 minutes (2502 s), within the budget of 45: 36 minutes for the rows, set by the
+oscillation bench at ss_cold, and 5 for the planted faults after them. The run of e27026c, the same but for
+documents, this list and the step bench's bound, took 46 minutes, with six runs outside CI sharing the cores
+for its last 6 minutes. The run of 2f3955b, with the former test-mode settings, took 50 minutes.
 
 The CPU probe (`make cpu-probe`) at ss_cold, run side by side with the same probe on b7976a7 on one machine,
 took 1,036 Newton iterations and 4.52 s of CPU a test-mode clock on commit 9165ced (test-mode benches as in
