@@ -301,6 +301,11 @@ Decision store
   stray edges, wrong         0, 0     0, 0     0, 0     0, 0
   =========================  =======  =======  =======  ===============
 
+  The measurement reads the input at the store clock, where the bench's 1 mV steps read 0.90 mV (the source
+  has moved by then), so those two decisions are not judged by any of the three rows, and the least margin comes
+  from the 2 mV steps. Read from the waveform of the ff_hot run of the CI run of 3d38d27, the 1 mV decisions
+  came 3.94 ns ahead of the store clock and the 0.03 mV one 2.89 ns, both above the row's 1 ns.
+
 Crossings
 ---------
 
