@@ -11,7 +11,7 @@ include mk/flow.mk
 include mk/layout.mk
 include mk/model.mk
 
-build: build/period_counter.vvp layout reduced
+build: build/period_counter.vvp layout reduced ota-cells
 
 test:
 	$(PYTHON) -m pytest -q
@@ -29,7 +29,7 @@ signoff: build
 	done; \
 	exit $$status
 
-check: build test check-layout signoff
+check: build test check-layout check-ota-layout signoff
 
 demo: build
 	$(SIGNOFF) sim signoff/biquad.toml response oscillation --corner tt

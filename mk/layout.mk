@@ -20,6 +20,21 @@ build/layout/int_bp.gds: $(LAYOUT_SOURCES)
 
 build/layout/int_lp.gds: build/layout/int_bp.gds
 
+# The OTA and its CMFB as cells of their own, both from one run of their script
+OTA_CELLS = build/layout/ota_core.gds build/layout/cmfb.gds
+
+.PHONY: ota-cells check-ota-layout
+
+ota-cells: $(OTA_CELLS)
+
+build/layout/ota_core.gds: layout/ota.py layout/draw.py layout/netlist.py circuit/ota.sp circuit/cmfb.sp
+	$(KLAYOUT_TMP) KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/ota.py
+
+build/layout/cmfb.gds: build/layout/ota_core.gds
+
+check-ota-layout: $(OTA_CELLS)
+	$(PYTHON) layout/rules.py $(OTA_CELLS)
+
 # LU.b and the wide-metal spacing rules, measured by our own script
 check-layout: $(LAYOUT_CELLS)
 	$(PYTHON) layout/rules.py $(LAYOUT_CELLS)

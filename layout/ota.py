@@ -1,0 +1,618 @@
+# Run from the project root: klayout -zz -r layout/ota.py (KLAYOUT_PATH must reach the kit's PCells).
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
+import netlist  # noqa: E402
+from draw import OUTPUT, PAD, VIA, Drawing, LayoutError, snap  # noqa: E402
+
+# TRACKS AND ROWS
+TRACK = 0.30            # Metal2 tracks and Metal3 columns
+PITCH = 0.60            # track pitch, a 0.4 um via pad beside a 0.3 um track
+DROP = 0.80             # active edge to the first source/drain track
+GATE_TRACK = 1.00       # active edge to the first gate track
+HEAD = 0.58             # gate head above the active area
+CONTACT = 0.38          # gate contact above the active area
+STRIP_GAP = 0.80        # between two strips of one row
+GROUP_GAP = 4.00        # between two rings of one row
+RING = 0.50             # tie ring diffusion
+RING_METAL = 0.30       # tie ring Metal1, kept narrow so that the Metal1 wide-space rule stays out of it
+RING_MARGIN = 1.00      # devices and tracks to the inner edge of a ring
+RAIL = 2.00             # VDD and VSS rails and straps
+DUMMY = "dummy"
+
+LAYER_OF_VIA = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+LOWER = {"Metal2": "Metal1", "Metal3": "Metal2", "Metal4": "Metal3", "Metal5": "Metal4"}
+
+
+class Pool:
+    """The leaf devices of one subcircuit; each is drawn exactly once."""
+
+    def __init__(self, files, top):
+        self.devices = netlist.flatten(netlist.read_subcircuits(files), top)
+        self.free = {}
+        for device in self.devices:
+            self.free.setdefault(device.name.split("[")[0], []).append(device)
+        self.drawn = set()
+        self.parts = {}
+
+    def take(self, base):
+        """A device by its instance name, or one of n equal fingers of it as NAME:n."""
+        if ":" in base:
+            name, parts = base.split(":")
+            self.parts.setdefault(name, [None, int(parts)])
+            entry = self.parts[name]
+            if entry[0] is None:
+                entry[0] = self.take(name)
+            if entry[1] == 0:
+                raise LayoutError(f"{name}: more than {parts} fingers drawn")
+            entry[1] -= 1
+            return entry[0]
+        if base not in self.free:
+            raise LayoutError(f"{base}: no such device in the netlist")
+        if not self.free[base]:
+            raise LayoutError(f"{base}: drawn more often than the netlist holds it")
+        device = self.free[base].pop(0)
+        self.drawn.add(device.name)
+        return device
+
+    def check(self):
+        undrawn = [device.name for device in self.devices if device.name not in self.drawn]
+        undrawn += [f"{name} (a finger)" for name, (_, left) in self.parts.items() if left]
+        if undrawn:
+            raise LayoutError(f"devices left undrawn: {' '.join(undrawn)}")
+
+
+class Cell:
+    """A drawn cell that keeps the net of every wire it draws, to find shorts and spaces before DRC."""
+
+    def __init__(self, drawing, name):
+        self.drawing = drawing
+        self.cell = drawing.layout.create_cell(name)
+        self.name = name
+        self.nets = {}
+        self.columns = {}
+        self.rows = []
+
+    def metal(self, layer, net, x0, y0, x1, y1):
+        self.drawing.box(self.cell, layer, x0, y0, x1, y1)
+        box = pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.nets.setdefault((layer, net), pya.Region()).insert(box.to_itype(0.001))
+
+    def via(self, net, x, y, bottom, top, width=PAD, height=PAD, track=None):
+        """A via stack; on the track's own level the pad is only as tall as the track."""
+        levels = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+        first, last = levels.index(bottom), levels.index(top)
+        for level in levels[first:last + 1]:
+            tall = TRACK if level == track else height
+            self.metal(level, net, x - width / 2, y - tall / 2, x + width / 2, y + tall / 2)
+        for level in levels[first:last]:
+            self.drawing.square(self.cell, LAYER_OF_VIA[level], x, y, VIA)
+
+    def pin(self, layer, net, x0, y0, x1, y1):
+        self.drawing.pin(self.cell, layer, net, x0, y0, x1, y1)
+        self.metal(layer, net, x0, y0, x1, y1)
+
+    def check(self):
+        """Shapes of two nets on one metal closer than the space; a short shows as a touch."""
+        found = []
+        layers = sorted({layer for layer, _ in self.nets})
+        for layer in layers:
+            space = 0.18 if layer == "Metal1" else 0.21
+            nets = sorted(net for other, net in self.nets if other == layer)
+            for index, first in enumerate(nets):
+                grown = self.nets[(layer, first)].sized(int(round(space * 1000)) - 1)
+                for second in nets[index + 1:]:
+                    clash = grown & self.nets[(layer, second)]
+                    if not clash.is_empty():
+                        box = clash.bbox()
+                        found.append(f"{layer} {first}/{second} near ({box.left / 1000:.2f}, {box.bottom / 1000:.2f})")
+        if found:
+            raise LayoutError(f"{self.name}: nets too close:\n  " + "\n  ".join(found))
+
+
+class Strip:
+    """One kit MOS PCell with ng fingers, whose gates and diffusion strips are wired net by net."""
+
+    def __init__(self, pool, kind, bases, rail, size=None):
+        self.kind = kind
+        self.rail = rail
+        self.bases = bases
+        model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
+        self.devices = []
+        self.parts = []
+        for base in bases:
+            if base == DUMMY:
+                self.devices.append(None)
+                self.parts.append(1)
+                continue
+            device = pool.take(base)
+            parts = int(base.split(":")[1]) if ":" in base else 1
+            if device.model != model:
+                raise LayoutError(f"{device.name} is {device.model}, drawn as {kind}")
+            if device.nets[3] != rail:
+                raise LayoutError(f"{device.name}: bulk on {device.nets[3]}, not {rail}")
+            self.devices.append(device)
+            self.parts.append(parts)
+        sizes = {(snap(device.um("w") / parts), device.um("l"))
+                 for device, parts in zip(self.devices, self.parts) if device is not None}
+        if size is not None:
+            sizes.add(size)
+        if len(sizes) != 1:
+            raise LayoutError(f"strip {bases}: fingers of unequal size {sorted(sizes)}")
+        self.width, self.length = sizes.pop()
+        self.gates = [rail if device is None else device.nets[1] for device in self.devices]
+        self.diffusion = self.chain()
+
+    def chain(self):
+        """Nets of the diffusion strips, each finger turned so that it shares its strip with the one before."""
+        ends = [(self.rail, self.rail) if device is None else (device.nets[0], device.nets[2])
+                for device in self.devices]
+        for first in (ends[0], ends[0][::-1]):
+            nets = [first[0], first[1]]
+            for drain, source in ends[1:]:
+                if nets[-1] == drain:
+                    nets.append(source)
+                elif nets[-1] == source:
+                    nets.append(drain)
+                else:
+                    break
+            else:
+                return nets
+        raise LayoutError(f"strip {self.bases}: neighbouring fingers share no net")
+
+    def draw(self, cell, x, y):
+        """Places the PCell with its active area's lower-left corner at (x, y); returns the taps."""
+        count = len(self.devices)
+        params = {"w": f"{snap(self.width * count):g}u", "l": f"{self.length:g}u", "ng": count}
+        child = cell.drawing.pcell(cell.cell, self.kind, params, x, y)
+        metal = sorted({(box.left + box.right) / 2 for box in shapes(child, cell.drawing.layers["Metal1"])})
+        poly = sorted({(box.left, box.right) for box in shapes(child, cell.drawing.layers["GatPoly"])})
+        if len(metal) != count + 1 or len(poly) != count:
+            raise LayoutError(f"strip {self.bases}: the PCell has {len(metal)} contact strips and {len(poly)} gates")
+        self.x0, self.x1 = x, x + child.dbbox_per_layer(cell.drawing.layers["Activ"]).right
+        self.y0, self.y1 = y, y + self.width
+        taps = []
+        for offset, net in zip(metal, self.diffusion):
+            cell.metal("Metal1", net, x + offset - 0.08, y, x + offset + 0.08, y + self.width)
+            taps.append(("sd", net, x + offset))
+        for (left, right), net in zip(poly, self.gates):
+            centre = x + (left + right) / 2
+            half = max(right - left, 0.40) / 2
+            cell.drawing.box(cell.cell, "GatPoly", x + left, y + self.width, x + right, y + self.width + 0.18)
+            cell.drawing.box(cell.cell, "GatPoly", centre - half, y + self.width + 0.18, centre + half,
+                             y + self.width + HEAD)
+            cell.drawing.square(cell.cell, "Cont", centre, y + self.width + CONTACT, 0.16)
+            taps.append(("gate", net, centre))
+        return taps
+
+    def span(self):
+        count = len(self.devices)
+        return count * (self.length + 0.38) + 0.30
+
+
+def shapes(child, layer):
+    return [shape.dbbox() for shape in child.shapes(layer).each() if not shape.is_text()]
+
+
+class Row:
+    """Strips side by side on one baseline, with their source/drain tracks below and gate tracks above."""
+
+    def __init__(self, name, groups, below, above, centres=None):
+        self.name = name
+        self.groups = groups        # [[Strip, ...], ...], one ring each
+        self.below = below          # source/drain nets, nearest the devices first
+        self.above = above          # gate nets, nearest the devices first
+        self.centres = centres      # x of each group's centre, or packed about the row's centre
+        self.ends = {}
+
+    def span(self):
+        total = 0.0
+        for index, group in enumerate(self.groups):
+            total += sum(strip.span() for strip in group) + STRIP_GAP * (len(group) - 1)
+            if index:
+                total += GROUP_GAP + 2 * (RING + RING_MARGIN)
+        return total
+
+    def height_below(self):
+        return DROP + PITCH * (len(self.below) - 1) + TRACK / 2
+
+    def height_above(self):
+        tallest = max(strip.width for group in self.groups for strip in group)
+        return tallest + GATE_TRACK + PITCH * (len(self.above) - 1) + TRACK / 2
+
+    def track_y(self, net, side=None):
+        """Tracks are listed nearest the devices first; nets grouped in a tuple share one track height."""
+        below = [index for index, slot in enumerate(self.below) if net == slot or net in tuple(slot)]
+        above = [index for index, slot in enumerate(self.above) if net == slot or net in tuple(slot)]
+        if below and side != "above":
+            return self.y - DROP - PITCH * below[0]
+        if above and side != "below":
+            tallest = max(strip.width for group in self.groups for strip in group)
+            return self.y + tallest + GATE_TRACK + PITCH * above[0]
+        return None
+
+    def draw(self, cell, centre, y):
+        self.y = y
+        x = centre - self.span() / 2
+        self.taps = []
+        self.extents = []
+        for index, group in enumerate(self.groups):
+            if index:
+                x += GROUP_GAP + 2 * (RING + RING_MARGIN)
+            if self.centres is not None:
+                x = self.centres[index] - (sum(strip.span() for strip in group) + STRIP_GAP * (len(group) - 1)) / 2
+            start = x
+            for strip in group:
+                self.taps += strip.draw(cell, x, y)
+                x += strip.span() + STRIP_GAP
+            x -= STRIP_GAP
+            self.extents.append((start, x))
+        self.bottom = y - self.height_below()
+        self.top = y + self.height_above()
+
+        # taps down to the tracks
+        for kind, net, tx in self.taps:
+            ty = self.track_y(net, "below" if kind == "sd" else "above")
+            if ty is None:
+                raise LayoutError(f"row {self.name}: no {kind} track for {net}")
+            if kind == "sd":
+                # narrow pads, so that the two strips of a minimum-length finger can land on one track
+                cell.metal("Metal1", net, tx - 0.08, ty, tx + 0.08, y + 0.1)
+                cell.metal("Metal1", net, tx - 0.13, ty - 0.2, tx + 0.13, ty + 0.2)
+                cell.drawing.square(cell.cell, "Via1", tx, ty, VIA)
+                cell.metal("Metal2", net, tx - 0.2, ty - TRACK / 2, tx + 0.2, ty + TRACK / 2)
+                continue
+            strip_top = next(strip.y1 for group in self.groups for strip in group
+                             if strip.x0 <= tx <= strip.x1)
+            cell.metal("Metal1", net, tx - 0.2, strip_top + CONTACT - 0.2, tx + 0.2, strip_top + CONTACT + 0.2)
+            cell.metal("Metal1", net, tx - 0.1, strip_top + CONTACT, tx + 0.1, ty)
+            cell.via(net, tx, ty, "Metal1", "Metal2", track="Metal2")
+        cell.rows.append(self)
+
+    def reach(self, net, x, y):
+        """Extends the net's track at y to x."""
+        self.ends.setdefault(net, []).append((x, y))
+
+    def draw_tracks(self, cell):
+        for side, slots in (("below", self.below), ("above", self.above)):
+            nets = [net for slot in slots for net in ((slot,) if isinstance(slot, str) else slot)]
+            for net in nets:
+                ty = self.track_y(net, side)
+                kind = "sd" if side == "below" else "gate"
+                xs = [tx for other_kind, other, tx in self.taps if other == net and other_kind == kind]
+                ends = [x for x, y in self.ends.get(net, []) if abs(y - ty) < 1e-6]
+                if not xs:
+                    raise LayoutError(f"row {self.name}: track {net} has no tap")
+                low, high = min([min(xs) - 0.2] + ends), max([max(xs) + 0.2] + ends)
+                cell.metal("Metal2", net, low, ty - TRACK / 2, high, ty + TRACK / 2)
+
+
+def with_dummies(pool, kind, bases_list, rail):
+    """Strips of a group with a one-finger dummy at each end, of the size of its neighbour."""
+    strips = [Strip(pool, kind, bases, rail) for bases in bases_list]
+    first = Strip(pool, kind, [DUMMY], rail, (strips[0].width, strips[0].length))
+    last = Strip(pool, kind, [DUMMY], rail, (strips[-1].width, strips[-1].length))
+    return [first] + strips + [last]
+
+
+# RINGS
+def ring(cell, rows, group, well, rail):
+    """Tie ring around one group of strips over one or more rows, tied to the rail tracks where they cross it."""
+    x0 = min(row.extents[group][0] for row in rows) - RING_MARGIN
+    x1 = max(row.extents[group][1] for row in rows) + RING_MARGIN
+    y0 = min(row.bottom for row in rows) - RING_MARGIN
+    y1 = max(row.top for row in rows) + RING_MARGIN
+    drawing = cell.drawing
+    half = RING_METAL / 2
+    for y in (y0 - RING / 2, y1 + RING / 2):
+        drawing.box(cell.cell, "Activ", x0 - RING, y - RING / 2, x1 + RING, y + RING / 2)
+        cell.metal("Metal1", rail, x0 - RING, y - half, x1 + RING, y + half)
+        count = int((x1 - x0) / 0.5)
+        for index in range(count + 1):
+            drawing.square(cell.cell, "Cont", snap(x0 + index * (x1 - x0) / count), snap(y), 0.16)
+    for x in (x0 - RING / 2, x1 + RING / 2):
+        drawing.box(cell.cell, "Activ", x - RING / 2, y0, x + RING / 2, y1)
+        cell.metal("Metal1", rail, x - half, y0 - RING, x + half, y1 + RING)
+        count = int((y1 - y0 - 1.0) / 0.5)
+        for index in range(count + 1):
+            drawing.square(cell.cell, "Cont", snap(x), snap(y0 + 0.5 + index * (y1 - y0 - 1.0) / count), 0.16)
+    if well:
+        drawing.box(cell.cell, "NWell", x0 - RING - 0.5, y0 - RING - 0.5, x1 + RING + 0.5, y1 + RING + 0.5)
+    else:
+        drawing.box(cell.cell, "pSD", x0 - RING - 0.1, y0 - RING - 0.1, x1 + RING + 0.1, y0 + 0.1)
+        drawing.box(cell.cell, "pSD", x0 - RING - 0.1, y1 - 0.1, x1 + RING + 0.1, y1 + RING + 0.1)
+        drawing.box(cell.cell, "pSD", x0 - RING - 0.1, y0 - 0.1, x0 + 0.1, y1 + 0.1)
+        drawing.box(cell.cell, "pSD", x1 - 0.1, y0 - 0.1, x1 + RING + 0.1, y1 + 0.1)
+    for row in rows:
+        for x in (x0 - RING / 2, x1 + RING / 2):
+            for side in ("below", "above"):
+                ty = row.track_y(rail, side)
+                if ty is not None:
+                    row.reach(rail, x, ty)
+                    cell.via(rail, x, ty, "Metal1", "Metal2", track="Metal2")
+    return (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+
+
+# COLUMNS, RAILS AND PINS
+def column(cell, net, x, y0, y1, width=TRACK):
+    """A Metal3 column from y0 to y1, joined to every track of its net that it crosses."""
+    cell.metal("Metal3", net, x - width / 2, y0, x + width / 2, y1)
+    for row in cell.rows:
+        for side in ("below", "above"):
+            ty = row.track_y(net, side)
+            if ty is not None and y0 - 1e-6 <= ty <= y1 + 1e-6:
+                row.reach(net, x, ty)
+                cell.via(net, x, ty, "Metal2", "Metal3", width=max(PAD, width), track="Metal2")
+
+
+def rails(cell, width, height, vss_top, vdd_bottom):
+    """VSS along the bottom and VDD along the top on Metal2, with Metal3 straps at both sides."""
+    for net, y0, y1 in (("VSS", 0.0, RAIL), ("VDD", height - RAIL, height)):
+        cell.metal("Metal2", net, 0.0, y0, width, y1)
+        for x0, x1 in ((0.0, 1.0), (width - 1.0, width)):
+            cell.pin("Metal2", net, x0, y0, x1, y1)
+    for x in (RAIL / 2 + 0.2, width - RAIL / 2 - 0.2):
+        column(cell, "VSS", x, 0.0, vss_top, RAIL)
+        column(cell, "VDD", x, vdd_bottom, height, RAIL)
+        for net, y in (("VSS", RAIL / 2), ("VDD", height - RAIL / 2)):
+            for dx in (-0.5, 0.5):
+                for dy in (-0.5, 0.5):
+                    cell.via(net, x + dx, y + dy, "Metal2", "Metal3")
+
+
+# PASSIVES
+def capacitor(cell, device, x, y, top_tab, bottom_tab):
+    """A cmim PCell with its lower-left MIM corner at (x, y); both plates leave its lower edge to Metal3 pads."""
+    size = device.um("w")
+    if abs(device.um("l") - size) > 1e-6:
+        raise LayoutError(f"{device.name}: not square")
+    cell.drawing.pcell(cell.cell, "cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, y)
+    top_net, bottom_net = device.nets[0], device.nets[1]
+    for tab in (top_tab, bottom_tab):
+        if not x + 1.0 <= tab <= x + size - 1.0:
+            raise LayoutError(f"{device.name}: tab at {tab} off the plate")
+    if abs(top_tab - bottom_tab) < 3.0:
+        raise LayoutError(f"{device.name}: plate tabs too close")
+
+    # top plate: TopMetal1 tab down to a Metal5 island clear of the bottom plate
+    cell.drawing.box(cell.cell, "TopMetal1", top_tab - 0.82, y - 2.4, top_tab + 0.82, y + 0.6)
+    cell.metal("Metal5", top_net, top_tab - 0.5, y - 3.3, top_tab + 0.5, y - 1.2)
+    cell.drawing.square(cell.cell, "TopVia1", top_tab, y - 1.75, 0.42)
+    cell.via(top_net, top_tab, y - 2.8, "Metal3", "Metal5")
+
+    # bottom plate: a Metal5 tab
+    cell.metal("Metal5", bottom_net, bottom_tab - 0.5, y - 3.3, bottom_tab + 0.5, y)
+    cell.via(bottom_net, bottom_tab, y - 2.8, "Metal3", "Metal5")
+    return {top_net: (top_tab, y - 2.8), bottom_net: (bottom_tab, y - 2.8)}
+
+
+def resistor(cell, device, x, y, order):
+    """One rppd PCell, folded by its own bends, so that the extraction keeps one device; pins to Metal3 pads.
+
+    order names the nets of its pins from left to right, and bottom to top at one x."""
+    if sorted(order) != sorted(device.nets[:2]):
+        raise LayoutError(f"{device.name}: pins {order} for nets {device.nets[:2]}")
+    width, length = device.um("w"), device.um("l")
+    bends = int(round(device.params.get("b", 0)))
+    child = cell.drawing.pcell(cell.cell, "rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": bends}, x, y)
+    pins = sorted((shape.dbbox() for shape in child.shapes(cell.drawing.layout.layer(8, 2)).each()),
+                  key=lambda box: (round(box.center().x, 1), box.center().y))
+    if len(pins) != 2:
+        raise LayoutError(f"{device.name}: the rppd PCell has {len(pins)} Metal1 pins")
+    ends = {}
+    for net, pin in zip(order, pins):
+        px, py = x + pin.center().x, y + pin.center().y
+        cell.via(net, px, py, "Metal1", "Metal3", width=0.46, height=0.46)
+        ends[net] = (px, py)
+    return ends, child.dbbox().moved(x, y)
+
+
+def stack_rows(rows, y, row_gap=0.6):
+    """Baselines of rows that share one ring, from y up; returns the y above the last."""
+    for index, row in enumerate(rows):
+        if index:
+            y += rows[index - 1].height_above() + row_gap
+        y += row.height_below()
+        row.y = y
+    return y + rows[-1].height_above()
+
+
+# OTA CORE
+# The MIM capacitors lie over the transistors, which the kit allows; the devices' wiring stays on Metal1 to
+# Metal3 there, and Metal5 is used by the capacitors' bottom plates alone.
+OTA_WIDTH = 172.0
+RING_GAP = 0.8          # between two rings of one type
+WELL_GAP = 2.0          # between an NWell and a ptap ring
+
+
+def build_ota(drawing):
+    pool = Pool(["circuit/ota.sp"], "ota_core")
+    cell = Cell(drawing, "ota_core")
+    width, centre = OTA_WIDTH, OTA_WIDTH / 2
+
+    # ROWS, BOTTOM UP
+    tail = Row("tail", [with_dummies(pool, "nmos", [["xm9a", "xm9b", "xm9b", "xm9a"] * 8], "VSS")],
+               ["VSS", "TAILS", "TAIL"], ["IB", "VSS"])
+    second_n = Row("second_n", [
+        with_dummies(pool, "nmos", [["xm10", "xm0"], ["xm11"]], "VSS"),
+        with_dummies(pool, "nmos", [["xm7", "xm7", "xm8", "xm8", "xm7"], ["xm8", "xm7", "xm7", "xm8", "xm8"]], "VSS"),
+        with_dummies(pool, "nmos", [["xm15", "xm13", "xm14", "xm15"]], "VSS"),
+    ], ["VSS", "OUTP", "OUTN", "CMS", "IB", "REFX", "SENSED", "LOADG"], ["CMO", "X1", "X2", "REFX", "IB", "VSS"],
+        [centre - 50, centre, centre + 50])
+    pair_low = Row("pair_low", [with_dummies(pool, "nmos", [["xm2:2", "xm1:2"]], "VSS")],
+                   ["TAIL", "X1", "X2", "VSS"], ["INP", "INN", "VSS"])
+    pair_high = Row("pair_high", [with_dummies(pool, "nmos", [["xm1:2", "xm2:2"]], "VSS")],
+                    ["TAIL", "X1", "X2", "VSS"], ["INP", "INN", "VSS"])
+    second_p = Row("second_p", [
+        with_dummies(pool, "pmos", [["xm5", "xm6", "xm6", "xm5", "xm5"], ["xm12"], ["xm6", "xm6", "xm5", "xm5", "xm6"]],
+                     "VDD"),
+        with_dummies(pool, "pmos", [["xm16"] * 4 + ["xm18"] * 3 + ["xm17"]], "VDD"),
+    ], ["VDD", "OUTP", "OUTN", "REFX", "SENSED", "LOADG"], ["X1", "X2", "REFX", "SENSED", "LOADG", "VDD"],
+        [centre, centre + 48])
+    loads = [Row(f"load_{index}", [with_dummies(pool, "pmos", [pattern * 8], "VDD")],
+                 ["VDD", "X1", "X2"], ["LOADGATE", "VDD"])
+             for index, pattern in enumerate((["xm3", "xm3", "xm4", "xm4"], ["xm4", "xm4", "xm3", "xm3"]))]
+
+    margin = RING_MARGIN + RING
+    y = RAIL + 1.0 + margin
+    y = stack_rows([tail], y) + 2 * margin + RING_GAP
+    y = stack_rows([second_n], y) + 2 * margin + RING_GAP
+    y = stack_rows([pair_low, pair_high], y) + margin
+    vss_top = y + 0.5
+    y += WELL_GAP + margin + 0.5
+    vdd_bottom = y - margin - 0.5
+    y = stack_rows([second_p], y) + 2 * margin + RING_GAP
+    y = stack_rows(loads, y) + margin
+    height = snap(y + 1.0 + RAIL)
+
+    for row in [tail, second_n, pair_low, pair_high, second_p] + loads:
+        row.draw(cell, centre, row.y)
+
+    # RINGS
+    ring(cell, [tail], 0, False, "VSS")
+    for group in range(3):
+        ring(cell, [second_n], group, False, "VSS")
+    ring(cell, [pair_low, pair_high], 0, False, "VSS")
+    for group in range(2):
+        ring(cell, [second_p], group, True, "VDD")
+    ring(cell, loads, 0, True, "VDD")
+
+    # PASSIVES
+    devices = {device.name: device for device in pool.devices}
+    plates_y = height - 1.2 - 63.0
+    ends = {}
+    ends.update(capacitor(cell, pool.take("xcp"), 1.2, plates_y, centre - 30, centre - 41.75))
+    ends.update(capacitor(cell, pool.take("xcn"), width - 1.2 - 63.0, plates_y, centre + 30, centre + 41.75))
+    ends.update(capacitor(cell, pool.take("xco"), centre - 18, height - 1.2 - 36.0, centre - 10, centre + 10))
+    resistor_y = pair_low.bottom - 0.6
+    left, _ = resistor(cell, pool.take("xrp"), centre - 42, resistor_y, ["ZP", "OUTP"])
+    right, _ = resistor(cell, pool.take("xrn"), centre + 42 - 5.26, resistor_y, ["OUTN", "ZN"])
+    bias, _ = resistor(cell, pool.take("xrvbn"), centre + 50, resistor_y, ["VBN", "IB"])
+
+    # COLUMNS
+    top = height
+    column(cell, "LOADG", centre - 0.4, second_n.track_y("LOADG"), top)
+    column(cell, "LOADGATE", centre + 0.4, loads[0].track_y("LOADGATE"), top)
+    for side, (inp, x, outp, z, resistor_end) in ((-1, ("INN", "X1", "OUTP", "ZP", left)),
+                                                 (1, ("INP", "X2", "OUTN", "ZN", right))):
+        column(cell, "TAIL", centre + side * 1.2, tail.track_y("TAIL"), pair_high.track_y("TAIL"))
+        column(cell, inp, centre + side * 2.0, pair_low.track_y(inp), top)
+        column(cell, x, centre + side * 30, second_n.track_y(x), loads[1].track_y(x))
+        column(cell, outp, centre + side * 10, second_n.track_y(outp), top)
+        column(cell, outp, resistor_end[outp][0], second_n.track_y(outp), resistor_end[outp][1])
+        column(cell, z, resistor_end[z][0], resistor_end[z][1], ends[z][1])
+    column(cell, "REFX", centre + 4.4, second_n.track_y("REFX"), second_p.track_y("REFX", "above"))
+    column(cell, "SENSED", centre + 20, second_n.track_y("SENSED"), second_p.track_y("SENSED", "above"))
+    column(cell, "CMO", centre - 6, 0.0, second_n.track_y("CMO"))
+    column(cell, "VBN", bias["VBN"][0], 0.0, bias["VBN"][1])
+    column(cell, "IB", bias["VBN"][0] + 1.0, 0.0, bias["IB"][1])
+    cell.metal("Metal3", "IB", bias["IB"][0] - 0.2, bias["IB"][1] - 0.15, bias["VBN"][0] + 1.15, bias["IB"][1] + 0.15)
+    rails(cell, width, height, vss_top, vdd_bottom)
+
+    for row in cell.rows:
+        row.draw_tracks(cell)
+
+    # PINS
+    for net, x in (("LOADG", centre - 0.4), ("LOADGATE", centre + 0.4), ("INN", centre - 2.0), ("INP", centre + 2.0),
+                   ("OUTP", centre - 10), ("OUTN", centre + 10)):
+        cell.pin("Metal3", net, x - TRACK / 2, top - 1.0, x + TRACK / 2, top)
+    for net, x in (("CMO", centre - 6), ("VBN", bias["VBN"][0]), ("IB", bias["VBN"][0] + 1.0)):
+        cell.pin("Metal3", net, x - TRACK / 2, 0.0, x + TRACK / 2, 1.0)
+
+    pool.check()
+    cell.check()
+    return cell, width, height
+
+
+# CMFB
+# Switches in the middle (NMOS row below, PMOS row above), the p-side capacitors to the left and the n-side
+# ones mirrored to the right. A switch is one finger, so that each minimum-length gate gets a contact head.
+CMFB_SWITCHES = ["xsa5", "xsa1", "xsa2", "xsa6", "xsb6", "xsb2", "xsb1", "xsb5",
+                 "xsb7", "xsb3", "xsb4", "xsb8", "xsa8", "xsa4", "xsa3", "xsa7"]
+CMFB_CAPACITORS = ["xcsp", "xcap", "xcbp"]      # outermost first; the n side mirrors them
+MIRROR = {"xcsp": "xcsn", "xcap": "xcan", "xcbp": "xcbn"}
+CMFB_TRACKS = [("OUTP", "OUTN"), ("TAP", "TAN"), ("BAP", "BAN"), ("TBP", "TBN"), ("BBP", "BBN"), "VCM", "VBN", "CMO"]
+CMFB_COLUMNS = {"P1": -2.8, "P1B": -2.0, "VCM": -1.2, "CMO": -0.4, "VBN": 0.4, "P2": 1.2, "P2B": 2.0}
+
+
+def build_cmfb(drawing):
+    pool = Pool(["circuit/cmfb.sp"], "cmfb")
+    cell = Cell(drawing, "cmfb")
+    nmos = Row("switch_n", [with_dummies(pool, "nmos", [[f"{name}.xmn"] for name in CMFB_SWITCHES], "VSS")],
+               ["VSS"] + CMFB_TRACKS, ["P1", "P2", "VSS"])
+    pmos = Row("switch_p", [with_dummies(pool, "pmos", [[f"{name}.xmp"] for name in CMFB_SWITCHES], "VDD")],
+               ["VDD"] + CMFB_TRACKS, ["P1B", "P2B", "VDD"])
+
+    # capacitors beside the switches
+    sizes = [pool.free[name][0].um("w") for name in CMFB_CAPACITORS]
+    block = nmos.span() + 2 * (RING + RING_MARGIN)
+    side = sum(sizes) + 2.4 * len(sizes) + RAIL + 1.0
+    width = snap(block + 2 * side + 2.0)
+    centre = width / 2
+
+    margin = RING_MARGIN + RING
+    y = RAIL + 1.0 + margin
+    y = stack_rows([nmos], y) + margin
+    y += WELL_GAP + margin + 0.5
+    y = stack_rows([pmos], y) + margin + 0.5
+    height = snap(max(y, RAIL + 1.0 + 3.3 + max(sizes) + 1.0) + 1.0 + RAIL)
+    for row in (nmos, pmos):
+        row.draw(cell, centre, row.y)
+    ring(cell, [nmos], 0, False, "VSS")
+    ring(cell, [pmos], 0, True, "VDD")
+
+    plates_y = RAIL + 1.0 + 3.3
+    x = RAIL + 1.4
+    for name, size in zip(CMFB_CAPACITORS, sizes):
+        for flip in (False, True):
+            device = pool.take(MIRROR[name] if flip else name)
+            left = width - x - size if flip else x
+            near, far = (left + size - 1.2, left + 1.2) if flip else (left + 1.2, left + size - 1.2)
+            ends = capacitor(cell, device, left, plates_y, near, far)
+            for net, (px, py) in ends.items():
+                low = min(py, nmos.track_y(net, "below"))
+                high = max(py, pmos.track_y(net, "below"))
+                column(cell, net, px, low, high)
+        x += size + 2.4
+
+    # COLUMNS AND PINS
+    for net, offset in CMFB_COLUMNS.items():
+        rows = [row for row in (nmos, pmos) if row.track_y(net) is not None]
+        tracks = [row.track_y(net, side) for row in rows for side in ("below", "above")
+                  if row.track_y(net, side) is not None]
+        if net in ("CMO", "VBN"):
+            column(cell, net, centre + offset, min(tracks), height)
+            cell.pin("Metal3", net, centre + offset - TRACK / 2, height - 1.0, centre + offset + TRACK / 2, height)
+        else:
+            column(cell, net, centre + offset, 0.0, max(tracks))
+            cell.pin("Metal3", net, centre + offset - TRACK / 2, 0.0, centre + offset + TRACK / 2, 1.0)
+    for net, edge in (("OUTP", 0.0), ("OUTN", width)):
+        ty = nmos.track_y(net, "below")
+        nmos.reach(net, edge, ty)
+        cell.pin("Metal2", net, min(edge, width - 1.0), ty - TRACK / 2, max(edge, 1.0) if edge == 0.0 else edge,
+                 ty + TRACK / 2)
+    rails(cell, width, height, nmos.top + margin + 0.5, pmos.bottom - margin - 0.5)
+    for row in cell.rows:
+        row.draw_tracks(cell)
+
+    pool.check()
+    cell.check()
+    return cell, width, height
+
+
+def main():
+    for build, name in ((build_ota, "ota_core"), (build_cmfb, "cmfb")):
+        drawing = Drawing()
+        cell, width, height = build(drawing)
+        print(f"{name}: {width:.2f} x {height:.2f} um")
+        drawing.write(cell.cell, os.path.join(OUTPUT, f"{name}.gds"))
+
+
+try:
+    main()
+except (LayoutError, netlist.NetlistError) as error:
+    print(f"Error: {error}", file=sys.stderr)
+    sys.exit(1)
