@@ -81,13 +81,14 @@ class Cell:
         box = pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
         self.nets.setdefault((layer, net), pya.Region()).insert(box.to_itype(0.001))
 
-    def via(self, net, x, y, bottom, top, width=PAD, height=PAD, track=None):
-        """A via stack; on the track's own level the pad is only as tall as the track."""
+    def via(self, net, x, y, bottom, top, width=PAD, height=PAD, track=None, column=None):
+        """A via stack; on a track's level the pad is only as tall as the track, on a column's as narrow."""
         levels = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
         first, last = levels.index(bottom), levels.index(top)
         for level in levels[first:last + 1]:
             tall = TRACK if level == track else height
-            self.metal(level, net, x - width / 2, y - tall / 2, x + width / 2, y + tall / 2)
+            wide = TRACK if level == column else width
+            self.metal(level, net, x - wide / 2, y - tall / 2, x + wide / 2, y + tall / 2)
         for level in levels[first:last]:
             self.drawing.square(self.cell, LAYER_OF_VIA[level], x, y, VIA)
 
@@ -178,13 +179,20 @@ class Strip:
         for offset, net in zip(metal, self.diffusion):
             cell.metal("Metal1", net, x + offset - 0.08, y, x + offset + 0.08, y + self.width)
             taps.append(("sd", net, x + offset))
-        for (left, right), net in zip(poly, self.gates):
+        for index, ((left, right), net) in enumerate(zip(poly, self.gates)):
             centre = x + (left + right) / 2
             half = max(right - left, 0.40) / 2
             cell.drawing.box(cell.cell, "GatPoly", x + left, y + self.width, x + right, y + self.width + 0.18)
             cell.drawing.box(cell.cell, "GatPoly", centre - half, y + self.width + 0.18, centre + half,
                              y + self.width + HEAD)
             cell.drawing.square(cell.cell, "Cont", centre, y + self.width + CONTACT, 0.16)
+            if self.devices[index] is None:
+                # a dummy's gate is tied to its own source strip in Metal1
+                strip = x + metal[index]
+                top = y + self.width
+                cell.metal("Metal1", net, strip - 0.08, top - 0.1, strip + 0.08, top + CONTACT)
+                cell.metal("Metal1", net, strip - 0.08, top + CONTACT - 0.2, centre + 0.2, top + CONTACT + 0.2)
+                continue
             taps.append(("gate", net, centre))
         return taps
 
@@ -284,9 +292,10 @@ class Row:
                 kind = "sd" if side == "below" else "gate"
                 xs = [tx for other_kind, other, tx in self.taps if other == net and other_kind == kind]
                 ends = [x for x, y in self.ends.get(net, []) if abs(y - ty) < 1e-6]
-                if not xs:
+                if not xs and not ends:
                     raise LayoutError(f"row {self.name}: track {net} has no tap")
-                low, high = min([min(xs) - 0.2] + ends), max([max(xs) + 0.2] + ends)
+                low = min([x - 0.2 for x in xs] + ends)
+                high = max([x + 0.2 for x in xs] + ends)
                 cell.metal("Metal2", net, low, ty - TRACK / 2, high, ty + TRACK / 2)
 
 
@@ -337,26 +346,29 @@ def ring(cell, rows, group, well, rail):
 
 
 # COLUMNS, RAILS AND PINS
-def column(cell, net, x, y0, y1, width=TRACK):
-    """A Metal3 column from y0 to y1, joined to every track of its net that it crosses."""
+def column(cell, net, x, y0, y1, width=TRACK, rows=None):
+    """A Metal3 column from y0 to y1, joined to every track of its net that it crosses (of the rows given)."""
     cell.metal("Metal3", net, x - width / 2, y0, x + width / 2, y1)
-    for row in cell.rows:
+    for row in cell.rows if rows is None else rows:
         for side in ("below", "above"):
             ty = row.track_y(net, side)
             if ty is not None and y0 - 1e-6 <= ty <= y1 + 1e-6:
                 row.reach(net, x, ty)
-                cell.via(net, x, ty, "Metal2", "Metal3", width=max(PAD, width), track="Metal2")
+                cell.via(net, x, ty, "Metal2", "Metal3", width=max(PAD, width), track="Metal2",
+                         column="Metal3" if width == TRACK else None)
 
 
-def rails(cell, width, height, vss_top, vdd_bottom):
-    """VSS along the bottom and VDD along the top on Metal2, with Metal3 straps at both sides."""
+def rails(cell, width, height, vss_top, vdd_bottom, strapped):
+    """VSS along the bottom and VDD along the top on Metal2, with Metal3 straps at both sides, which reach
+    the rail tracks of the rows given for each side."""
     for net, y0, y1 in (("VSS", 0.0, RAIL), ("VDD", height - RAIL, height)):
         cell.metal("Metal2", net, 0.0, y0, width, y1)
         for x0, x1 in ((0.0, 1.0), (width - 1.0, width)):
             cell.pin("Metal2", net, x0, y0, x1, y1)
     for x in (RAIL / 2 + 0.2, width - RAIL / 2 - 0.2):
-        column(cell, "VSS", x, 0.0, vss_top, RAIL)
-        column(cell, "VDD", x, vdd_bottom, height, RAIL)
+        near = strapped[0] if x < width / 2 else strapped[1]
+        column(cell, "VSS", x, 0.0, vss_top, RAIL, near)
+        column(cell, "VDD", x, vdd_bottom, height, RAIL, near)
         for net, y in (("VSS", RAIL / 2), ("VDD", height - RAIL / 2)):
             for dx in (-0.5, 0.5):
                 for dy in (-0.5, 0.5):
@@ -432,85 +444,98 @@ def build_ota(drawing):
     pool = Pool(["circuit/ota.sp"], "ota_core")
     cell = Cell(drawing, "ota_core")
     width, centre = OTA_WIDTH, OTA_WIDTH / 2
+    margin = RING_MARGIN + RING
+    side = 45.0             # centre of each half of a split group
 
-    # ROWS, BOTTOM UP
-    tail = Row("tail", [with_dummies(pool, "nmos", [["xm9a", "xm9b", "xm9b", "xm9a"] * 8], "VSS")],
-               ["VSS", "TAILS", "TAIL"], ["IB", "VSS"])
-    second_n = Row("second_n", [
-        with_dummies(pool, "nmos", [["xm10", "xm0"], ["xm11"]], "VSS"),
-        with_dummies(pool, "nmos", [["xm7", "xm7", "xm8", "xm8", "xm7"], ["xm8", "xm7", "xm7", "xm8", "xm8"]], "VSS"),
-        with_dummies(pool, "nmos", [["xm15", "xm13", "xm14", "xm15"]], "VSS"),
-    ], ["VSS", "OUTP", "OUTN", "CMS", "IB", "REFX", "SENSED", "LOADG"], ["CMO", "X1", "X2", "REFX", "IB", "VSS"],
-        [centre - 50, centre, centre + 50])
+    # ROWS
+    # The input pair's two rows stand in the middle of the lower band. The tail and the second-stage sinks are
+    # split into mirrored halves beside it, and their shared tracks cross the pair over its 12 um fingers,
+    # where the pair has no Metal2.
     pair_low = Row("pair_low", [with_dummies(pool, "nmos", [["xm2:2", "xm1:2"]], "VSS")],
-                   ["TAIL", "X1", "X2", "VSS"], ["INP", "INN", "VSS"])
+                   ["TAIL", "X1", "X2", "VSS"], ["INP", "INN"])
     pair_high = Row("pair_high", [with_dummies(pool, "nmos", [["xm1:2", "xm2:2"]], "VSS")],
-                    ["TAIL", "X1", "X2", "VSS"], ["INP", "INN", "VSS"])
+                    ["TAIL", "X1", "X2", "VSS"], ["INP", "INN"])
+    tails = [Row(f"tail_{index}", [with_dummies(pool, "nmos", [["xm9a", "xm9b", "xm9b", "xm9a"] * 2], "VSS"),
+                                   with_dummies(pool, "nmos", [["xm9a", "xm9b", "xm9b", "xm9a"] * 2], "VSS")],
+                 ["VSS", "TAILS", "TAIL"], ["IB"], [centre - side, centre + side]) for index in range(2)]
+    sinks = Row("sinks", [with_dummies(pool, "nmos", [["xm7", "xm7", "xm8", "xm8", "xm7"]], "VSS"),
+                          with_dummies(pool, "nmos", [["xm8", "xm7", "xm7", "xm8", "xm8"]], "VSS")],
+                ["VSS", "OUTP", "OUTN"], ["CMO"], [centre - side, centre + side])
+    sense = Row("sense", [with_dummies(pool, "nmos", [["xm15", "xm13", "xm14", "xm15"]], "VSS"),
+                          with_dummies(pool, "nmos", [["xm10", "xm0"], ["xm11"]], "VSS")],
+                ["VSS", "CMS", "IB", "REFX", "SENSED", "LOADG"], ["X1", "X2", "REFX", "IB"],
+                [centre + 27.8, centre + 59.0])
     second_p = Row("second_p", [
         with_dummies(pool, "pmos", [["xm5", "xm6", "xm6", "xm5", "xm5"], ["xm12"], ["xm6", "xm6", "xm5", "xm5", "xm6"]],
                      "VDD"),
         with_dummies(pool, "pmos", [["xm16"] * 4 + ["xm18"] * 3 + ["xm17"]], "VDD"),
-    ], ["VDD", "OUTP", "OUTN", "REFX", "SENSED", "LOADG"], ["X1", "X2", "REFX", "SENSED", "LOADG", "VDD"],
+    ], ["VDD", "OUTP", "OUTN", "REFX", "SENSED", "LOADG"], ["X1", "X2", "REFX", "SENSED", "LOADG"],
         [centre, centre + 48])
     loads = [Row(f"load_{index}", [with_dummies(pool, "pmos", [pattern * 8], "VDD")],
-                 ["VDD", "X1", "X2"], ["LOADGATE", "VDD"])
+                 ["VDD", "X1", "X2"], ["LOADGATE"])
              for index, pattern in enumerate((["xm3", "xm3", "xm4", "xm4"], ["xm4", "xm4", "xm3", "xm3"]))]
 
-    margin = RING_MARGIN + RING
-    y = RAIL + 1.0 + margin
-    y = stack_rows([tail], y) + 2 * margin + RING_GAP
-    y = stack_rows([second_n], y) + 2 * margin + RING_GAP
-    y = stack_rows([pair_low, pair_high], y) + margin
-    vss_top = y + 0.5
-    y += WELL_GAP + margin + 0.5
-    vdd_bottom = y - margin - 0.5
+    # BASELINES
+    bottom = RAIL + 1.0 + margin
+    stack_rows([pair_low, pair_high], bottom)
+    stack_rows(tails, pair_low.y + 1.8 - tails[0].height_below())
+    sense.y = tails[-1].y + tails[-1].height_above() + 2 * margin + RING_GAP + sense.height_below()
+    sinks.y = sense.y + sense.height_above() + 2 * margin + RING_GAP + sinks.height_below()
+    band_top = max(pair_high.y + pair_high.height_above(), sense.y + sense.height_above()) + margin
+    y = band_top + WELL_GAP + 0.5 + margin
     y = stack_rows([second_p], y) + 2 * margin + RING_GAP
     y = stack_rows(loads, y) + margin
     height = snap(y + 1.0 + RAIL)
-
-    for row in [tail, second_n, pair_low, pair_high, second_p] + loads:
+    for row in [pair_low, pair_high] + tails + [sinks, sense, second_p] + loads:
         row.draw(cell, centre, row.y)
 
     # RINGS
-    ring(cell, [tail], 0, False, "VSS")
-    for group in range(3):
-        ring(cell, [second_n], group, False, "VSS")
     ring(cell, [pair_low, pair_high], 0, False, "VSS")
     for group in range(2):
+        ring(cell, tails, group, False, "VSS")
+        ring(cell, [sinks], group, False, "VSS")
+        ring(cell, [sense], group, False, "VSS")
         ring(cell, [second_p], group, True, "VDD")
     ring(cell, loads, 0, True, "VDD")
 
     # PASSIVES
-    devices = {device.name: device for device in pool.devices}
     plates_y = height - 1.2 - 63.0
+    resistor_y = pair_low.y - 0.5     # pins between the pair's lowest track and the tail's
+    left, _ = resistor(cell, pool.take("xrp"), 4.0, resistor_y, ["ZP", "OUTP"])
+    right, _ = resistor(cell, pool.take("xrn"), width - 4.0 - 5.26, resistor_y, ["OUTN", "ZN"])
+    bias, _ = resistor(cell, pool.take("xrvbn"), 12.0, resistor_y, ["VBN", "IB"])
     ends = {}
-    ends.update(capacitor(cell, pool.take("xcp"), 1.2, plates_y, centre - 30, centre - 41.75))
-    ends.update(capacitor(cell, pool.take("xcn"), width - 1.2 - 63.0, plates_y, centre + 30, centre + 41.75))
+    ends.update(capacitor(cell, pool.take("xcp"), 1.2, plates_y, 60.0, left["ZP"][0]))
+    ends.update(capacitor(cell, pool.take("xcn"), width - 1.2 - 63.0, plates_y, width - 60.0, right["ZN"][0]))
     ends.update(capacitor(cell, pool.take("xco"), centre - 18, height - 1.2 - 36.0, centre - 10, centre + 10))
-    resistor_y = pair_low.bottom - 0.6
-    left, _ = resistor(cell, pool.take("xrp"), centre - 42, resistor_y, ["ZP", "OUTP"])
-    right, _ = resistor(cell, pool.take("xrn"), centre + 42 - 5.26, resistor_y, ["OUTN", "ZN"])
-    bias, _ = resistor(cell, pool.take("xrvbn"), centre + 50, resistor_y, ["VBN", "IB"])
 
     # COLUMNS
     top = height
-    column(cell, "LOADG", centre - 0.4, second_n.track_y("LOADG"), top)
+    column(cell, "LOADG", centre - 0.4, second_p.track_y("LOADG"), top)
     column(cell, "LOADGATE", centre + 0.4, loads[0].track_y("LOADGATE"), top)
-    for side, (inp, x, outp, z, resistor_end) in ((-1, ("INN", "X1", "OUTP", "ZP", left)),
-                                                 (1, ("INP", "X2", "OUTN", "ZN", right))):
-        column(cell, "TAIL", centre + side * 1.2, tail.track_y("TAIL"), pair_high.track_y("TAIL"))
-        column(cell, inp, centre + side * 2.0, pair_low.track_y(inp), top)
-        column(cell, x, centre + side * 30, second_n.track_y(x), loads[1].track_y(x))
-        column(cell, outp, centre + side * 10, second_n.track_y(outp), top)
-        column(cell, outp, resistor_end[outp][0], second_n.track_y(outp), resistor_end[outp][1])
-        column(cell, z, resistor_end[z][0], resistor_end[z][1], ends[z][1])
-    column(cell, "REFX", centre + 4.4, second_n.track_y("REFX"), second_p.track_y("REFX", "above"))
-    column(cell, "SENSED", centre + 20, second_n.track_y("SENSED"), second_p.track_y("SENSED", "above"))
-    column(cell, "CMO", centre - 6, 0.0, second_n.track_y("CMO"))
+    for sign, (inp, x, outp, z, end) in ((-1, ("INN", "X1", "OUTP", "ZP", left)), (1, ("INP", "X2", "OUTN", "ZN", right))):
+        column(cell, "TAIL", centre + sign * 1.2, pair_low.track_y("TAIL"), pair_high.track_y("TAIL"))
+        column(cell, "TAILS", centre + sign * side, tails[0].track_y("TAILS"), tails[1].track_y("TAILS"))
+        column(cell, inp, centre + sign * 2.0, pair_low.track_y(inp), top)
+        column(cell, x, centre + sign * 14, min(ends[x][1], pair_low.track_y(x)), loads[1].track_y(x))
+        cell.metal("Metal4", x, min(ends[x][0], centre + sign * 14) - 0.2, ends[x][1] - 0.2,
+                   max(ends[x][0], centre + sign * 14) + 0.2, ends[x][1] + 0.2)
+        cell.via(x, centre + sign * 14, ends[x][1], "Metal3", "Metal4")
+        column(cell, outp, centre + sign * 10, sinks.track_y(outp), top)
+        column(cell, outp, end[outp][0], end[outp][1], sinks.track_y(outp))
+        column(cell, z, end[z][0], end[z][1], ends[z][1])
+    column(cell, "X1", centre + 40, sense.track_y("X1"), loads[1].track_y("X1"))
+    column(cell, "REFX", centre + 20, sense.track_y("REFX"), second_p.track_y("REFX", "above"))
+    column(cell, "SENSED", centre + 34, sense.track_y("SENSED"), second_p.track_y("SENSED", "above"))
+    column(cell, "LOADG", centre + 36, sense.track_y("LOADG"), second_p.track_y("LOADG", "above"))
+    column(cell, "IB", centre + 64, tails[0].track_y("IB"), sense.track_y("IB", "above"))
+    column(cell, "CMO", centre - 6, 0.0, sinks.track_y("CMO"))
     column(cell, "VBN", bias["VBN"][0], 0.0, bias["VBN"][1])
-    column(cell, "IB", bias["VBN"][0] + 1.0, 0.0, bias["IB"][1])
+    column(cell, "IB", bias["VBN"][0] + 1.0, 0.0, bias["IB"][1], rows=tails)
     cell.metal("Metal3", "IB", bias["IB"][0] - 0.2, bias["IB"][1] - 0.15, bias["VBN"][0] + 1.15, bias["IB"][1] + 0.15)
-    rails(cell, width, height, vss_top, vdd_bottom)
+    upper = [second_p] + loads
+    rails(cell, width, height, band_top + 0.5, band_top + WELL_GAP,
+          (tails + [sinks] + upper, tails + [sinks, sense] + upper))
 
     for row in cell.rows:
         row.draw_tracks(cell)
@@ -528,73 +553,71 @@ def build_ota(drawing):
 
 
 # CMFB
-# Switches in the middle (NMOS row below, PMOS row above), the p-side capacitors to the left and the n-side
-# ones mirrored to the right. A switch is one finger, so that each minimum-length gate gets a contact head.
-CMFB_SWITCHES = ["xsa5", "xsa1", "xsa2", "xsa6", "xsb6", "xsb2", "xsb1", "xsb5",
-                 "xsb7", "xsb3", "xsb4", "xsb8", "xsa8", "xsa4", "xsa3", "xsa7"]
-CMFB_CAPACITORS = ["xcsp", "xcap", "xcbp"]      # outermost first; the n side mirrors them
-MIRROR = {"xcsp": "xcsn", "xcap": "xcan", "xcbp": "xcbn"}
-CMFB_TRACKS = [("OUTP", "OUTN"), ("TAP", "TAN"), ("BAP", "BAN"), ("TBP", "TBN"), ("BBP", "BBN"), "VCM", "VBN", "CMO"]
-CMFB_COLUMNS = {"P1": -2.8, "P1B": -2.0, "VCM": -1.2, "CMO": -0.4, "VBN": 0.4, "P2": 1.2, "P2B": 2.0}
+# One band, mirrored about the middle: the p-side capacitors, the NMOS and then the PMOS halves of the p-side
+# switches, and the same for the n side. A switch is one finger without dummies, so that each minimum-length
+# gate gets a contact head of its own.
+CMFB_SWITCHES = ["xsa5", "xsa1", "xsa2", "xsa6", "xsb6", "xsb2", "xsb1", "xsb5"]
+CMFB_MIRROR = {"xsa5": "xsa7", "xsa1": "xsa3", "xsa2": "xsa4", "xsa6": "xsa8",
+               "xsb6": "xsb8", "xsb2": "xsb4", "xsb1": "xsb3", "xsb5": "xsb7"}
+CMFB_CAPACITORS = {"xcsp": "xcsn", "xcap": "xcan", "xcbp": "xcbn"}      # outermost first
+CMFB_TRACKS = ["VDD", ("OUTP", "OUTN"), "VSS", ("TAP", "TAN"), ("BAP", "BAN"), ("TBP", "TBN"), ("BBP", "BBN"),
+               "VCM", "VBN", "CMO"]
+CMFB_COLUMNS = {"P1": -2.0, "P2": -1.2, "VCM": -0.4, "CMO": 0.4, "VBN": 1.2, "P1B": 2.0, "P2B": 2.8}
+CAP_GAP = 2.4
 
 
 def build_cmfb(drawing):
     pool = Pool(["circuit/cmfb.sp"], "cmfb")
     cell = Cell(drawing, "cmfb")
-    nmos = Row("switch_n", [with_dummies(pool, "nmos", [[f"{name}.xmn"] for name in CMFB_SWITCHES], "VSS")],
-               ["VSS"] + CMFB_TRACKS, ["P1", "P2", "VSS"])
-    pmos = Row("switch_p", [with_dummies(pool, "pmos", [[f"{name}.xmp"] for name in CMFB_SWITCHES], "VDD")],
-               ["VDD"] + CMFB_TRACKS, ["P1B", "P2B", "VDD"])
+    mirrored = [CMFB_MIRROR[name] for name in reversed(CMFB_SWITCHES)]
+    groups = [
+        [Strip(pool, "nmos", [f"{name}.xmn"], "VSS") for name in CMFB_SWITCHES],
+        [Strip(pool, "pmos", [f"{name}.xmp"], "VDD") for name in CMFB_SWITCHES],
+        [Strip(pool, "pmos", [f"{name}.xmp"], "VDD") for name in mirrored],
+        [Strip(pool, "nmos", [f"{name}.xmn"], "VSS") for name in mirrored],
+    ]
+    switches = Row("switches", groups, CMFB_TRACKS, ["P1", "P2", "P1B", "P2B"])
+
+    sizes = [pool.free[name][0].um("w") for name in CMFB_CAPACITORS]
+    side = RAIL + 1.4 + sum(size + CAP_GAP for size in sizes)
+    width = snap(switches.span() + 2 * (RING + RING_MARGIN) + 2 * side)
+    centre = width / 2
+    margin = RING_MARGIN + RING
+    switches.y = RAIL + 0.8 + margin + switches.height_below()
+    height = snap(switches.y + switches.height_above() + margin + 0.8 + RAIL)
+    switches.draw(cell, centre, switches.y)
+    for group, well in enumerate((False, True, True, False)):
+        ring(cell, [switches], group, well, "VDD" if well else "VSS")
 
     # capacitors beside the switches
-    sizes = [pool.free[name][0].um("w") for name in CMFB_CAPACITORS]
-    block = nmos.span() + 2 * (RING + RING_MARGIN)
-    side = sum(sizes) + 2.4 * len(sizes) + RAIL + 1.0
-    width = snap(block + 2 * side + 2.0)
-    centre = width / 2
-
-    margin = RING_MARGIN + RING
-    y = RAIL + 1.0 + margin
-    y = stack_rows([nmos], y) + margin
-    y += WELL_GAP + margin + 0.5
-    y = stack_rows([pmos], y) + margin + 0.5
-    height = snap(max(y, RAIL + 1.0 + 3.3 + max(sizes) + 1.0) + 1.0 + RAIL)
-    for row in (nmos, pmos):
-        row.draw(cell, centre, row.y)
-    ring(cell, [nmos], 0, False, "VSS")
-    ring(cell, [pmos], 0, True, "VDD")
-
-    plates_y = RAIL + 1.0 + 3.3
+    plates_y = RAIL + 0.5 + 3.3
     x = RAIL + 1.4
-    for name, size in zip(CMFB_CAPACITORS, sizes):
+    for (name, mirror), size in zip(CMFB_CAPACITORS.items(), sizes):
         for flip in (False, True):
-            device = pool.take(MIRROR[name] if flip else name)
+            device = pool.take(mirror if flip else name)
             left = width - x - size if flip else x
             near, far = (left + size - 1.2, left + 1.2) if flip else (left + 1.2, left + size - 1.2)
-            ends = capacitor(cell, device, left, plates_y, near, far)
-            for net, (px, py) in ends.items():
-                low = min(py, nmos.track_y(net, "below"))
-                high = max(py, pmos.track_y(net, "below"))
-                column(cell, net, px, low, high)
-        x += size + 2.4
+            for net, (px, py) in capacitor(cell, device, left, plates_y, near, far).items():
+                track = switches.track_y(net, "below")
+                column(cell, net, px, min(py, track), max(py, track))
+        x += size + CAP_GAP
 
     # COLUMNS AND PINS
     for net, offset in CMFB_COLUMNS.items():
-        rows = [row for row in (nmos, pmos) if row.track_y(net) is not None]
-        tracks = [row.track_y(net, side) for row in rows for side in ("below", "above")
-                  if row.track_y(net, side) is not None]
+        track = switches.track_y(net)
         if net in ("CMO", "VBN"):
-            column(cell, net, centre + offset, min(tracks), height)
+            column(cell, net, centre + offset, track, height)
             cell.pin("Metal3", net, centre + offset - TRACK / 2, height - 1.0, centre + offset + TRACK / 2, height)
         else:
-            column(cell, net, centre + offset, 0.0, max(tracks))
+            column(cell, net, centre + offset, 0.0, track)
             cell.pin("Metal3", net, centre + offset - TRACK / 2, 0.0, centre + offset + TRACK / 2, 1.0)
     for net, edge in (("OUTP", 0.0), ("OUTN", width)):
-        ty = nmos.track_y(net, "below")
-        nmos.reach(net, edge, ty)
-        cell.pin("Metal2", net, min(edge, width - 1.0), ty - TRACK / 2, max(edge, 1.0) if edge == 0.0 else edge,
+        ty = switches.track_y(net, "below")
+        switches.reach(net, edge, ty)
+        cell.pin("Metal2", net, edge if edge == 0.0 else edge - 1.0, ty - TRACK / 2, 1.0 if edge == 0.0 else edge,
                  ty + TRACK / 2)
-    rails(cell, width, height, nmos.top + margin + 0.5, pmos.bottom - margin - 0.5)
+    rails(cell, width, height, switches.track_y("VSS") + 0.25, switches.track_y("VDD") - 0.25,
+          ([switches], [switches]))
     for row in cell.rows:
         row.draw_tracks(cell)
 
