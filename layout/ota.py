@@ -345,6 +345,16 @@ def ring(cell, rows, group, well, rail):
     return (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
 
 
+def tie(cell, box, net, rail_y, count=4):
+    """Metal1 straps from a ring's edge nearest a rail straight onto it."""
+    x0, y0, x1, y1 = box
+    edge = y0 + RING / 2 if rail_y < y0 else y1 - RING / 2
+    for index in range(count):
+        x = snap(x0 + RING + (index + 0.5) * (x1 - x0 - 2 * RING) / count)
+        cell.metal("Metal1", net, x - 0.2, min(edge, rail_y), x + 0.2, max(edge, rail_y))
+        cell.via(net, x, rail_y, "Metal1", "Metal2")
+
+
 # COLUMNS, RAILS AND PINS
 def column(cell, net, x, y0, y1, width=TRACK, rows=None):
     """A Metal3 column from y0 to y1, joined to every track of its net that it crosses (of the rows given)."""
@@ -490,13 +500,13 @@ def build_ota(drawing):
         row.draw(cell, centre, row.y)
 
     # RINGS
-    ring(cell, [pair_low, pair_high], 0, False, "VSS")
+    tie(cell, ring(cell, [pair_low, pair_high], 0, False, "VSS"), "VSS", RAIL / 2)
     for group in range(2):
         ring(cell, tails, group, False, "VSS")
         ring(cell, [sinks], group, False, "VSS")
         ring(cell, [sense], group, False, "VSS")
         ring(cell, [second_p], group, True, "VDD")
-    ring(cell, loads, 0, True, "VDD")
+    tie(cell, ring(cell, loads, 0, True, "VDD"), "VDD", height - RAIL / 2, 8)
 
     # PASSIVES
     plates_y = height - 1.2 - 63.0
