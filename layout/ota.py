@@ -462,9 +462,9 @@ def build_ota(drawing):
     # split into mirrored halves beside it, and their shared tracks cross the pair over its 12 um fingers,
     # where the pair has no Metal2.
     pair_low = Row("pair_low", [with_dummies(pool, "nmos", [["xm2:2", "xm1:2"]], "VSS")],
-                   ["TAIL", "X1", "X2", "VSS"], ["INP", "INN"])
+                   ["X1", "TAIL", "X2", "VSS"], ["INP", "INN"])
     pair_high = Row("pair_high", [with_dummies(pool, "nmos", [["xm1:2", "xm2:2"]], "VSS")],
-                    ["TAIL", "X1", "X2", "VSS"], ["INP", "INN"])
+                    ["X1", "TAIL", "X2", "VSS"], ["INP", "INN"])
     tails = [Row(f"tail_{index}", [with_dummies(pool, "nmos", [["xm9a", "xm9b", "xm9b", "xm9a"] * 2], "VSS"),
                                    with_dummies(pool, "nmos", [["xm9a", "xm9b", "xm9b", "xm9a"] * 2], "VSS")],
                  ["VSS", "TAILS", "TAIL"], ["IB"], [centre - side, centre + side]) for index in range(2)]
@@ -482,7 +482,7 @@ def build_ota(drawing):
     ], ["VDD", "OUTP", "OUTN", "REFX", "SENSED", "LOADG"], ["X1", "X2", "REFX", "SENSED", "LOADG"],
         [centre, centre + 48])
     loads = [Row(f"load_{index}", [with_dummies(pool, "pmos", [pattern * 8], "VDD")],
-                 ["VDD", "X1", "X2"], ["LOADGATE"])
+                 ["X1", "VDD", "X2"], ["LOADGATE"])
              for index, pattern in enumerate((["xm3", "xm3", "xm4", "xm4"], ["xm4", "xm4", "xm3", "xm3"]))]
 
     # BASELINES
@@ -534,7 +534,7 @@ def build_ota(drawing):
         column(cell, outp, centre + sign * 10, sinks.track_y(outp), top)
         column(cell, outp, end[outp][0], end[outp][1], sinks.track_y(outp))
         column(cell, z, end[z][0], end[z][1], ends[z][1])
-    column(cell, "X1", centre + 40, sense.track_y("X1"), loads[1].track_y("X1"))
+    column(cell, "X1", centre + 40, sense.track_y("X1"), second_p.track_y("X1"))
     column(cell, "REFX", centre + 20, sense.track_y("REFX"), second_p.track_y("REFX", "above"))
     column(cell, "SENSED", centre + 34, sense.track_y("SENSED"), second_p.track_y("SENSED", "above"))
     column(cell, "LOADG", centre + 36, sense.track_y("LOADG"), second_p.track_y("LOADG", "above"))
