@@ -811,6 +811,63 @@ Drawn integrators
 - The kit's DRC deck does not hold the wide-metal spacing rules (a planted 0.22 um Metal5 gap passes it), so our
   own layout/rules.py is the only check of them.
 
+Drawn OTA and CMFB
+------------------
+
+The OTA core and its CMFB are drawn as cells of their own by layout/ota.py (``make ota-cells``), so that the
+stability bench can simulate their extraction (signoff/ota.toml). The script reads circuit/ota.sp and
+circuit/cmfb.sp and stops when a device is missing, drawn twice or left undrawn. Each transistor group is one
+kit PCell with ng fingers whose gates and diffusion strips are wired net by net: source and drain tracks on
+Metal2 below the row, gate tracks above it, Metal3 columns between rows. Before the cells are written, the
+script checks its own shapes for two nets closer than the metal space.
+
+========= ============= ==============================================================================
+cell      size (um)     floorplan
+========= ============= ==============================================================================
+ota_core  172 x 72.6    lower band: the input pair as a cross-quad in the middle (two 12 um fingers a
+                        device, xm2 xm1 below and xm1 xm2 above, a dummy at each end); the tail (two rows
+                        of eight xm9a/xm9b units a side) and the sinks xm7/xm8 (AABBA and BAABB) mirrored
+                        beside it; the sense pair with xm15 and the bias units right of it; the nulling
+                        resistors at the outer edges. Middle band: xm5/xm6 ABBAA, xm12, BBAAB in the
+                        middle, xm16 to xm18 on the right. Upper band: the loads xm3/xm4 in two rows of
+                        32 (AABB and BBAA). Every group has its own tie ring.
+cmfb      132.6 x 18.2  one band mirrored about the middle: the p-side capacitors, the NMOS and then the
+                        PMOS halves of the p-side switches, and the same for the n side
+========= ============= ==============================================================================
+
+- The Miller and output capacitors lie over the transistors, which the kit allows. The devices' wiring stays
+  on Metal1 to Metal4 there, and Metal5 carries only the bottom plates.
+- The tracks of the tail and sink rows run across the whole cell, over the pair's fingers, where the pair has no
+  Metal2. The pair's gate and drain tracks sit above and below its fingers.
+- The sense and bias circuits sit right of the pair, so X1 reaches the gate of xm13 through a second column on
+  the right. X1 and X2 carry 115 and 116 fF of wiring, with 8 fF between them (extraction at tt).
+- A dummy's gate is tied to its own source strip in Metal1, so that no row needs a gate track for its rail.
+
+The margins of the stability bench, the least of the four phase configurations at each corner, on the schematic
+(``signoff sim signoff/biquad.toml stability --samples 0``, commit 9c40917) and on the extraction of both cells
+(``signoff run signoff/ota.toml``, layout of commit 52de1e0):
+
+======= ================= ================= =================
+corner  differential deg  common mode deg   first stage deg
+        schematic / drawn schematic / drawn schematic / drawn
+======= ================= ================= =================
+tt      81.5 / 79.6       91.6 / 89.9       70.7 / 68.4
+ss_cold 91.6 / 89.6       96.3 / 94.0       73.9 / 71.4
+ff_hot  71.1 / 69.6       86.6 / 84.7       67.6 / 65.3
+======= ================= ================= =================
+
+- The first LVS of the split tail found TAILS in two pieces: each tail row had its own TAILS track and nothing
+  joined them. A TAILS column on each half joins the rows now.
+- The extraction joins every ptap through the substrate, so LVS does not show a ring whose metal reaches no rail.
+  Once the pair's VSS tracks stopped at its own ring, the script's wiring gave that ring no metal path to VSS. It now has four Metal1
+  straps onto the VSS rail, and the loads' ring eight onto VDD.
+- Via pads of 0.4 um on two neighbouring tracks at a 0.6 um pitch came 0.2 um apart, and two pads 0.6 um apart
+  on one column left a 0.2 um notch (M3.b). A pad is now as tall as its track on the track's level and as narrow
+  as its column on the column's level.
+- With X1 and X2 on neighbouring tracks along the 151 um load rows, they coupled by 44 fF, and the second X1
+  column up to the loads gave X1 27 fF more wiring than X2. A VDD track now runs between them there, and the
+  second column ends at the second stage.
+
 Model
 -----
 

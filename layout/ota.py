@@ -443,8 +443,8 @@ def stack_rows(rows, y, row_gap=0.6):
 
 
 # OTA CORE
-# The MIM capacitors lie over the transistors, which the kit allows; the devices' wiring stays on Metal1 to
-# Metal3 there, and Metal5 is used by the capacitors' bottom plates alone.
+# The MIM capacitors lie over the transistors, which the kit allows. The devices' wiring stays below Metal5
+# there, and Metal5 carries only the capacitors' bottom plates.
 OTA_WIDTH = 172.0
 RING_GAP = 0.8          # between two rings of one type
 WELL_GAP = 2.0          # between an NWell and a ptap ring
