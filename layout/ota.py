@@ -446,6 +446,7 @@ def stack_rows(rows, y, row_gap=0.6):
 # The MIM capacitors lie over the transistors, which the kit allows. The devices' wiring stays below Metal5
 # there, and Metal5 carries only the capacitors' bottom plates.
 OTA_WIDTH = 172.0
+BOTTOM_PINS = {"CMO": 0.4, "VBN": 1.2, "IB": 2.0}      # from the axis; the CMFB's CMO and VBN match them
 RING_GAP = 0.8          # between two rings of one type
 WELL_GAP = 2.0          # between an NWell and a ptap ring
 
@@ -539,9 +540,19 @@ def build_ota(drawing):
     column(cell, "SENSED", centre + 34, sense.track_y("SENSED"), second_p.track_y("SENSED", "above"))
     column(cell, "LOADG", centre + 36, sense.track_y("LOADG"), second_p.track_y("LOADG", "above"))
     column(cell, "IB", centre + 64, tails[0].track_y("IB"), sense.track_y("IB", "above"))
-    column(cell, "CMO", centre - 6, 0.0, sinks.track_y("CMO"))
-    column(cell, "VBN", bias["VBN"][0], 0.0, bias["VBN"][1])
-    column(cell, "IB", bias["VBN"][0] + 1.0, 0.0, bias["IB"][1], rows=tails)
+
+    # CMO and VBN leave the bottom edge where the CMFB's pins are, and VBN and IB come from the bias resistor
+    # at the left edge on Metal4 under the pair's ring
+    column(cell, "CMO", centre + BOTTOM_PINS["CMO"], 0.0, sinks.track_y("CMO"))
+    for net, y in (("VBN", RAIL + 0.5), ("IB", RAIL + 1.3)):
+        far = bias["VBN"][0] + (1.0 if net == "IB" else 0.0)
+        near = centre + BOTTOM_PINS[net]
+        column(cell, net, near, 0.0, y)
+        cell.metal("Metal4", net, far - 0.2, y - 0.2, near + 0.2, y + 0.2)
+        for x in (far, near):
+            cell.via(net, x, y, "Metal3", "Metal4", column="Metal3")
+    column(cell, "VBN", bias["VBN"][0], RAIL + 0.5, bias["VBN"][1])
+    column(cell, "IB", bias["VBN"][0] + 1.0, RAIL + 1.3, bias["IB"][1], rows=tails)
     cell.metal("Metal3", "IB", bias["IB"][0] - 0.2, bias["IB"][1] - 0.15, bias["VBN"][0] + 1.15, bias["IB"][1] + 0.15)
     upper = [second_p] + loads
     rails(cell, width, height, band_top + 0.5, band_top + WELL_GAP,
@@ -554,7 +565,8 @@ def build_ota(drawing):
     for net, x in (("LOADG", centre - 0.4), ("LOADGATE", centre + 0.4), ("INN", centre - 2.0), ("INP", centre + 2.0),
                    ("OUTP", centre - 10), ("OUTN", centre + 10)):
         cell.pin("Metal3", net, x - TRACK / 2, top - 1.0, x + TRACK / 2, top)
-    for net, x in (("CMO", centre - 6), ("VBN", bias["VBN"][0]), ("IB", bias["VBN"][0] + 1.0)):
+    for net, offset in BOTTOM_PINS.items():
+        x = centre + offset
         cell.pin("Metal3", net, x - TRACK / 2, 0.0, x + TRACK / 2, 1.0)
 
     pool.check()
