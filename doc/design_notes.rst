@@ -845,15 +845,15 @@ cmfb      132.6 x 18.2  one band mirrored about the middle: the p-side capacitor
 
 The margins of the stability bench, the least of the four phase configurations at each corner, on the schematic
 (``signoff sim signoff/biquad.toml stability --samples 0``, commit 9c40917) and on the extraction of both cells
-(``signoff run signoff/ota.toml``, layout of commit 52de1e0):
+(``signoff run signoff/ota.toml``, layout of commit 9e09f5d):
 
 ======= ================= ================= =================
 corner  differential deg  common mode deg   first stage deg
         schematic / drawn schematic / drawn schematic / drawn
 ======= ================= ================= =================
-tt      81.5 / 79.6       91.6 / 89.9       70.7 / 68.4
-ss_cold 91.6 / 89.6       96.3 / 94.0       73.9 / 71.4
-ff_hot  71.1 / 69.6       86.6 / 84.7       67.6 / 65.3
+tt      81.5 / 79.6       91.6 / 90.1       70.7 / 68.3
+ss_cold 91.6 / 89.6       96.3 / 94.2       73.9 / 71.3
+ff_hot  71.1 / 69.5       86.6 / 85.1       67.6 / 65.2
 ======= ================= ================= =================
 
 - The first LVS of the split tail found TAILS in two pieces: each tail row had its own TAILS track and nothing
