@@ -19,12 +19,11 @@ STRIP_GAP = 0.80        # between two strips of one row
 GROUP_GAP = 4.00        # between two rings of one row
 RING = 0.50             # tie ring diffusion
 RING_METAL = 0.30       # tie ring Metal1, kept narrow so that the Metal1 wide-space rule stays out of it
-RING_MARGIN = 1.00      # devices and tracks to the inner edge of a ring
+RING_MARGIN = 0.50      # devices and tracks to the inner edge of a ring
 RAIL = 2.00             # VDD and VSS rails and straps
 DUMMY = "dummy"
 
 LAYER_OF_VIA = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
-LOWER = {"Metal2": "Metal1", "Metal3": "Metal2", "Metal4": "Metal3", "Metal5": "Metal4"}
 
 
 class Pool:
@@ -73,7 +72,6 @@ class Cell:
         self.cell = drawing.layout.create_cell(name)
         self.name = name
         self.nets = {}
-        self.columns = {}
         self.rows = []
 
     def metal(self, layer, net, x0, y0, x1, y1):
@@ -109,7 +107,7 @@ class Cell:
                     clash = grown & self.nets[(layer, second)]
                     if not clash.is_empty():
                         box = clash.bbox()
-                        found.append(f"{layer} {first}/{second} near ({box.left / 1000:.2f}, {box.bottom / 1000:.2f})")
+                        found.append(f"{layer} {first}/{second} near ({box.left / 1000:.2f}, {box.bottom / 1000:.2f}) to ({box.right / 1000:.2f}, {box.top / 1000:.2f})")
         if found:
             raise LayoutError(f"{self.name}: nets too close:\n  " + "\n  ".join(found))
 
@@ -475,7 +473,7 @@ def build_ota(drawing):
     sense = Row("sense", [with_dummies(pool, "nmos", [["xm15", "xm13", "xm14", "xm15"]], "VSS"),
                           with_dummies(pool, "nmos", [["xm10", "xm0"], ["xm11"]], "VSS")],
                 ["VSS", "CMS", "IB", "REFX", "SENSED", "LOADG"], ["X1", "X2", "REFX", "IB"],
-                [centre + 27.8, centre + 59.0])
+                [centre + 29.3, centre + 60.5])
     second_p = Row("second_p", [
         with_dummies(pool, "pmos", [["xm5", "xm6", "xm6", "xm5", "xm5"], ["xm12"], ["xm6", "xm6", "xm5", "xm5", "xm6"]],
                      "VDD"),
@@ -528,10 +526,10 @@ def build_ota(drawing):
         column(cell, "TAIL", centre + sign * 1.2, pair_low.track_y("TAIL"), pair_high.track_y("TAIL"))
         column(cell, "TAILS", centre + sign * side, tails[0].track_y("TAILS"), tails[1].track_y("TAILS"))
         column(cell, inp, centre + sign * 2.0, pair_low.track_y(inp), top)
-        column(cell, x, centre + sign * 14, min(ends[x][1], pair_low.track_y(x)), loads[1].track_y(x))
-        cell.metal("Metal4", x, min(ends[x][0], centre + sign * 14) - 0.2, ends[x][1] - 0.2,
-                   max(ends[x][0], centre + sign * 14) + 0.2, ends[x][1] + 0.2)
-        cell.via(x, centre + sign * 14, ends[x][1], "Metal3", "Metal4")
+        column(cell, x, centre + sign * 12, min(ends[x][1], pair_low.track_y(x)), loads[1].track_y(x))
+        cell.metal("Metal4", x, min(ends[x][0], centre + sign * 12) - 0.2, ends[x][1] - 0.2,
+                   max(ends[x][0], centre + sign * 12) + 0.2, ends[x][1] + 0.2)
+        cell.via(x, centre + sign * 12, ends[x][1], "Metal3", "Metal4")
         column(cell, outp, centre + sign * 10, sinks.track_y(outp), top)
         column(cell, outp, end[outp][0], end[outp][1], sinks.track_y(outp))
         column(cell, z, end[z][0], end[z][1], ends[z][1])
@@ -542,15 +540,15 @@ def build_ota(drawing):
     column(cell, "IB", centre + 64, tails[0].track_y("IB"), sense.track_y("IB", "above"))
 
     # CMO and VBN leave the bottom edge where the CMFB's pins are, and VBN and IB come from the bias resistor
-    # at the left edge on Metal4 under the pair's ring
+    # at the left edge on Metal2 under the pair's ring
     column(cell, "CMO", centre + BOTTOM_PINS["CMO"], 0.0, sinks.track_y("CMO"))
     for net, y in (("VBN", RAIL + 0.5), ("IB", RAIL + 1.3)):
         far = bias["VBN"][0] + (1.0 if net == "IB" else 0.0)
         near = centre + BOTTOM_PINS[net]
         column(cell, net, near, 0.0, y)
-        cell.metal("Metal4", net, far - 0.2, y - 0.2, near + 0.2, y + 0.2)
+        cell.metal("Metal2", net, far - 0.2, y - TRACK / 2, near + 0.2, y + TRACK / 2)
         for x in (far, near):
-            cell.via(net, x, y, "Metal3", "Metal4", column="Metal3")
+            cell.via(net, x, y, "Metal2", "Metal3", track="Metal2", column="Metal3")
     column(cell, "VBN", bias["VBN"][0], RAIL + 0.5, bias["VBN"][1])
     column(cell, "IB", bias["VBN"][0] + 1.0, RAIL + 1.3, bias["IB"][1], rows=tails)
     cell.metal("Metal3", "IB", bias["IB"][0] - 0.2, bias["IB"][1] - 0.15, bias["VBN"][0] + 1.15, bias["IB"][1] + 0.15)
