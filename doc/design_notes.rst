@@ -824,14 +824,14 @@ script checks its own shapes for two nets closer than the metal space.
 ========= ============= ==============================================================================
 cell      size (um)     floorplan
 ========= ============= ==============================================================================
-ota_core  172 x 72.6    lower band: the input pair as a cross-quad in the middle (two 12 um fingers a
+ota_core  172 x 69.6    lower band: the input pair as a cross-quad in the middle (two 12 um fingers a
                         device, xm2 xm1 below and xm1 xm2 above, a dummy at each end); the tail (two rows
                         of eight xm9a/xm9b units a side) and the sinks xm7/xm8 (AABBA and BAABB) mirrored
                         beside it; the sense pair with xm15 and the bias units right of it; the nulling
                         resistors at the outer edges. Middle band: xm5/xm6 ABBAA, xm12, BBAAB in the
                         middle, xm16 to xm18 on the right. Upper band: the loads xm3/xm4 in two rows of
                         32 (AABB and BBAA). Every group has its own tie ring.
-cmfb      132.6 x 18.2  one band mirrored about the middle: the p-side capacitors, the NMOS and then the
+cmfb      128.6 x 17.2  one band mirrored about the middle: the p-side capacitors, the NMOS and then the
                         PMOS halves of the p-side switches, and the same for the n side
 ========= ============= ==============================================================================
 
@@ -840,12 +840,12 @@ cmfb      132.6 x 18.2  one band mirrored about the middle: the p-side capacitor
 - The tracks of the tail and sink rows run across the whole cell, over the pair's fingers, where the pair has no
   Metal2. The pair's gate and drain tracks sit above and below its fingers.
 - The sense and bias circuits sit right of the pair, so X1 reaches the gate of xm13 through a second column on
-  the right. X1 and X2 carry 115 and 116 fF of wiring, with 8 fF between them (extraction at tt).
+  the right. X1 and X2 carry 115 and 117 fF of wiring, with 9 fF between them (extraction at tt).
 - A dummy's gate is tied to its own source strip in Metal1, so that no row needs a gate track for its rail.
 
 The margins of the stability bench, the least of the four phase configurations at each corner, on the schematic
 (``signoff sim signoff/biquad.toml stability --samples 0``, commit 9c40917) and on the extraction of both cells
-(``signoff run signoff/ota.toml``, layout of commit 9e09f5d):
+(``signoff run signoff/ota.toml``, layout of commit 71e7412):
 
 ======= ================= ================= =================
 corner  differential deg  common mode deg   first stage deg
@@ -853,7 +853,7 @@ corner  differential deg  common mode deg   first stage deg
 ======= ================= ================= =================
 tt      81.5 / 79.6       91.6 / 90.1       70.7 / 68.3
 ss_cold 91.6 / 89.6       96.3 / 94.2       73.9 / 71.3
-ff_hot  71.1 / 69.5       86.6 / 85.1       67.6 / 65.2
+ff_hot  71.1 / 69.5       86.6 / 85.1       67.6 / 65.3
 ======= ================= ================= =================
 
 - The first LVS of the split tail found TAILS in two pieces: each tail row had its own TAILS track and nothing

@@ -223,8 +223,8 @@ by" names the bench or test that shows the case, or says plainly that nothing co
      - a margin row holds for a circuit that is not the drawn one
      - The OTA core and the CMFB are drawn as cells of their own (layout/ota.py), and signoff/ota.toml runs
        the stability bench on their extraction at tt, ss_cold and ff_hot.
-     - stability on the extraction (layout of 9e09f5d): least margins 69.5 deg differential, 85.1 deg common
-       mode, 65.2 deg first stage, at ff_hot
+     - stability on the extraction (layout of 71e7412): least margins 69.5 deg differential, 85.1 deg common
+       mode, 65.3 deg first stage, at ff_hot
    * - R32
      - No transistor run showed a good part starting from rest with the comparator's offset budget.
      - the test's yield on good parts rests on the model alone
