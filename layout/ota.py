@@ -651,6 +651,18 @@ def main():
         drawing = Drawing()
         cell, width, height = build(drawing)
         print(f"{name}: {width:.2f} x {height:.2f} um")
+        # The kit's PCells are written as plain cells named after the PCell, which would clash with another
+        # cell's variants when an integrator reads several of our files into one layout.
+        layout = drawing.layout
+        static = {}
+        for instance in list(cell.cell.each_inst()):
+            index = instance.cell_index
+            if index not in static:
+                static[index] = layout.convert_cell_to_static(index)
+                layout.rename_cell(static[index], f"{name}_{layout.cell(index).basic_name()}_{len(static)}")
+            instance.cell_index = static[index]
+        if any(layout.cell(index).is_proxy() for index in cell.cell.called_cells()):
+            raise LayoutError(f"{name}: a kit cell is still a library proxy")
         drawing.write(cell.cell, os.path.join(OUTPUT, f"{name}.gds"))
 
 
