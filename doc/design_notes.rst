@@ -835,6 +835,19 @@ cmfb      128.6 x 17.2  one band mirrored about the middle: the p-side capacitor
                         PMOS halves of the p-side switches, and the same for the n side
 ========= ============= ==============================================================================
 
+Pins are on Metal3 at the edges named below (x from the cell's axis, in um), and VDD and VSS are 2 um Metal2
+rails along the top and bottom with a pin at each end.
+
+======== ====== ===========================================================================
+cell     edge   pins
+======== ====== ===========================================================================
+ota_core top    OUTP -10, INN -2.0, LOADG -0.4, LOADGATE +0.4, INP +2.0, OUTN +10
+ota_core bottom CMO +0.4, VBN +1.2, IB +2.0
+cmfb     top    CMO +0.4, VBN +1.2
+cmfb     bottom P1 -2.0, P2 -1.2, VCM -0.4, P1B +2.0, P2B +2.8
+cmfb     sides  OUTP on the left and OUTN on the right, on Metal2
+======== ====== ===========================================================================
+
 - The Miller and output capacitors lie over the transistors, which the kit allows. The devices' wiring stays
   on Metal1 to Metal4 there, and Metal5 carries only the bottom plates.
 - The tracks of the tail and sink rows run across the whole cell, over the pair's fingers, where the pair has no
@@ -864,6 +877,9 @@ ff_hot  71.1 / 69.5       86.6 / 85.1       67.6 / 65.3
 - Via pads of 0.4 um on two neighbouring tracks at a 0.6 um pitch came 0.2 um apart, and two pads 0.6 um apart
   on one column left a 0.2 um notch (M3.b). A pad is now as tall as its track on the track's level and as narrow
   as its column on the column's level.
+- The kit's PCell variants are written as plain cells named nmos, nmos$1 and so on, so two of our files read
+  into one layout would have merged different cells of one name. The script writes them as static cells named
+  after their parent (ota_core_nmos_1).
 - With X1 and X2 on neighbouring tracks along the 151 um load rows, they coupled by 44 fF, and the second X1
   column up to the loads gave X1 27 fF more wiring than X2. A VDD track now runs between them there, and the
   second column ends at the second stage.
