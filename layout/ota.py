@@ -409,19 +409,26 @@ def capacitor(cell, device, x, y, top_tab, bottom_tab):
     return {top_net: (top_tab, y - 2.8), bottom_net: (bottom_tab, y - 2.8)}
 
 
-def resistor(cell, device, x, y, order):
+def resistor(cell, device, x, y, order, last_pin=None):
     """One rppd PCell, folded by its own bends, so that the extraction keeps one device; pins to Metal3 pads.
 
-    order names the nets of its pins from left to right, and bottom to top at one x."""
+    order names the nets of its pins from left to right, and bottom to top at one x. With last_pin the
+    resistor is placed so that its last pin lands there, to mirror another one."""
     if sorted(order) != sorted(device.nets[:2]):
         raise LayoutError(f"{device.name}: pins {order} for nets {device.nets[:2]}")
     width, length = device.um("w"), device.um("l")
     bends = int(round(device.params.get("b", 0)))
-    child = cell.drawing.pcell(cell.cell, "rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": bends}, x, y)
+    params = {"w": f"{width:g}u", "l": f"{length:g}u", "b": bends}
+    scratch = cell.drawing.layout.create_cell(f"{cell.name}_scratch")
+    child = cell.drawing.pcell(scratch, "rppd", params, 0.0, 0.0)
     pins = sorted((shape.dbbox() for shape in child.shapes(cell.drawing.layout.layer(8, 2)).each()),
                   key=lambda box: (round(box.center().x, 1), box.center().y))
+    scratch.delete()
     if len(pins) != 2:
         raise LayoutError(f"{device.name}: the rppd PCell has {len(pins)} Metal1 pins")
+    if last_pin is not None:
+        x = last_pin - pins[-1].center().x
+    cell.drawing.pcell(cell.cell, "rppd", params, x, y)
     ends = {}
     for net, pin in zip(order, pins):
         px, py = x + pin.center().x, y + pin.center().y
@@ -443,7 +450,8 @@ def stack_rows(rows, y, row_gap=0.6):
 # OTA CORE
 # The MIM capacitors lie over the transistors, which the kit allows. The devices' wiring stays below Metal5
 # there, and Metal5 carries only the capacitors' bottom plates.
-OTA_WIDTH = 172.0
+PLATE_EDGE = 1.2        # cell edge to a MIM edge, 0.6 um outside its bottom plate
+PLATE_GAP = 3.8         # between two MIM edges
 BOTTOM_PINS = {"CMO": 0.4, "VBN": 1.2, "IB": 2.0}      # from the axis; the CMFB's CMO and VBN match them
 RING_GAP = 0.8          # between two rings of one type
 WELL_GAP = 2.0          # between an NWell and a ptap ring
@@ -452,7 +460,11 @@ WELL_GAP = 2.0          # between an NWell and a ptap ring
 def build_ota(drawing):
     pool = Pool(["circuit/ota.sp"], "ota_core")
     cell = Cell(drawing, "ota_core")
-    width, centre = OTA_WIDTH, OTA_WIDTH / 2
+    plates = {name: pool.free[name][0].um("w") for name in ("xcp", "xcn", "xco")}
+    if plates["xcp"] != plates["xcn"]:
+        raise LayoutError("the Miller capacitors differ in size")
+    width = snap(2 * (PLATE_EDGE + plates["xcp"] + PLATE_GAP) + plates["xco"])
+    centre = width / 2
     margin = RING_MARGIN + RING
     side = 45.0             # centre of each half of a split group
 
@@ -508,15 +520,17 @@ def build_ota(drawing):
     tie(cell, ring(cell, loads, 0, True, "VDD"), "VDD", height - RAIL / 2, 8)
 
     # PASSIVES
-    plates_y = height - 1.2 - 63.0
     resistor_y = pair_low.y - 0.5     # pins between the pair's lowest track and the tail's
     left, _ = resistor(cell, pool.take("xrp"), 4.0, resistor_y, ["ZP", "OUTP"])
-    right, _ = resistor(cell, pool.take("xrn"), width - 4.0 - 5.26, resistor_y, ["OUTN", "ZN"])
+    right, _ = resistor(cell, pool.take("xrn"), 0.0, resistor_y, ["OUTN", "ZN"], width - left["ZP"][0])
     bias, _ = resistor(cell, pool.take("xrvbn"), 12.0, resistor_y, ["VBN", "IB"])
     ends = {}
-    ends.update(capacitor(cell, pool.take("xcp"), 1.2, plates_y, 60.0, left["ZP"][0]))
-    ends.update(capacitor(cell, pool.take("xcn"), width - 1.2 - 63.0, plates_y, width - 60.0, right["ZN"][0]))
-    ends.update(capacitor(cell, pool.take("xco"), centre - 18, height - 1.2 - 36.0, centre - 10, centre + 10))
+    plates_y = height - PLATE_EDGE - plates["xcp"]
+    ends.update(capacitor(cell, pool.take("xcp"), PLATE_EDGE, plates_y, 60.0, left["ZP"][0]))
+    ends.update(capacitor(cell, pool.take("xcn"), width - PLATE_EDGE - plates["xcn"], plates_y, width - 60.0,
+                          right["ZN"][0]))
+    ends.update(capacitor(cell, pool.take("xco"), centre - plates["xco"] / 2, height - PLATE_EDGE - plates["xco"],
+                          centre - 10, centre + 10))
 
     # COLUMNS
     top = height
