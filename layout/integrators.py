@@ -7,596 +7,891 @@ import pya
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import netlist  # noqa: E402
+from draw import OUTPUT, PAD, VIA, Drawing, LayoutError, pins, snap  # noqa: E402
 
-OUTPUT = os.path.join(ROOT, "build", "layout")
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+SUBCELLS = {"ota": "ota_core", "cmfb": "cmfb"}
+SCHEMATICS = ["circuit/ota.sp", "circuit/cmfb.sp", "circuit/tgate.sp"]
+OTA_PINS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMO", "VBN", "IB", "LOADG", "LOADGATE")
+CMFB_PINS = ("VDD", "VSS", "OUTP", "OUTN", "VCM", "VBN", "CMO", "P1", "P1B", "P2", "P2B")
 
-# LAYERS
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-VIAS = ["Via1", "Via2", "Via3", "Via4"]
-PIN = {"Metal3": (30, 2), "Metal4": (50, 2)}
-TEXT = {"Metal3": (30, 25), "Metal4": (50, 25)}
+# WIDTHS AND PITCHES (um)
+RAIL = 2.0              # VDD and VSS inside the block
+RING = 2.4              # supply rings round the block
+LINE = 0.2              # phase, logic and branch lines
+ANALOG = 0.3            # signal trunks, virtual grounds and top plates
+PHASE_PITCH = 0.5
+SIGNAL_PITCH = 0.7
+TRACK_PITCH = 0.55      # horizontal tracks of the buses above and below the core
+ROW = 4.8               # switch rows in a column
+GAP = 2.0               # between placed parts
 
-# RULES USED BY THE DRAWING
-GRID = 0.005
-VIA = 0.19
-PAD = 0.40              # via landing on every metal, above the least area of Metal2 to Metal4
-STUB = 0.20             # vertical stubs on Metal2 (from above) and Metal4 (from below)
-TRACK = 0.30            # Metal3 tracks; kept at 0.3 um so that no wide-metal spacing applies
-TRACK_PITCH = 0.80
-TRUNK_PITCH = 0.80
-QUIET_PITCH = 2.40      # top-plate and CMFB bank-plate tracks and trunks, to keep their coupling to neighbours low
-STUB_CLEARANCE = 0.45   # least centre distance of two stubs on one layer in one channel
-DEVICE_GAP = 1.20
-RING = 0.50             # tie ring diffusion width
-RING_METAL = 0.30       # not wider than 0.3 um, so the Metal1 wide-space rule stays out of the ring
+# switch row, heights from the diffusion's lower edge
+GATE_N = 2.0
+GATE_P = 2.6
+NEAR = -0.7             # the terminal that leaves outwards (tgate A, nsw to VCM) or to the virtual ground
+FAR = -1.35             # the terminal that leaves inwards (tgate B, nsw top plate)
 
-# NET CLASSES
-# The CMFB output, its reference, the bank plates that the CMFB switches between them and every node inside the
-# OTA are high impedance. A switched net beside one of them kicks the output common mode, which the layout's
-# asymmetry turns into a differential error. Their tracks and trunks are therefore placed between a VSS and a
-# VDD shield.
-HIGH_IMPEDANCE = ("IB", "cmo", "vbn", "xcmfb.BAP", "xcmfb.BAN", "xcmfb.BBP", "xcmfb.BBN")
-BANK_A = ("xcmfb.BAN", "xcmfb.BAP")
-BANK_B = ("xcmfb.BBP", "xcmfb.BBN")
-SHIELDS = ("VSS", "VDD")
-# Clock ports; the nets of the test-mode logic are added to them. In name order a clock came beside an output or
-# a branch plate for the length of a trunk (up to 56 fF in int_bp), so the switching nets are routed after the
-# driven analog nets, an empty track apart.
-CLOCKS = ("P1", "P1B", "P1E", "P2", "P2B", "P2E", "TEST", "CMP", "CMPB")
-
-# CAPACITOR ARRAYS
-UNIT = 8.11             # 100 fF unit, w = l
-UNIT_PITCH = 10.0       # Metal5 plates 0.69 um apart, TopMetal1 plates 2.44 um apart
-
-# OTA PLACEMENT
-# Device order in the two transistor rows. Pairs are interleaved ABBA so that their gradients cancel;
-# sizes come from the circuit, so only a new device name needs a change here.
-OTA_NMOS = ["xm0", "xm11", "xm10", "xm9a", "xm9b", "xm1", "xm2", "xm13", "xm14", "xm15", "xm7", "xm8"]
-OTA_PMOS = ["xm12", "xm16", "xm17", "xm18", "xm3", "xm4", "xm5", "xm6"]
-INTERLEAVED = [("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"), ("xm7", "xm8"), ("xm13", "xm14")]
-
-CELLS = {
-    "int_bp": ["circuit/int_bp.sp", "circuit/ota.sp", "circuit/cmfb.sp", "circuit/tgate.sp"],
-    "int_lp": ["circuit/int_lp.sp", "circuit/ota.sp", "circuit/cmfb.sp", "circuit/tgate.sp"],
-}
+RESERVED_ROWS = {"int_bp": 8, "int_lp": 2}  # select and park switches of the programmable corner, two MOS a part
 
 
-class LayoutError(RuntimeError):
-    pass
+class Frame:
+    """Local coordinates of a switch column: x grows inwards from the outer edge, mirrored for the n side."""
+
+    def __init__(self, drawing, cell, outer, sign):
+        self.drawing = drawing
+        self.cell = cell
+        self.outer = outer
+        self.sign = sign
+
+    def x(self, local):
+        return self.outer + self.sign * local
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.drawing.box(self.cell, layer, self.x(x0), y0, self.x(x1), y1)
+
+    def stack(self, x, y, bottom, top, width=PAD, height=PAD):
+        self.drawing.stack(self.cell, self.x(x), y, bottom, top, width, height)
+
+    def square(self, layer, x, y, size):
+        self.drawing.square(self.cell, layer, self.x(x), y, size)
+
+    def pcell(self, name, params, x, y):
+        if self.sign > 0:
+            return self.drawing.pcell(self.cell, name, params, self.x(x), y)
+        return self.drawing.pcell(self.cell, name, params, self.x(x), y, rotation=2, mirror=True)
 
 
-def snap(value):
-    return round(value / GRID) * GRID
+class Block:
+    def __init__(self, name, files):
+        self.name = name
+        self.drawing = Drawing()
+        self.layout = self.drawing.layout
+        self.cell = self.layout.create_cell(name)
+        self.subcircuits = netlist.read_subcircuits([os.path.join(ROOT, path) for path in files])
+        self.devices = {device.name: device for device in netlist.flatten(self.subcircuits, name)}
+        self.ports = self.subcircuits[name][1]
+        self.instances = {words[0]: words for words in self.subcircuits[name][2] if words[0][0].lower() == "x"}
+        self.drawn = {}
+        self.edges = {}
 
+    # BOOKKEEPING
+    def mark(self, name, where):
+        if name not in self.devices:
+            raise LayoutError(f"{self.name}: no device {name} in the netlist")
+        if name in self.drawn:
+            raise LayoutError(f"{self.name}: {name} drawn twice ({self.drawn[name]} and {where})")
+        self.drawn[name] = where
 
-class Terminal:
-    def __init__(self, net, x, y, side):
-        self.net = net
-        self.x = x
-        self.y = y
-        self.side = side        # "down" leaves on Metal2 to the channel below, "up" on Metal4 to the one above
+    def mark_instance(self, instance, where):
+        found = [name for name in self.devices if name.startswith(instance + ".")]
+        if not found:
+            raise LayoutError(f"{self.name}: instance {instance} has no devices")
+        for name in found:
+            self.mark(name, where)
 
+    def device(self, name):
+        if name not in self.devices:
+            raise LayoutError(f"{self.name}: no device {name} in the netlist")
+        return self.devices[name]
 
-class Row:
-    def __init__(self, layout, name):
-        self.cell = layout.create_cell(name)
-        self.terminals = []
-        self.top = 0.0
-        self.bottom = 0.0
+    def nets(self, instance):
+        words = self.instances.get(instance)
+        if words is None:
+            raise LayoutError(f"{self.name}: no instance {instance}")
+        return [word for word in words[1:-1] if "=" not in word], words[-1]
 
-
-class Drawing:
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.library = pya.Library.library_by_name("SG13_dev")
-        if self.library is None:
-            raise LayoutError("the SG13_dev PCell library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
-        self.layers = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.variants = {}
-        self.stdcells = None
+    def check_drawn(self):
+        missing = sorted(set(self.devices) - set(self.drawn))
+        if missing:
+            raise LayoutError(f"{self.name}: {len(missing)} devices not drawn, first {missing[:5]}")
 
     # PRIMITIVES
-    def box(self, cell, layer, x0, y0, x1, y1):
-        x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
-        cell.shapes(self.layers[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    def box(self, layer, x0, y0, x1, y1):
+        self.drawing.box(self.cell, layer, x0, y0, x1, y1)
 
-    def square(self, cell, layer, x, y, size):
-        x, y = snap(x), snap(y)
-        self.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    def stack(self, x, y, bottom, top, width=PAD, height=PAD):
+        self.drawing.stack(self.cell, x, y, bottom, top, width, height)
 
-    def stack(self, cell, x, y, bottom, top, width=PAD, height=PAD):
-        first, last = METALS.index(bottom), METALS.index(top)
-        x, y = snap(x), snap(y)
-        for level in range(first, last + 1):
-            self.box(cell, METALS[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-        for level in range(first, last):
-            self.square(cell, VIAS[level], x, y, VIA)
+    def square(self, layer, x, y, size):
+        self.drawing.square(self.cell, layer, x, y, size)
 
-    def pcell(self, cell, name, params, x, y):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            pid = self.library.layout().pcell_id(name)
-            self.variants[key] = self.layout.add_pcell_variant(self.library, pid, params)
-        index = self.variants[key]
-        cell.insert(pya.DCellInstArray(index, pya.DTrans(x, y)))
-        return self.layout.cell(index)
+    def wire(self, layer, points, width):
+        """A named wire: straight segments through the points on one layer."""
+        half = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise LayoutError(f"{self.name}: diagonal segment on {layer} from ({x0}, {y0}) to ({x1}, {y1})")
+            self.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
-    def extent(self, child, layer):
-        return child.dbbox_per_layer(self.layers[layer])
-
-    # DEVICES
-    def mos(self, row, x, device):
-        kind = "nmos" if device.model == "sg13_lv_nmos" else "pmos"
-        width, length = device.um("w"), device.um("l")
-        child = self.pcell(row.cell, kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}, x, 0)
-        active = self.extent(child, "Activ")
-        poly = self.extent(child, "GatPoly")
-        drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
-        left, right = x + active.left + 0.15, x + active.right - 0.15
-
-        # source and drain pads below the diffusion
-        self.box(row.cell, "Metal1", left - 0.08, -0.95, left + 0.08, 0.0)
-        self.box(row.cell, "Metal1", left - 0.55, -0.95, left + 0.08, -0.55)
-        self.stack(row.cell, left - 0.35, -0.75, "Metal1", "Metal2")
-        row.terminals.append(Terminal(source, left - 0.35, -0.75, "down"))
-        self.box(row.cell, "Metal1", right - 0.08, -0.95, right + 0.08, 0.0)
-        self.box(row.cell, "Metal1", right - 0.08, -0.95, right + 0.55, -0.55)
-        self.stack(row.cell, right + 0.35, -0.75, "Metal1", "Metal2")
-        row.terminals.append(Terminal(drain, right + 0.35, -0.75, "down"))
-
-        # gate head above the diffusion
-        centre = x + (poly.left + poly.right) / 2
-        head = max(length, 0.5) / 2
-        self.box(row.cell, "GatPoly", centre - head, width + 0.1, centre + head, width + 0.7)
-        self.square(row.cell, "Cont", centre, width + 0.43, 0.16)
-        self.stack(row.cell, centre, width + 0.43, "Metal1", "Metal4")
-        row.terminals.append(Terminal(gate, centre, width + 0.43, "up"))
-        row.top = max(row.top, width + 0.7)
-        row.bottom = min(row.bottom, -0.95)
-        return x + active.right + DEVICE_GAP
-
-    def capacitor(self, row, x, y, size, top_net, bottom_net):
-        child = self.pcell(row.cell, "cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, y)
-        centre = x + size / 2
-
-        # bottom plate tab on Metal5
-        self.box(row.cell, "Metal5", centre + 1.5, y - 1.6, centre + 2.1, y)
-        self.stack(row.cell, centre + 1.8, y - 1.35, "Metal2", "Metal5")
-        row.terminals.append(Terminal(bottom_net, centre + 1.8, y - 1.35, "down"))
-
-        # top plate tab on TopMetal1, down to a Metal5 island clear of the plate
-        plate = self.extent(child, "TopMetal1")
-        tab = max(centre - 2.6, x + plate.left)
-        self.box(row.cell, "TopMetal1", tab, y - 2.6, tab + 1.64, y + 0.6)
-        self.box(row.cell, "Metal5", centre - 2.09, y - 2.5, centre - 1.47, y - 1.2)
-        self.square(row.cell, "TopVia1", centre - 1.78, y - 1.64, 0.42)
-        self.stack(row.cell, centre - 1.78, y - 2.3, "Metal2", "Metal5")
-        row.terminals.append(Terminal(top_net, centre - 1.78, y - 2.3, "down"))
-        row.top = max(row.top, y + size + 0.6)
-        row.bottom = min(row.bottom, y - 2.6)
-        return x + size + (UNIT_PITCH - UNIT)
-
-    def resistor(self, row, x, device):
-        """One rppd PCell instance, folded by the PCell's own bends, so that the extraction keeps one device."""
-        width, length, bends = device.um("w"), device.um("l"), int(round(device.params.get("b", 0)))
-        child = self.pcell(row.cell, "rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": bends}, x, 0)
-        pins = []
-        for shape in child.shapes(self.layout.layer(8, 2)).each():
-            pins.append(shape.dbbox())
-        if len(pins) != 2:
-            raise LayoutError(f"{device.name}: the rppd PCell has {len(pins)} Metal1 pins")
-        pins.sort(key=lambda pin: (pin.center().x, pin.center().y))
-        for net, pin in zip(device.nets[:2], pins):
-            px, py = x + pin.center().x, pin.center().y
-            side = "down" if py < length / 2 else "up"
-            self.stack(row.cell, px, py, "Metal1", "Metal2" if side == "down" else "Metal4")
-            row.terminals.append(Terminal(net, px, py, side))
-        box = child.dbbox()
-        row.top = max(row.top, box.top + 0.3)
-        row.bottom = min(row.bottom, box.bottom - 0.1)
-        return x + box.right + 1.0
-
-    def ring(self, row, net, well):
-        """Tie ring around a transistor row, on Metal1 and diffusion; one pad takes it to its net."""
-        x0, y0 = -1.4, row.bottom - 1.0
-        x1, y1 = row.right + 0.6, row.top + 1.0
-        half = RING_METAL / 2
-        for y in (y0 - RING / 2, y1 + RING / 2):
-            self.box(row.cell, "Activ", x0 - RING, y - RING / 2, x1 + RING, y + RING / 2)
-            self.box(row.cell, "Metal1", x0 - RING, y - half, x1 + RING, y + half)
-            count = int((x1 - x0) / 0.5)
-            for index in range(count + 1):
-                self.square(row.cell, "Cont", x0 + index * (x1 - x0) / count, y, 0.16)
-        for x in (x0 - RING / 2, x1 + RING / 2):
-            self.box(row.cell, "Activ", x - RING / 2, y0, x + RING / 2, y1)
-            self.box(row.cell, "Metal1", x - half, y0 - RING, x + half, y1 + RING)
-            count = int((y1 - y0 - 1.0) / 0.5)
-            for index in range(count + 1):
-                self.square(row.cell, "Cont", x, y0 + 0.5 + index * (y1 - y0 - 1.0) / count, 0.16)
-        if well:
-            self.box(row.cell, "NWell", x0 - RING - 0.5, y0 - RING - 0.5, x1 + RING + 0.5, y1 + RING + 0.5)
+    def place(self, path, x, y, mirror=False):
+        """Copies a drawn cell's GDS into the block with its lower-left corner at (x, y); returns its pins."""
+        if not os.path.isfile(path):
+            raise LayoutError(f"{self.name}: {path} is missing; build the sub-cells first")
+        source = pya.Layout()
+        source.read(path)
+        tops = source.top_cells()
+        if len(tops) != 1:
+            raise LayoutError(f"{path}: {len(tops)} top cells")
+        target = self.layout.create_cell(tops[0].name)
+        target.copy_tree(tops[0])
+        box = target.dbbox()
+        if mirror:
+            trans = pya.DTrans(2, True, x + box.right, y - box.bottom)
         else:
-            self.box(row.cell, "pSD", x0 - RING - 0.1, y0 - RING - 0.1, x1 + RING + 0.1, y0 + 0.1)
-            self.box(row.cell, "pSD", x0 - RING - 0.1, y1 - 0.1, x1 + RING + 0.1, y1 + RING + 0.1)
-            self.box(row.cell, "pSD", x0 - RING - 0.1, y0 - 0.1, x0 + 0.1, y1 + 0.1)
-            self.box(row.cell, "pSD", x1 - 0.1, y0 - 0.1, x1 + RING + 0.1, y1 + 0.1)
-        tap = x0 - RING / 2
-        self.stack(row.cell, tap, y0 - RING / 2, "Metal1", "Metal2")
-        row.terminals.append(Terminal(net, tap, y0 - RING / 2, "down"))
-        row.bottom = y0 - RING - (0.5 if well else 0.1)
-        row.top = y1 + RING + (0.5 if well else 0.1)
+            trans = pya.DTrans(0, False, x - box.left, y - box.bottom)
+        self.cell.insert(pya.DCellInstArray(target.cell_index(), trans))
+        found = {}
+        for net, shapes in pins(target, self.layout).items():
+            found[net] = [(layer, trans * shape) for layer, shape in shapes]
+        return target, trans * box, found
 
-    # STANDARD CELLS
-    def standard_cell(self, row, x, device, ports):
-        if self.stdcells is None:
-            source = pya.Layout()
-            source.read(os.path.join(STDCELLS, "gds", "sg13g2_stdcell.gds"))
-            self.stdcells = (source, {})
-        source, copied = self.stdcells
+
+def expect(found, names, where):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LayoutError(f"{where}: no pin {', '.join(missing)}")
+
+
+def pin_box(found, net, where, layer=None):
+    shapes = [shape for shape in found.get(net, []) if layer is None or shape[0] == layer]
+    if not shapes:
+        raise LayoutError(f"{where}: no pin {net}")
+    return shapes[0]
+
+
+# SWITCH COLUMNS
+def mirror_name(instance):
+    if instance[-1] not in "pn":
+        raise LayoutError(f"switch {instance} is named for neither side")
+    return instance[:-1] + ("n" if instance[-1] == "p" else "p")
+
+
+def column_rows(block, left_ground):
+    """Rows of the p-side column from the top: tgates by branch, reserved rows, the output tap, then the
+    top-plate switches that close on the p-side virtual ground, own branch first."""
+    switches = {name: block.nets(name) for name in block.instances}
+    switches = {name: nets for name, (nets, model) in switches.items() if model in ("tgate", "nsw")}
+    for name, nets in switches.items():
+        if block.nets(name)[1] == "nsw" and len(nets) != 4:
+            raise LayoutError(f"{name}: an nsw has four nodes")
+    tgates = [name for name in switches if block.nets(name)[1] == "tgate" and name.endswith("p")]
+    grounding = [name for name in switches if block.nets(name)[1] == "nsw" and switches[name][1] == left_ground]
+    plates = [switches[name][0] for name in grounding]
+    own = [plate for plate in plates if plate.endswith("p")]
+    crossed = [plate for plate in plates if plate.endswith("n")]
+    rows = [("tgate", name) for name in tgates]
+    rows += [("reserved", None)] * RESERVED_ROWS[block.name]
+    rows.append(("tap", None))
+    for plate in own + crossed:
+        pair = [name for name in switches if block.nets(name)[1] == "nsw" and switches[name][0] == plate]
+        pair.sort(key=lambda name: switches[name][1] != "VCM")
+        if len(pair) != 2 or switches[pair[0]][1] != "VCM":
+            raise LayoutError(f"top plate {plate}: expected one switch to VCM and one to a virtual ground")
+        rows += [("nsw", name) for name in pair]
+    return rows, switches, crossed
+
+
+def net_mirror(block, rows, switches):
+    """p-side net to n-side net, read from each switch and its mirror; gates map to themselves."""
+    mapping = {}
+    for kind, name in rows:
+        if name is None:
+            continue
+        partner = mirror_name(name)
+        if partner not in switches:
+            raise LayoutError(f"{block.name}: {name} has no mirror {partner}")
+        for net, other in zip(switches[name], switches[partner]):
+            if mapping.setdefault(net, other) != other:
+                raise LayoutError(f"{block.name}: {net} mirrors to both {mapping[net]} and {other}")
+    for net, other in list(mapping.items()):
+        if mapping.setdefault(other, net) != net:
+            raise LayoutError(f"{block.name}: {other} mirrors to both {mapping[other]} and {net}")
+    return mapping
+
+
+class ColumnPlan:
+    """x positions inside a switch column, from its outer edge inwards."""
+
+    def __init__(self, phases, signals, risers):
+        self.phases = {net: 0.6 + PHASE_PITCH * index for index, net in enumerate(phases)}
+        start = 0.6 + PHASE_PITCH * len(phases) + 0.6
+        self.signals = {net: start + SIGNAL_PITCH * index for index, net in enumerate(signals)}
+        self.vss = start + SIGNAL_PITCH * len(signals) + 0.6           # VSS rail, left edge
+        self.nmos = self.vss + RAIL + 0.8
+        self.well = self.nmos + 2.0
+        self.pmos = self.well + 0.6
+        self.vdd = self.pmos + 1.6                                      # VDD rail, left edge
+        self.well_end = self.vdd + RAIL + 0.4
+        self.ground = self.well_end + 1.2                               # virtual-ground trunk on Metal4
+        self.inner = self.ground + 1.2                                  # column's inner edge
+        self.risers = {net: self.inner + 0.6 + SIGNAL_PITCH * index for index, net in enumerate(risers)}
+        self.width = self.inner + 0.6 + SIGNAL_PITCH * len(risers)
+
+
+def mos(block, frame, device, x, y, where):
+    """One kit MOS with a gate head above the diffusion; returns its left, right and gate x (local)."""
+    kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[device.model]
+    width, length = device.um("w"), device.um("l")
+    fingers = int(device.params.get("ng", 1))
+    if fingers != 1:
+        raise LayoutError(f"{device.name}: a switch has one finger")
+    child = frame.pcell(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}, x, y)
+    active = block.drawing.extent(child, "Activ")
+    poly = block.drawing.extent(child, "GatPoly")
+    block.mark(device.name, where)
+    left, right = x + active.left + 0.15, x + active.right - 0.15
+    gate = x + (poly.left + poly.right) / 2
+    head = max(length, 0.5) / 2
+    frame.box("GatPoly", gate - head, y + width + 0.1, gate + head, y + width + 0.7)
+    frame.square("Cont", gate, y + width + 0.43, 0.16)
+    return left, right, gate, y + width + 0.43
+
+
+def terminal(frame, x, y, level, top):
+    """Metal1 from the diffusion's lower edge down to a via stack at (x, level)."""
+    frame.box("Metal1", x - 0.08, level - 0.2, x + 0.08, y + 0.1)
+    frame.box("Metal1", x - 0.15, level - 0.2, x + 0.15, level + 0.2)
+    frame.stack(x, level, "Metal2", top)
+    frame.square("Via1", x, level, VIA)
+
+
+def gate_contact(frame, x, contact, level):
+    frame.box("Metal1", x - 0.13, contact - 0.13, x + 0.13, level)
+    frame.box("Metal1", x - 0.15, level - 0.2, x + 0.15, level + 0.2)
+    frame.stack(x, level, "Metal2", "Metal3")
+    frame.square("Via1", x, level, VIA)
+
+
+def tap_strip(block, frame, x0, y0, y1, well):
+    """Substrate (ptap) or well (ntap) contacts under a 2 um Metal1 rail."""
+    frame.box("Metal1", x0, y0, x0 + RAIL, y1)
+    frame.box("Activ", x0 + 0.2, y0 + 0.2, x0 + RAIL - 0.2, y1 - 0.2)
+    if not well:
+        frame.box("pSD", x0 + 0.17, y0 + 0.17, x0 + RAIL - 0.17, y1 - 0.17)
+    count = int((y1 - y0 - 0.8) / 0.5)
+    for index in range(count + 1):
+        for column in (0.5, 1.0, 1.5):
+            frame.square("Cont", x0 + column, y0 + 0.4 + index * (y1 - y0 - 0.8) / count, 0.16)
+
+
+def draw_column(block, frame, plan, rows, switches, mapping, top):
+    """Draws one switch column; returns the inward line ends {row index: [(net, y, x local)]} and its rails."""
+    side = "n" if frame.sign < 0 else "p"
+    ends = {}
+    y = top
+    ys = []
+    for index, (kind, name) in enumerate(rows):
+        ys.append(y)
+        if kind in ("tgate", "nsw"):
+            instance = name if side == "p" else mirror_name(name)
+            nets = switches[instance]
+            expected = [mapping.get(net, net) for net in switches[name]]
+            if nets != expected:
+                raise LayoutError(f"{block.name}: {instance} has nets {nets}, its mirror place expects {expected}")
+            where = f"{side} column row {index}"
+            if kind == "tgate":
+                near, far, clock, clock_bar = nets[0], nets[1], nets[2], nets[3]
+                nl, nr, ng, nc = mos(block, frame, block.device(f"{instance}.XN"), plan.nmos, y, where)
+                pl, pr, pg, pc = mos(block, frame, block.device(f"{instance}.XP"), plan.pmos, y, where)
+                terminal(frame, nl, y, y + NEAR, "Metal3")
+                terminal(frame, pl, y, y + NEAR, "Metal2")
+                frame.box("Metal2", nl, y + NEAR - 0.1, pl, y + NEAR + 0.1)
+                terminal(frame, nr, y, y + FAR, "Metal2")
+                terminal(frame, pr, y, y + FAR, "Metal3")
+                frame.box("Metal2", nr, y + FAR - 0.1, pr, y + FAR + 0.1)
+                gate_contact(frame, ng, nc, y + GATE_N)
+                gate_contact(frame, pg, pc, y + GATE_P)
+                lines = [(near, y + NEAR, nl, "out"), (far, y + FAR, pr, "in"),
+                         (clock, y + GATE_N, ng, "out"), (clock_bar, y + GATE_P, pg, "out")]
+            else:
+                plate, other, clock = nets[0], nets[1], nets[2]
+                nl, nr, ng, nc = mos(block, frame, block.device(f"{instance}.XN"), plan.nmos, y, where)
+                terminal(frame, nl, y, y + NEAR, "Metal3")
+                terminal(frame, nr, y, y + FAR, "Metal3")
+                gate_contact(frame, ng, nc, y + GATE_N)
+                toward = "out" if other == "VCM" else "ground"
+                lines = [(other, y + NEAR, nl, toward), (plate, y + FAR, nr, "in"), (clock, y + GATE_N, ng, "out")]
+            for net, level, x, toward in lines:
+                if toward == "out":
+                    target = plan.phases.get(net, plan.signals.get(mapping_back(mapping, net)))
+                    if target is None:
+                        raise LayoutError(f"{block.name}: no trunk for {net} in the {side} column")
+                    frame.box("Metal3", target - 0.15, level - LINE / 2, x, level + LINE / 2)
+                    layer = "Metal2"
+                    frame.square("Via2", target, level, VIA)
+                elif toward == "ground":
+                    frame.box("Metal3", x, level - ANALOG / 2, plan.ground + 0.2, level + ANALOG / 2)
+                    frame.square("Via3", plan.ground, level, VIA)
+                else:
+                    frame.box("Metal3", x, level - LINE / 2, plan.inner, level + LINE / 2)
+                    ends.setdefault(index, []).append((net, level))
+        y -= ROW
+
+    # rails and wells
+    low, high = ys[-1] - 4.6, ys[0] + 5.6
+    tap_strip(block, frame, plan.vss, low, high, well=False)
+    tap_strip(block, frame, plan.vdd, low, high, well=True)
+    frame.box("NWell", plan.well, low - 0.4, plan.well_end, high + 0.4)
+    return ends, ys, (low, high)
+
+
+def mapping_back(mapping, net):
+    """The p-side name of an n-side net (columns key their trunks by the p side's names)."""
+    return mapping.get(net, net)
+
+
+# ARRAY ENTRIES
+class Obstacles:
+    """The placed shapes of one sub-cell by layer, to find a free height for a wire that enters it."""
+
+    def __init__(self, block, cell, trans):
+        self.block = block
+        self.regions = {}
+        for name in ("Metal2", "Metal3", "Metal4"):
+            index = block.drawing.layers[name]
+            region = pya.Region(cell.begin_shapes_rec(index))
+            self.regions[name] = region.transformed(trans.to_itrans(block.layout.dbu)).merged()
+
+    def free(self, layer, x0, y0, x1, y1):
+        dbu = self.block.layout.dbu
+        probe = pya.Region(pya.Box(round(min(x0, x1) / dbu), round(y0 / dbu), round(max(x0, x1) / dbu), round(y1 / dbu)))
+        return (self.regions[layer] & probe).is_empty()
+
+
+def entry(block, obstacles, net, pin, edge, wanted):
+    """A height where a wire from outside the edge reaches the pin's centre line on Metal3 or Metal4
+    without touching the sub-cell's other shapes. Returns (y, approach layer)."""
+    layer, box = pin
+    centre = box.center().x
+    candidates = []
+    step = 0.05
+    count = int((box.height() - 1.0) / step)
+    for index in range(count + 1):
+        candidates.append(box.bottom + 0.5 + index * step)
+    candidates.sort(key=lambda y: abs(y - wanted))
+    order = ["Metal3", "Metal4"] if layer != "Metal3" else ["Metal4", "Metal2"]
+    for approach in order:
+        between = METAL_ORDER[min(METAL_ORDER.index(approach), METAL_ORDER.index(layer)):
+                              max(METAL_ORDER.index(approach), METAL_ORDER.index(layer)) + 1]
+        for y in candidates:
+            if not obstacles.free(approach, edge, y - 0.5, centre + 0.45 * (1 if centre > edge else -1), y + 0.5):
+                continue
+            if all(obstacles.free(level, centre - 0.45, y - 0.45, centre + 0.45, y + 0.45)
+                   for level in between if level not in (approach, layer)):
+                return y, approach
+    raise LayoutError(f"{block.name}: no free way into pin {net} of the array")
+
+
+METAL_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+def via_between(block, x, y, first, second):
+    a, b = sorted((METAL_ORDER.index(first), METAL_ORDER.index(second)))
+    if a != b:
+        block.stack(x, y, METAL_ORDER[a], METAL_ORDER[b])
+
+
+# TEST LOGIC
+def logic_row(block, devices, x0, y0):
+    """The kit's standard cells in one row, flipped so that VSS runs along its top; returns the pins' stubs
+    [(net, x, y)], the row's extent and its rails' heights."""
+    source = pya.Layout()
+    source.read(os.path.join(STDCELLS, "gds", "sg13g2_stdcell.gds"))
+    ports = {}
+    for line in open(os.path.join(STDCELLS, "spice", "sg13g2_stdcell.spice")):
+        words = line.split()
+        if words[:1] in ([".subckt"], [".SUBCKT"]):
+            ports[words[1]] = words[2:]
+    copied = {}
+    stubs = []
+    height = 3.78
+    x = x0 + 2.0
+    for device in devices:
         if device.model not in copied:
-            target = self.layout.create_cell(device.model)
+            if source.cell(device.model) is None:
+                raise LayoutError(f"the kit has no standard cell {device.model}")
+            target = block.layout.create_cell(device.model)
             target.copy_tree(source.cell(device.model))
             labels = {}
-            for shape in target.shapes(self.layout.layer(8, 25)).each():
-                labels[shape.text.string] = (shape.text.x * self.layout.dbu, shape.text.y * self.layout.dbu)
-            pins = [shape.dbbox() for shape in target.shapes(self.layout.layer(8, 2)).each()]
-            width = target.dbbox_per_layer(self.layers["Metal1"]).width()
-            copied[device.model] = (target, labels, pins, width)
-        target, labels, pins, width = copied[device.model]
-        row.cell.insert(pya.DCellInstArray(target.cell_index(), pya.DTrans(x, 0)))
-        for port, net in zip(ports, device.nets):
+            for shape in target.shapes(block.layout.layer(8, 25)).each():
+                if shape.is_text():
+                    labels[shape.text.string] = (shape.text.x * block.layout.dbu, shape.text.y * block.layout.dbu)
+            boxes = [shape.dbbox() for shape in target.shapes(block.layout.layer(8, 2)).each()]
+            width = target.dbbox_per_layer(block.drawing.layers["Metal1"]).width()
+            copied[device.model] = (target, labels, boxes, width)
+        target, labels, boxes, width = copied[device.model]
+        # mirrored about the row's centre line: VDD at the bottom, VSS on top
+        block.cell.insert(pya.DCellInstArray(target.cell_index(), pya.DTrans(0, True, x, y0 + height)))
+        block.mark(device.name, "logic row")
+        for port, net in zip(ports[device.model], device.nets):
             if port in ("VDD", "VSS"):
                 continue
             px, py = labels[port]
-            pin = next(p for p in pins if p.contains(pya.DPoint(px, py)))
+            pin = next(box for box in boxes if box.contains(pya.DPoint(px, py)))
             px = min(max(px, pin.left + 0.105), pin.right - 0.105)
             py = min(max(py, pin.bottom + 0.145), pin.top - 0.145)
-            side = "up" if port in ("X", "Y") else "down"
-            if side == "up":
-                py = pin.top - 0.3
-            self.square(row.cell, "Via1", x + px, py, VIA)
-            self.stack(row.cell, x + px, py, "Metal2", "Metal4" if side == "up" else "Metal2", STUB, 0.75)
-            if side == "up":
-                self.square(row.cell, "Via2", x + px, py, VIA)
-                self.square(row.cell, "Via3", x + px, py, VIA)
-            row.terminals.append(Terminal(net, x + px, py, side))
-        row.top = max(row.top, 4.2)
-        return x + width
+            stubs.append((net, x + px, y0 + height - py))
+            block.square("Via1", x + px, y0 + height - py, VIA)
+        x += width
+    right = x + 2.0
 
-    def standard_row(self, row, devices):
-        ports = {}
-        for line in open(os.path.join(STDCELLS, "spice", "sg13g2_stdcell.spice")):
-            words = line.split()
-            if words[:1] == [".subckt"] or words[:1] == [".SUBCKT"]:
-                ports[words[1]] = words[2:]
-        x = 0.0
-        for device in devices:
-            x = self.standard_cell(row, x, device, ports[device.model])
-        rails = (("VSS", 0.0), ("VDD", 3.78))
-        for side, (left, right) in (("left", (-5.0, 0.0)), ("right", (x, x + 5.0))):
-            for net, y in rails:
-                self.box(row.cell, "Metal1", left, y - 0.22, right, y + 0.22)
-            edge = left if side == "left" else right - 1.0
-            self.box(row.cell, "NWell", left, 1.75, right, 4.17)
-            self.pcell(row.cell, "ntap1", {"w": "1u", "l": "1u"}, edge, 2.5)
-            self.box(row.cell, "Metal1", edge + 0.08, 2.53, edge + 0.92, 3.78)
-            self.pcell(row.cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, edge, -0.39)
-        self.stack(row.cell, -2.2, 0.0, "Metal1", "Metal2")
-        row.terminals.append(Terminal("VSS", -2.2, 0.0, "down"))
-        self.stack(row.cell, -1.4, 3.78, "Metal1", "Metal2")
-        row.terminals.append(Terminal("VDD", -1.4, 3.78, "down"))
-        row.bottom = min(row.bottom, -0.5)
-        row.right = x + 5.0
+    # rails past the ends, ties at both ends
+    for left, end in ((x0, x0 + 2.0), (right - 2.0, right)):
+        block.box("Metal1", left, y0 + height - 0.22, end, y0 + height + 0.22)
+        block.box("Metal1", left, y0 - 0.22, end, y0 + 0.22)
+        block.box("NWell", left, y0 - 0.39, end, y0 + 2.03)
+        block.drawing.pcell(block.cell, "ntap1", {"w": "1u", "l": "1u"}, left + 0.5, y0 + 0.3)
+        block.box("Metal1", left + 0.58, y0, left + 1.42, y0 + 1.0)
+        block.drawing.pcell(block.cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, left + 0.6, y0 + height - 1.15)
+        block.box("Metal1", left + 0.68, y0 + height - 1.15, left + 1.3, y0 + height)
+    return stubs, (x0, right), (y0, y0 + height)
 
 
-def common_centroid(groups, rows, columns):
-    """Unit names on a rows x columns grid, each pair of a net mirrored through the centre."""
-    cells = [(r, c) for r in range(rows) for c in range(columns)]
-    half = [cell for cell in cells if cell < (rows - 1 - cell[0], columns - 1 - cell[1])]
-    pairs = []
-    singles = []
-    for top, bottom, count in groups:
-        pairs += [((top, bottom), (top, bottom))] * (count // 2)
-        if count % 2:
-            singles.append((top, bottom))
-    if len(singles) % 2:
-        raise LayoutError("an odd number of odd capacitors cannot share the centre")
-    mirrored = [(a, b) for a, b in zip(singles[0::2], singles[1::2])]
-    total = len(pairs) + len(mirrored)
-    if total > len(half):
-        raise LayoutError(f"{2 * total} units do not fit a {rows} x {columns} array")
+# THE INTEGRATOR
+def build(name, files):
+    block = Block(name, files)
+    words = block.instances.get("xota")
+    if words is None or words[-1] != "ota":
+        raise LayoutError(f"{name}: no ota instance xota")
+    ota_nets = dict(zip(block.subcircuits["ota"][1], words[1:-1]))
+    cmfb_words = block.instances.get("xcmfb")
+    if cmfb_words is None or cmfb_words[-1] != "cmfb":
+        raise LayoutError(f"{name}: no cmfb instance xcmfb")
+    cmfb_nets = dict(zip(block.subcircuits["cmfb"][1], cmfb_words[1:-1]))
+    ground, output = ota_nets["INN"], ota_nets["OUTP"]
 
-    # spread each capacitor over the array by its share
-    ranked = []
-    counts = {}
-    for pair in pairs:
-        counts[pair[0]] = counts.get(pair[0], 0) + 1
-    seen = {}
-    for pair in pairs:
-        index = seen.get(pair[0], 0)
-        seen[pair[0]] = index + 1
-        ranked.append(((index + 0.5) / counts[pair[0]], pair))
-    ranked.sort(key=lambda item: item[0])
-    order = sorted(half, key=lambda cell: (abs(cell[0] - (rows - 1) / 2) + abs(cell[1] - (columns - 1) / 2)))
-    grid = {}
-    for cell, (first, second) in zip(order, mirrored):
-        grid[cell] = first
-        grid[(rows - 1 - cell[0], columns - 1 - cell[1])] = second
-    free = [cell for cell in half if cell not in grid]
-    for cell, (_, pair) in zip(free, ranked):
-        grid[cell] = pair[0]
-        grid[(rows - 1 - cell[0], columns - 1 - cell[1])] = pair[1]
-    return grid
+    rows, switches, crossed = column_rows(block, ground)
+    mapping = net_mirror(block, rows, switches)
+    if mapping.get(ground) != ota_nets["INP"] or mapping.get(output, ota_nets["OUTN"]) != ota_nets["OUTN"]:
+        raise LayoutError(f"{name}: the switches' mirror does not match the OTA's inputs and outputs")
+    mapping.setdefault(output, ota_nets["OUTN"])
+    mapping.setdefault(ota_nets["OUTN"], output)
+    position = rows.index(("tap", None))
+    rows.insert(position, ("supply", None))
 
+    # trunks of the p column, named by the p side
+    phases, signals = [], ["VCM", output]
+    for kind, instance in rows:
+        if kind not in ("tgate", "nsw"):
+            continue
+        nets = switches[instance]
+        gates = nets[2:4] if kind == "tgate" else nets[2:3]
+        for net in gates:
+            if net not in phases:
+                phases.append(net)
+        if kind == "tgate" and nets[0] not in signals:
+            signals.append(nets[0])
+    for net in ("P1", "P1B", "P2", "P2B"):
+        if cmfb_nets[net] not in phases:
+            phases.append(cmfb_nets[net])
+    inward = []
+    for kind, instance in rows:
+        if kind == "tgate" and switches[instance][1] not in inward:
+            inward.append(switches[instance][1])
+        if kind == "nsw" and switches[instance][0] not in crossed and switches[instance][0] not in inward:
+            inward.append(switches[instance][0])
+    gap = [ground] + crossed + [mapping[net] for net in crossed] + inward + [output, "VSS"]
+    plan = ColumnPlan(phases, signals, gap)
 
-def array_groups(devices):
-    groups = {}
-    for device in devices:
-        if device.model == "cap_cmim" and abs(device.um("w") - UNIT) < 1e-6 and not device.name.startswith("xcmfb"):
-            key = device.name.split("[")[0]
-            top, bottom = device.nets
-            if key in groups and groups[key][:2] != (top, bottom):
-                raise LayoutError(f"{key}: units on different nets")
-            groups[key] = (top, bottom, groups.get(key, (0, 0, 0))[2] + 1)
-    return groups
+    # SUB-CELLS
+    array_path = os.path.join(OUTPUT, f"{name}_array.gds")
+    ota_path = os.path.join(OUTPUT, "ota_core.gds")
+    cmfb_path = os.path.join(OUTPUT, "cmfb.gds")
+    probe = pya.Layout()
+    sizes = {}
+    for key, path in (("array", array_path), ("ota", ota_path), ("cmfb", cmfb_path)):
+        if not os.path.isfile(path):
+            raise LayoutError(f"{name}: {path} is missing; build the sub-cells first")
+        probe = pya.Layout()
+        probe.read(path)
+        sizes[key] = probe.top_cell().dbbox()
+    core = max(sizes["array"].width(), sizes["ota"].width(), sizes["cmfb"].width())
 
+    # horizontal floorplan
+    ring_inner = 2 * RING + 0.6
+    left_outer = ring_inner + 1.0
+    core_left = left_outer + plan.width + 1.0
+    core_right = core_left + core
+    right_outer = core_right + 1.0 + plan.width
+    width = right_outer + 1.0 + ring_inner
+    axis = (core_left + core_right) / 2
+    left = Frame(block.drawing, block.cell, left_outer, +1)
+    right = Frame(block.drawing, block.cell, right_outer, -1)
 
-def build(drawing, name, files):
-    subcircuits = netlist.read_subcircuits([os.path.join(ROOT, path) for path in files])
-    devices = netlist.flatten(subcircuits, name)
-    ports = subcircuits[name][1]
-    layout = drawing.layout
-    top = layout.create_cell(name)
-    rows = []
+    # vertical floorplan, bottom up
+    bottom_nets = [cmfb_nets["P1"], cmfb_nets["P1B"], cmfb_nets["P2"], cmfb_nets["P2B"], "VCM"]
+    bottom_tracks = {net: ring_inner + 1.0 + 0.7 * index for index, net in enumerate(reversed(bottom_nets))}
+    cmfb_y = max(bottom_tracks.values()) + 1.5
+    between = cmfb_y + sizes["cmfb"].height()
+    ota_y = between + 3.6
+    ota_top = ota_y + sizes["ota"].height()
+    output_line = ota_top + 0.8
+    ground_line = ota_top + 1.6
+    shield_line = ota_top + 2.4
+    crossing = crossed + [mapping[net] for net in crossed]
+    crossing_lines = {net: ota_top + 3.3 + 0.8 * index for index, net in enumerate(crossing)}
+    array_y = (max(crossing_lines.values()) if crossing_lines else shield_line) + 1.5
+    array_top = array_y + sizes["array"].height()
 
-    # CAPACITOR ARRAY
-    groups = array_groups(devices)
-    units = sum(count for _, _, count in groups.values())
-    columns = 12 if units > 130 else 10
-    inner_rows = -(-units // columns)
-    if inner_rows % 2:
-        inner_rows += 1
-    grid = common_centroid(list(groups.values()), inner_rows, columns)
-    for r in range(inner_rows + 2):
-        row = Row(layout, f"{name}_array_{r}")
-        x = 0.0
-        for c in range(columns + 2):
-            nets = grid.get((r - 1, c - 1), ("VSS", "VSS"))
-            x = drawing.capacitor(row, x, 0.0, UNIT, nets[0], nets[1])
-        row.right = x
-        rows.append(row)
+    # PLACEMENT
+    _, array_box, array_pins = block.place(array_path, axis - sizes["array"].width() / 2, array_y)
+    ota_cell, ota_box, ota_pins = block.place(ota_path, axis - sizes["ota"].width() / 2, ota_y)
+    _, cmfb_box, cmfb_pins = block.place(cmfb_path, axis - sizes["cmfb"].width() / 2, cmfb_y)
+    expect(ota_pins, OTA_PINS, "ota_core")
+    expect(cmfb_pins, CMFB_PINS, "cmfb")
+    array_nets = sorted({net for device in block.devices.values() if device.name.startswith("xc")
+                         and not device.name.startswith("xcmfb") for net in device.nets})
+    expect(array_pins, array_nets + ["VSS"], f"{name}_array")
+    for device in block.devices.values():
+        if device.name.startswith("xota."):
+            block.mark(device.name, "ota_core")
+        elif device.name.startswith("xcmfb."):
+            block.mark(device.name, "cmfb")
+        elif device.name.startswith("xc") and device.model == "cap_cmim":
+            block.mark(device.name, f"{name}_array")
+    array_cell = block.layout.cell(block.layout.cell_by_name(f"{name}_array"))
+    array_trans = [instance.dcplx_trans for instance in block.cell.each_inst()
+                   if instance.cell_index == array_cell.cell_index()][0]
+    obstacles = Obstacles(block, array_cell, array_trans)
 
-    # PASSIVES
-    row = Row(layout, f"{name}_passive")
-    x = 0.0
-    for device in devices:
-        if device.model == "cap_cmim" and device.name.split("[")[0] not in groups:
-            x = drawing.capacitor(row, x, 0.0, device.um("w"), device.nets[0], device.nets[1])
-    for device in devices:
-        if device.model == "rppd":
-            x = drawing.resistor(row, x, device)
-    row.right = x
-    rows.append(row)
+    # SWITCH COLUMNS
+    column_top = array_top - 6.5
+    ends = {}
+    column_ys = {}
+    rails = {}
+    for frame, mirror in ((left, {}), (right, mapping)):
+        ends[frame.sign], column_ys[frame.sign], rails[frame.sign] = draw_column(
+            block, frame, plan, rows, switches, mirror, column_top)
+    lowest = min(column_ys[1])
+    if lowest - 4.6 < array_y - 1.0:
+        raise LayoutError(f"{name}: the switch column is taller than the array")
 
-    # TRANSISTORS
-    for kind, ota_order, well in (("sg13_lv_pmos", OTA_PMOS, True), ("sg13_lv_nmos", OTA_NMOS, False)):
-        chosen = [device for device in devices if device.model == kind]
-        ota = []
-        for base in ota_order:
-            ota += [device for device in chosen if device.name.split("[")[0] == f"xota.{base}"]
-        for first, second in INTERLEAVED:
-            a = [device for device in ota if device.name.split("[")[0] == f"xota.{first}"]
-            b = [device for device in ota if device.name.split("[")[0] == f"xota.{second}"]
-            if not a or len(a) != len(b):
-                continue
-            mixed = []
-            for index in range(len(a)):
-                mixed += [a[index], b[index]] if index % 2 == 0 else [b[index], a[index]]
-            start = ota.index(a[0])
-            ota = [device for device in ota if device not in a + b]
-            ota[start:start] = mixed
-        rest = [device for device in chosen if device not in ota]
-        for part, group in (("ota", ota), ("switches", rest)):
-            if not group:
-                continue
-            row = Row(layout, f"{name}_{part}_{'p' if well else 'n'}")
-            x = 0.0
-            for device in group:
-                x = drawing.mos(row, x, device)
-            row.right = x
-            drawing.ring(row, "VDD" if well else "VSS", well)
-            rows.append(row)
-
-    # TEST-MODE LOGIC
-    logic = [device for device in devices if device.model.startswith("sg13g2_")]
+    # TOP BUS
+    logic = [device for device in block.devices.values() if device.model.startswith("sg13g2_")]
+    logic_nets = []
+    for device in logic:
+        for net in device.nets:
+            if net not in ("VDD", "VSS") and net not in logic_nets:
+                logic_nets.append(net)
+    shared_signals = [net for net in signals[2:] if mapping.get(net, net) in signals[2:] and net != mapping.get(net)]
+    single_signals = [net for net in signals[2:] if net not in shared_signals]
+    top_nets = []
+    for net in shared_signals:
+        top_nets += [net] if net not in top_nets else []
+    for net in shared_signals:
+        if mapping[net] not in top_nets:
+            top_nets.append(mapping[net])
+    top_tracks = {}
+    y = array_top + 1.5
+    for net in single_signals:
+        top_tracks[net] = y
+        top_tracks[mapping.get(net, net)] = y
+        y += 0.8
+    for net in top_nets:
+        top_tracks[net] = y
+        y += 0.8
+    for net in phases + [net for net in logic_nets if net not in phases]:
+        top_tracks[net] = y
+        y += TRACK_PITCH
+    logic_y = y + 1.2
+    stubs, logic_span, logic_rails = [], None, None
     if logic:
-        row = Row(layout, f"{name}_logic")
-        drawing.standard_row(row, logic)
-        rows.append(row)
+        stubs, logic_span, logic_rails = logic_row(block, logic, axis - 15.0, logic_y)
+        top = logic_rails[1] + 1.5
+    else:
+        top = y + 0.6
+    height = top + ring_inner
 
-    quiet = {top_net for top_net, _, _ in groups.values()}
-    switching = set(CLOCKS) | {net for device in logic for net in device.nets} - set(SHIELDS)
-    route(drawing, top, rows, ports, quiet, switching)
-    return top
+    # track users by x
+    users = {}
 
+    def use(net, x):
+        users.setdefault(net, []).append(x)
 
-def high_impedance(net):
-    return net in HIGH_IMPEDANCE or net.startswith("xota.")
-
-
-def wide(net, following, quiet):
-    """Top plates and CMFB bank plates keep the wide pitch to their neighbours."""
-    return net is None or net in quiet or net in BANK_A + BANK_B or following in BANK_A + BANK_B
-
-
-def order(nets, quiet, switching=frozenset()):
-    """Top plates, VSS, the high-impedance nets, VDD, the driven analog nets, then the clocks and logic nets;
-    None leaves a track empty.
-
-    Among the high-impedance nets the OTA's inner nets come first, beside VSS. The two CMFB banks sit on either
-    side of the nearly constant IB, CMO and VBN: a plate of one bank beside one of the other swaps its voltage
-    every phase and so acts as a third bank of the wrong polarity (design notes, drawn integrators).
-    """
-    calm = sorted(net for net in nets if net in quiet)
-    inner = sorted(net for net in nets if net.startswith("xota."))
-    bank_b = [net for net in BANK_B if net in nets]
-    bank_a = [net for net in BANK_A if net in nets]
-    steady = sorted(net for net in nets if high_impedance(net) and net not in inner + bank_a + bank_b)
-    high = inner + ([None] if inner and bank_b else []) + bank_b + steady + bank_a
-    driven = sorted(net for net in nets if net not in quiet and not high_impedance(net) and net not in SHIELDS)
-    analog = [net for net in driven if net not in switching]
-    logic = [net for net in driven if net in switching]
-    driven = analog + ([None] if analog and logic else []) + logic
-    tracks = list(calm)
-    if "VSS" in nets:
-        tracks.append("VSS")
-    elif calm and (high or driven):
-        tracks.append(None)
-    tracks += high
-    if "VDD" in nets:
-        tracks.append("VDD")
-    elif high and driven:
-        tracks.append(None)
-    return tracks + driven
-
-
-def route(drawing, top, rows, ports, quiet, switching):
-    """One Metal3 track a net in each channel between rows, Metal4 trunks at the left joining the channels.
-
-    A top plate carries the branch charge into a virtual ground, so any coupling from a driven net onto it is
-    an extra branch. Its tracks and trunks are therefore kept together, and a VSS track or trunk (or an empty
-    one) stands between them and the driven nets.
-    """
-    channels = [[] for _ in range(len(rows) + 1)]
-    for index, row in enumerate(rows):
-        for terminal in row.terminals:
-            channels[index + 1 if terminal.side == "down" else index].append((row, terminal))
-    for channel in channels:
-        for side in ("down", "up"):
-            xs = sorted(t.x for _, t in channel if t.side == side)
-            for a, b in zip(xs, xs[1:]):
-                if b - a < STUB_CLEARANCE:
-                    raise LayoutError(f"two stubs {b - a:.3f} um apart at x = {a:.3f}")
-
-    for row in rows:
-        for terminal in row.terminals:
-            for other in row.terminals:
-                if other is terminal or abs(other.x - terminal.x) >= STUB_CLEARANCE:
-                    continue
-                below = other.y < terminal.y
-                if abs(other.y - terminal.y) < 1.0:
-                    raise LayoutError(f"{row.cell.name}: pads of {terminal.net} and {other.net} touch at "
-                                      f"({terminal.x:.3f}, {terminal.y:.3f})")
-                if (terminal.side == "down") == below:
-                    raise LayoutError(f"{row.cell.name}: the stub of {terminal.net} at ({terminal.x:.3f}, "
-                                      f"{terminal.y:.3f}) crosses the pad of {other.net} at ({other.x:.3f}, {other.y:.3f})")
-
-    nets_by_channel = []
-    for channel in channels:
-        nets = {t.net for _, t in channel}
-        if any(high_impedance(net) for net in nets):
-            nets |= set(SHIELDS)
-        nets_by_channel.append(order(nets, quiet, switching))
-    channel_of = {}
-    for index, nets in enumerate(nets_by_channel):
-        for net in nets:
-            if net is not None:
-                channel_of.setdefault(net, []).append(index)
-    trunks = [net for net in order(set(channel_of), quiet, switching)
-              if net is None or len(channel_of[net]) > 1]
-    trunk_x = {}
-    x = -6.0
-    for net, following in zip(trunks, trunks[1:] + [None]):
-        if net is not None:
-            trunk_x[net] = x
-        x -= QUIET_PITCH if wide(net, following, quiet) else TRUNK_PITCH
-
-    # stack rows and channels from the top down
-    y = 0.0
-    track_y = []
-    for index, nets in enumerate(nets_by_channel):
-        tracks = {}
-        position = y - 0.6 - TRACK_PITCH / 2
-        for net, following in zip(nets, nets[1:] + [None]):
-            tracks[net] = snap(position)
-            position -= QUIET_PITCH if wide(net, following, quiet) else TRACK_PITCH
-        track_y.append(tracks)
-        height = y - position + 0.6 - TRACK_PITCH / 2
-        y -= height
-        if index < len(rows):
-            row = rows[index]
-            row.origin = snap(y - row.top)
-            top.insert(pya.DCellInstArray(row.cell.cell_index(), pya.DTrans(0, snap(row.origin))))
-            y -= row.top - row.bottom
-
-    # tracks and stubs
-    for index, channel in enumerate(channels):
-        shielded = any(high_impedance(net) for net in nets_by_channel[index] if net is not None)
-        reach = [t.x for _, t in channel] + [trunk_x[net] for net in nets_by_channel[index] if net in trunk_x]
-        for net in nets_by_channel[index]:
-            if net is None:
-                continue
-            ty = track_y[index][net]
-            xs = [row_terminal[1].x for row_terminal in channel if row_terminal[1].net == net]
-            if net in trunk_x:
-                xs.append(trunk_x[net])
-                drawing.stack(top, trunk_x[net], ty, "Metal3", "Metal4")
-            if shielded and net in SHIELDS:
-                xs += [min(reach), max(reach)]
-            if len(xs) == 1 and net in ports:
-                xs.append(xs[0] - 2.0)
-            drawing.box(top, "Metal3", min(xs) - PAD / 2, ty - TRACK / 2, max(xs) + PAD / 2, ty + TRACK / 2)
-        for row, terminal in channel:
-            ty = track_y[index][terminal.net]
-            y0 = row.origin + terminal.y
-            layer = "Metal2" if terminal.side == "down" else "Metal4"
-            drawing.box(top, layer, terminal.x - STUB / 2, min(y0, ty), terminal.x + STUB / 2, max(y0, ty))
-            if terminal.side == "down":
-                drawing.stack(top, terminal.x, ty, "Metal2", "Metal3", STUB, PAD)
+    # PHASE AND SIGNAL TRUNKS
+    for frame, sign in ((left, 1), (right, -1)):
+        mirror = {} if sign > 0 else mapping
+        for net, local in plan.phases.items():
+            x = frame.x(local)
+            low = bottom_tracks[net] if net in bottom_tracks else column_ys[sign][-1] - 1.0
+            high = top_tracks[net]
+            block.box("Metal2", x - LINE / 2, low - 0.15, x + LINE / 2, high + 0.15)
+            block.square("Via2", x, high, VIA)
+            use(net, x)
+            if net in bottom_tracks:
+                block.square("Via2", x, low, VIA)
+                users.setdefault(("bottom", net), []).append(x)
+        for key, local in plan.signals.items():
+            net = mirror.get(key, key)
+            x = frame.x(local)
+            row_levels = [column_ys[sign][index] + NEAR for index, (kind, instance) in enumerate(rows)
+                          if kind == "tgate" and switches[instance][0] == key]
+            row_levels += [column_ys[sign][index] + NEAR for index, (kind, instance) in enumerate(rows)
+                           if kind == "nsw" and switches[instance][1] == key]
+            if key == "VCM":
+                low, high = bottom_tracks["VCM"], max(row_levels)
+                block.square("Via2", x, low, VIA)
+                users.setdefault(("bottom", "VCM"), []).append(x)
+            elif key == output:
+                low, high = None, column_ys[sign][position + 1]
             else:
-                drawing.stack(top, terminal.x, ty, "Metal3", "Metal4", STUB, PAD)
+                low, high = min(row_levels), top_tracks[net]
+                block.square("Via2", x, high, VIA)
+                use(net, x)
+            if low is not None:
+                block.box("Metal2", x - ANALOG / 2, low - 0.2, x + ANALOG / 2, high + 0.2)
+            rails.setdefault(("signal", sign, key), (x, low, high))
 
-    # trunks
-    for net, x in trunk_x.items():
-        ys = [track_y[index][net] for index in channel_of[net]]
-        drawing.box(top, "Metal4", x - TRACK / 2, min(ys) - PAD / 2, x + TRACK / 2, max(ys) + PAD / 2)
+    # TAP AND SUPPLY ROWS, GAP COLUMNS, ARRAY ENTRIES
+    gap_levels = {}
+    sides = ((left, 1, {}, "left"), (right, -1, mapping, "right"))
+    for frame, sign, mirror, edge_name in sides:
+        levels = {}
 
-    # port labels on the topmost track of each port
-    for net in ports:
-        if net not in channel_of:
-            raise LayoutError(f"port {net} reaches no device")
-        index = channel_of[net][0]
-        ty = track_y[index][net]
-        xs = [t.x for _, t in channels[index] if t.net == net] + ([trunk_x[net]] if net in trunk_x else [])
-        x = min(xs)
-        drawing.box(top, "Metal3", x - PAD / 2, ty - TRACK / 2, x + PAD / 2, ty + TRACK / 2)
-        top.shapes(drawing.layout.layer(*PIN["Metal3"])).insert(
-            pya.DBox(x - PAD / 2, ty - TRACK / 2, x + PAD / 2, ty + TRACK / 2))
-        top.shapes(drawing.layout.layer(*TEXT["Metal3"])).insert(pya.DText(net, x, ty))
+        def reach(key, level):
+            levels.setdefault(key, []).append(level)
+            frame.box("Metal3", plan.inner - 0.2, level - LINE / 2, plan.risers[key] + 0.15, level + LINE / 2)
+            frame.square("Via2", plan.risers[key], level, VIA)
+
+        for index, lines in ends[sign].items():
+            for net, level in lines:
+                reach(mirror.get(net, net), level)
+        tap = column_ys[sign][position + 1] + 0.5
+        frame.box("Metal3", plan.signals[output] - 0.15, tap - ANALOG / 2, plan.inner, tap + ANALOG / 2)
+        frame.square("Via2", plan.signals[output], tap, VIA)
+        reach(output, tap)
+        supply = column_ys[sign][position] + 0.5
+        frame.box("Metal3", plan.vss + 0.5, supply - ANALOG / 2, plan.inner, supply + ANALOG / 2)
+        frame.stack(plan.vss + 0.5, supply, "Metal1", "Metal3")
+        reach("VSS", supply)
+
+        # into the array
+        edge = array_box.left if sign > 0 else array_box.right
+        for key in inward + [output, "VSS", ground] + [mapping[net] for net in crossed]:
+            net = mirror.get(key, key)
+            candidates = [pin for pin in array_pins[net] if abs(pin[1].center().x - edge) < array_box.width() / 2]
+            if not candidates:
+                raise LayoutError(f"{name}_array: no pin {net} on its {edge_name} edge")
+            pin = candidates[0]
+            wanted = sum(levels.get(key, [array_y + 10.0])) / len(levels.get(key, [1]))
+            y, approach = entry(block, obstacles, net, pin, edge, wanted)
+            x = frame.x(plan.risers[key])
+            centre = pin[1].center().x
+            block.box(approach, min(x, centre) - 0.2, y - ANALOG / 2, max(x, centre) + 0.2, y + ANALOG / 2)
+            via_between(block, centre, y, approach, pin[0])
+            trunk = "Metal4" if key == ground else "Metal2"
+            via_between(block, x, y, trunk, approach)
+            levels.setdefault(key, []).append(y)
+        for key in [net for net in crossed] + [mapping[net] for net in crossed]:
+            levels.setdefault(key, []).append(crossing_lines[mirror.get(key, key)])
+        levels.setdefault(ground, []).append(ground_line)
+        for key, ys in levels.items():
+            x = frame.x(plan.risers[key])
+            layer, half = ("Metal4", ANALOG / 2) if key == ground else ("Metal2", ANALOG / 2)
+            block.box(layer, x - half, min(ys) - 0.2, x + half, max(ys) + 0.2)
+        gap_levels[sign] = levels
+
+    # crossing top plates, below the array
+    for net, level in crossing_lines.items():
+        xs = [left.x(plan.risers[net]), right.x(plan.risers[mapping[net]])]
+        block.box("Metal3", min(xs) - 0.2, level - ANALOG / 2, max(xs) + 0.2, level + ANALOG / 2)
+        for x in xs:
+            block.square("Via2", x, level, VIA)
+
+    # VIRTUAL GROUNDS
+    for frame, sign, mirror, edge_name in sides:
+        net = ota_nets["INN"] if sign > 0 else ota_nets["INP"]
+        pin = pin_box(ota_pins, "INN" if sign > 0 else "INP", "ota_core")
+        centre = pin[1].center().x
+        trunk = frame.x(plan.ground)
+        levels = [column_ys[sign][index] + NEAR for index, (kind, instance) in enumerate(rows)
+                  if kind == "nsw" and switches[instance][1] == ground]
+        block.box("Metal4", trunk - ANALOG / 2, ground_line - ANALOG / 2, trunk + ANALOG / 2, max(levels) + 0.2)
+        block.box("Metal4", min(trunk, centre) - ANALOG / 2, ground_line - ANALOG / 2,
+                  max(trunk, centre) + ANALOG / 2, ground_line + ANALOG / 2)
+        block.box("Metal4", centre - ANALOG / 2, pin[1].top - 0.3, centre + ANALOG / 2, ground_line)
+        via_between(block, centre, pin[1].top - 0.25, "Metal4", pin[0])
+        block.box("Metal3", min(trunk, centre) - 0.5, shield_line - ANALOG / 2,
+                  max(trunk, centre) + 0.5, shield_line + ANALOG / 2)
+        vss = frame.x(plan.risers["VSS"])
+        block.box("Metal2", vss - ANALOG / 2, shield_line - 0.2, vss + ANALOG / 2, min(gap_levels[sign]["VSS"]))
+        block.square("Via2", vss, shield_line, VIA)
+
+    # LOAD GATES: one short wire between the two pins
+    loadg, loadgate = pin_box(ota_pins, "LOADG", "ota_core"), pin_box(ota_pins, "LOADGATE", "ota_core")
+    if loadg[0] != loadgate[0]:
+        raise LayoutError("ota_core: LOADG and LOADGATE are on different layers")
+    a, b = loadg[1], loadgate[1]
+    block.box(loadg[0], min(a.left, b.left), max(a.bottom, b.bottom), max(a.right, b.right), min(a.top, b.top)) \
+        if min(a.top, b.top) - max(a.bottom, b.bottom) >= 0.2 else \
+        block.box(loadg[0], min(a.left, b.left), min(a.bottom, b.bottom), max(a.right, b.right), max(a.top, b.top))
+
+    # OUTPUTS
+    edges = {1: 0.0, -1: width}
+    ports = {}
+    for frame, sign, mirror, edge_name in sides:
+        net = output if sign > 0 else ota_nets["OUTN"]
+        trunk = frame.x(plan.signals[output])
+        pin = pin_box(ota_pins, "OUTP" if sign > 0 else "OUTN", "ota_core")
+        centre = pin[1].center().x
+        via_between(block, centre, pin[1].top - 0.25, "Metal3", pin[0])
+        block.box("Metal3", centre - ANALOG / 2, pin[1].top - 0.45, centre + ANALOG / 2, output_line)
+        block.box("Metal3", min(edges[sign], centre) - 0.0, output_line - ANALOG / 2,
+                  max(edges[sign], centre) + ANALOG / 2, output_line + ANALOG / 2)
+        block.square("Via2", trunk, output_line, VIA)
+        ports[net] = ("Metal3", edges[sign], output_line)
+        sense = pin_box(cmfb_pins, "OUTP" if sign > 0 else "OUTN", "cmfb")
+        level = sense[1].center().y
+        inner = sense[1].left + 0.25 if sign > 0 else sense[1].right - 0.25
+        via_between(block, inner, level, "Metal3", sense[0])
+        block.box("Metal3", min(trunk, inner) - 0.2, level - ANALOG / 2, max(trunk, inner) + 0.2, level + ANALOG / 2)
+        block.square("Via2", trunk, level, VIA)
+        high = max([column_ys[sign][position + 1] + 0.5] +
+                   [column_ys[sign][index] + NEAR for index, (kind, instance) in enumerate(rows)
+                    if kind == "tgate" and switches[instance][0] == output])
+        block.box("Metal2", trunk - ANALOG / 2, min(level, output_line) - 0.2, trunk + ANALOG / 2, high + 0.2)
+
+    # BETWEEN THE OTA AND THE CMFB
+    channel = {"CMO": between + 0.9, "VBN": between + 1.7, "IB": between + 2.5}
+    for pin_name, level in channel.items():
+        top_pin = pin_box(ota_pins, pin_name, "ota_core")
+        x0 = top_pin[1].center().x
+        via_between(block, x0, top_pin[1].bottom + 0.25, "Metal2", top_pin[0])
+        block.box("Metal2", x0 - ANALOG / 2, level - 0.2, x0 + ANALOG / 2, top_pin[1].bottom + 0.45)
+        block.square("Via2", x0, level, VIA)
+        if pin_name == "IB":
+            block.box("Metal3", 0.0, level - ANALOG / 2, x0 + 0.2, level + ANALOG / 2)
+            ports["IB"] = ("Metal3", 0.0, level)
+            continue
+        low_pin = pin_box(cmfb_pins, pin_name, "cmfb")
+        x1 = low_pin[1].center().x
+        block.box("Metal3", min(x0, x1) - 0.2, level - ANALOG / 2, max(x0, x1) + 0.2, level + ANALOG / 2)
+        block.square("Via2", x1, level, VIA)
+        block.box("Metal2", x1 - ANALOG / 2, low_pin[1].top - 0.45, x1 + ANALOG / 2, level + 0.2)
+        via_between(block, x1, low_pin[1].top - 0.25, "Metal2", low_pin[0])
+
+    # BOTTOM BUS
+    for pin_name in ("P1", "P1B", "P2", "P2B", "VCM"):
+        net = cmfb_nets[pin_name]
+        for layer, box in cmfb_pins[pin_name]:
+            x = box.center().x
+            via_between(block, x, box.bottom + 0.25, "Metal2", layer)
+            block.box("Metal2", x - LINE / 2, bottom_tracks[net] - 0.15, x + LINE / 2, box.bottom + 0.45)
+            block.square("Via2", x, bottom_tracks[net], VIA)
+            users.setdefault(("bottom", net), []).append(x)
+    for net, level in bottom_tracks.items():
+        xs = users[("bottom", net)]
+        low = 0.0 if net == "VCM" else min(xs) - 0.2
+        wide = ANALOG if net == "VCM" else LINE
+        block.box("Metal3", low, level - wide / 2, max(xs) + 0.2, level + wide / 2)
+    ports["VCM"] = ("Metal3", 0.0, bottom_tracks["VCM"])
+
+    # TOP BUS AND LOGIC
+    for net, x, y in stubs:
+        block.box("Metal2", x - LINE / 2, top_tracks[net] - 0.15, x + LINE / 2, y + 0.15)
+        block.square("Via2", x, top_tracks[net], VIA)
+        use(net, x)
+    for net, level in top_tracks.items():
+        xs = users.get(net, [])
+        if not xs:
+            raise LayoutError(f"{name}: track {net} has no users")
+        low, high = min(xs) - 0.2, max(xs) + 0.2
+        if net in block.ports:
+            on_right = all(x > axis for x in xs)
+            if on_right:
+                high = width
+            else:
+                low = 0.0
+            ports[net] = ("Metal3", width if on_right else 0.0, level)
+        wide = ANALOG if net in signals or mapping.get(net) in signals else LINE
+        block.box("Metal3", low, level - wide / 2, high, level + wide / 2)
+
+    # SUPPLIES
+    for inset, layer in ((0.0, "Metal1"), (RING + 0.6, "Metal2")):
+        x0, y0, x1, y1 = inset, inset, width - inset, height - inset
+        for box in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)):
+            block.box(layer, *box)
+    for box in ((0.2, 0.2, width - 0.2, RING - 0.2), (0.2, height - RING + 0.2, width - 0.2, height - 0.2),
+                (0.2, 0.2, RING - 0.2, height - 0.2), (width - RING + 0.2, 0.2, width - 0.2, height - 0.2)):
+        block.box("Activ", *box)
+        block.box("pSD", box[0] - 0.03, box[1] - 0.03, box[2] + 0.03, box[3] + 0.03)
+    for index in range(int((width - 1.0) / 1.0)):
+        for y in (0.6, 1.2, 1.8, height - 0.6, height - 1.2, height - 1.8):
+            block.square("Cont", 0.8 + index * 1.0, y, 0.16)
+    for index in range(int((height - 5.0) / 1.0)):
+        for x in (0.6, 1.2, 1.8, width - 0.6, width - 1.2, width - 1.8):
+            block.square("Cont", x, 2.8 + index * 1.0, 0.16)
+    vdd_ring = RING + 0.6 + RING / 2
+
+    # column rails to the rings, at both ends
+    for frame, sign, mirror, edge_name in sides:
+        low, high = rails[sign]
+        for y0 in (low, high - RAIL):
+            frame.box("Metal1", -(left_outer - 0.2), y0, plan.vss + RAIL, y0 + RAIL)
+            frame.box("Metal3", -(left_outer - vdd_ring) - 0.6, y0, plan.vdd + RAIL, y0 + RAIL)
+            frame.box("Metal2", plan.vdd + 0.8, y0 + 0.25, plan.vdd + 1.2, y0 + RAIL - 0.25)
+            for dy in (0.5, 1.0, 1.5):
+                frame.square("Via1", plan.vdd + 1.0, y0 + dy, VIA)
+                frame.square("Via2", plan.vdd + 1.0, y0 + dy, VIA)
+                frame.square("Via2", -(left_outer - vdd_ring), y0 + dy, VIA)
+
+    # logic supplies: VDD to the ring at both ends, VSS by its own line up to the block's VSS pin
+    if logic:
+        block.box("Metal1", vdd_ring - RING / 2, logic_y - RAIL + 0.22, width - vdd_ring + RING / 2, logic_y + 0.22)
+        for x in (vdd_ring, width - vdd_ring):
+            for dy in (0.5, 1.0, 1.5):
+                block.square("Via1", x, logic_y + 0.22 - dy, VIA)
+        block.box("Metal1", logic_span[0], logic_rails[1] - 0.22, logic_span[1], height - 0.2)
+        vss_pin = (logic_span[0] + logic_span[1]) / 2
+    else:
+        vss_pin = axis
+    block.stack(vss_pin, height - RING / 2, "Metal1", "Metal3")
+    block.box("Metal3", vss_pin - 1.0, height - RING, vss_pin + 1.0, height)
+    ports["VSS"] = ("Metal3", vss_pin, height)
+    vdd_pin = axis - 20.0
+    block.box("Metal3", vdd_pin - 1.0, height - 2 * RING - 0.6, vdd_pin + 1.0, height)
+    block.square("Via2", vdd_pin, height - RING - 0.6 - RING / 2, VIA)
+    ports["VDD"] = ("Metal3", vdd_pin, height)
+
+    # sub-cells' rails to the rings: VSS on Metal1 to the outer ring, VDD on Metal1 to the inner one
+    for pins_of in (ota_pins, cmfb_pins):
+        for net, reach_to in (("VSS", 0.2), ("VDD", vdd_ring)):
+            for layer, box in pins_of[net]:
+                y = box.center().y
+                half = min(box.height(), RAIL) / 2
+                for x, end in ((box.left + 0.3, reach_to), (box.right - 0.3, width - reach_to)):
+                    block.box("Metal1", min(x, end) - 0.4, y - half, max(x, end) + 0.4, y + half)
+                    via_between(block, x, y, "Metal1", layer)
+                    if net == "VDD":
+                        for dy in (-0.5, 0.0, 0.5):
+                            block.square("Via1", end, y + dy, VIA)
+
+    # PORTS
+    for net in block.ports:
+        if net not in ports:
+            raise LayoutError(f"{name}: port {net} reaches no edge")
+        layer, x, y = ports[net]
+        if net in ("VDD", "VSS"):
+            block.drawing.pin(block.cell, layer, net, x - 1.0, y - RING, x + 1.0, y)
+        elif x == 0.0:
+            block.drawing.pin(block.cell, layer, net, 0.0, y - 0.15, 1.0, y + 0.15)
+        else:
+            block.drawing.pin(block.cell, layer, net, x - 1.0, y - 0.15, x, y + 0.15)
+
+    block.check_drawn()
+    box = block.cell.dbbox()
+    block.cell.transform(pya.DTrans(-box.left, -box.bottom))
+    return block
 
 
 def main():
-    os.makedirs(OUTPUT, exist_ok=True)
-    for name, files in CELLS.items():
-        drawing = Drawing()
-        top = build(drawing, name, files)
-        for cell in list(drawing.layout.each_cell()):
-            if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
-                cell.delete()
-        options = pya.SaveLayoutOptions()
-        options.write_context_info = False
-        drawing.layout.write(os.path.join(OUTPUT, f"{name}.gds"), options)
-        box = top.dbbox()
-        print(f"{name}: {box.width():.1f} um x {box.height():.1f} um")
+    for name in ("int_bp", "int_lp"):
+        block = build(name, [f"circuit/{name}.sp"] + SCHEMATICS)
+        block.drawing.write(block.cell, os.path.join(OUTPUT, f"{name}.gds"))
+        box = block.cell.dbbox()
+        print(f"{name}: {box.width():.1f} um x {box.height():.1f} um, {box.width() * box.height() / 1e6:.4f} mm2")
 
 
-main()
+if __name__ == "__main__":
+    main()
