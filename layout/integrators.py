@@ -1,4 +1,5 @@
 # Run from the project root: klayout -zz -r layout/integrators.py (KLAYOUT_PATH must reach the kit's PCells).
+import itertools
 import os
 import sys
 
@@ -22,6 +23,7 @@ LINE = 0.2              # phase, logic and branch lines
 ANALOG = 0.3            # signal trunks, virtual grounds and top plates
 PHASE_PITCH = 0.5
 SIGNAL_PITCH = 0.7
+STUB_PITCH = 0.42       # Metal2 stubs from the logic pins, 0.2 wide
 TRACK_PITCH = 0.55      # horizontal tracks of the buses above and below the core
 ROW = 4.8               # switch rows in a column
 GAP = 2.0               # between placed parts
@@ -119,10 +121,14 @@ class Block:
     def wire(self, layer, points, width):
         """A named wire: straight segments through the points on one layer."""
         half = width / 2
+        end = max(half, 0.15)
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
             if x0 != x1 and y0 != y1:
                 raise LayoutError(f"{self.name}: diagonal segment on {layer} from ({x0}, {y0}) to ({x1}, {y1})")
-            self.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+            if y0 == y1:
+                self.box(layer, min(x0, x1) - end, y0 - half, max(x0, x1) + end, y0 + half)
+            else:
+                self.box(layer, x0 - half, min(y0, y1) - end, x0 + half, max(y0, y1) + end)
 
     def place(self, path, x, y, mirror=False):
         """Copies a drawn cell's GDS into the block with its lower-left corner at (x, y); returns its pins."""
@@ -359,31 +365,53 @@ class Obstacles:
         return (self.regions[layer] & probe).is_empty()
 
 
-def entry(block, obstacles, net, pin, edge, wanted):
-    """A height where a wire from outside the edge reaches the pin's centre line on Metal3 or Metal4
-    without touching the sub-cell's other shapes. Returns (y, approach layer)."""
+def entry(block, obstacles, net, pin, edge, levels, avoid, layers):
+    """A height where a wire from outside the edge reaches the pin's centre line without touching the
+    sub-cell's other shapes: one of the given levels if one is free, else the free height nearest them that
+    keeps clear of the heights in avoid. Returns (y, approach layer)."""
     layer, box = pin
     centre = box.center().x
-    candidates = []
+    wanted = sum(levels) / len(levels) if levels else box.center().y
     step = 0.05
     count = int((box.height() - 1.0) / step)
-    for index in range(count + 1):
-        candidates.append(box.bottom + 0.5 + index * step)
+    candidates = [box.bottom + 0.5 + index * step for index in range(count + 1)]
     candidates.sort(key=lambda y: abs(y - wanted))
-    order = ["Metal3", "Metal4"] if layer != "Metal3" else ["Metal4", "Metal2"]
-    for approach in order:
-        between = METAL_ORDER[min(METAL_ORDER.index(approach), METAL_ORDER.index(layer)):
-                              max(METAL_ORDER.index(approach), METAL_ORDER.index(layer)) + 1]
+    candidates = [y for y in levels if box.bottom + 0.5 <= y <= box.top - 0.5] + \
+        [y for y in candidates if all(abs(y - other) >= 0.7 for other in avoid)]
+    for approach in layers:
+        if approach == layer:
+            continue
+        low, high = sorted((METAL_ORDER.index(approach), METAL_ORDER.index(layer)))
+        between = METAL_ORDER[low + 1:high]
         for y in candidates:
             if not obstacles.free(approach, edge, y - 0.5, centre + 0.45 * (1 if centre > edge else -1), y + 0.5):
                 continue
-            if all(obstacles.free(level, centre - 0.45, y - 0.45, centre + 0.45, y + 0.45)
-                   for level in between if level not in (approach, layer)):
+            if all(obstacles.free(level, centre - 0.45, y - 0.45, centre + 0.45, y + 0.45) for level in between):
                 return y, approach
     raise LayoutError(f"{block.name}: no free way into pin {net} of the array")
 
 
 METAL_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS_BY_LEVEL = ["Via1", "Via2", "Via3", "Via4"]
+
+
+def leave(block, pin, box, length):
+    """Extends a sub-cell's pin outwards past the cell's edge; returns the centre of the stub's far end."""
+    layer, shape = pin
+    centre = shape.center()
+    if abs(shape.top - box.top) < 0.01:
+        block.box(layer, shape.left, shape.bottom, shape.right, box.top + length + 0.2)
+        return centre.x, box.top + length
+    if abs(shape.bottom - box.bottom) < 0.01:
+        block.box(layer, shape.left, box.bottom - length - 0.2, shape.right, shape.top)
+        return centre.x, box.bottom - length
+    if abs(shape.left - box.left) < 0.01:
+        block.box(layer, box.left - length - 0.2, shape.bottom, shape.right, shape.top)
+        return box.left - length, centre.y
+    if abs(shape.right - box.right) < 0.01:
+        block.box(layer, shape.left, shape.bottom, box.right + length + 0.2, shape.top)
+        return box.right + length, centre.y
+    raise LayoutError(f"{block.name}: pin on {layer} at {shape} does not touch its cell's edge")
 
 
 def via_between(block, x, y, first, second):
@@ -393,6 +421,53 @@ def via_between(block, x, y, first, second):
 
 
 # TEST LOGIC
+def via_sites(block, metal, label, where):
+    """Via1 sites on the pin's own Metal1, the best one for each x: {x: (y, distance from the label)}."""
+    dbu = block.layout.dbu
+    point = pya.Point(round(label[0] / dbu), round(label[1] / dbu))
+    shape = [polygon for polygon in metal.each() if polygon.inside(point)]
+    if not shape:
+        raise LayoutError(f"{where}: the label lies on no Metal1")
+    polygon = pya.Region(shape[0])
+    box = shape[0].bbox()
+    sites = {}
+    for i in range(0, box.width() + 1, 10):
+        for j in range(0, box.height() + 1, 10):
+            x, y = box.left + i, box.bottom + j
+            fits = False
+            for half_x, half_y in ((105, 145), (145, 105)):
+                enclosure = pya.Region(pya.Box(x - half_x, y - half_y, x + half_x, y + half_y))
+                if (enclosure - polygon).is_empty():
+                    fits = True
+                    break
+            if not fits:
+                continue
+            x, y = round(x * dbu, 3), y * dbu
+            cost = abs(x - label[0]) + abs(y - label[1])
+            if x not in sites or cost < sites[x][1]:
+                sites[x] = (y, cost)
+    if not sites:
+        raise LayoutError(f"{where}: no room for a via on the pin")
+    return sites
+
+
+def choose_sites(candidates, taken, where):
+    """One site a pin, every stub at least a stub pitch from the others; the least total distance wins."""
+    best = None
+    for combination in itertools.product(*[sorted(sites.items()) for sites in candidates]):
+        xs = [x for x, _ in combination]
+        if any(abs(a - b) < STUB_PITCH for a in xs for b in taken):
+            continue
+        if any(abs(a - b) < STUB_PITCH for i, a in enumerate(xs) for b in xs[i + 1:]):
+            continue
+        cost = sum(site[1] for _, site in combination)
+        if best is None or cost < best[0]:
+            best = (cost, [(x, site[0]) for x, site in combination])
+    if best is None:
+        raise LayoutError(f"{where}: no via sites clear of each other")
+    return best[1]
+
+
 def logic_row(block, devices, x0, y0):
     """The kit's standard cells in one row, flipped so that VSS runs along its top; returns the pins' stubs
     [(net, x, y)], the row's extent and its rails' heights."""
@@ -417,20 +492,18 @@ def logic_row(block, devices, x0, y0):
             for shape in target.shapes(block.layout.layer(8, 25)).each():
                 if shape.is_text():
                     labels[shape.text.string] = (shape.text.x * block.layout.dbu, shape.text.y * block.layout.dbu)
-            boxes = [shape.dbbox() for shape in target.shapes(block.layout.layer(8, 2)).each()]
+            metal = pya.Region(target.shapes(block.drawing.layers["Metal1"])).merged()
             width = target.dbbox_per_layer(block.drawing.layers["Metal1"]).width()
-            copied[device.model] = (target, labels, boxes, width)
-        target, labels, boxes, width = copied[device.model]
+            copied[device.model] = (target, labels, metal, width)
+        target, labels, metal, width = copied[device.model]
         # mirrored about the row's centre line: VDD at the bottom, VSS on top
         block.cell.insert(pya.DCellInstArray(target.cell_index(), pya.DTrans(0, True, x, y0 + height)))
         block.mark(device.name, "logic row")
-        for port, net in zip(ports[device.model], device.nets):
-            if port in ("VDD", "VSS"):
-                continue
-            px, py = labels[port]
-            pin = next(box for box in boxes if box.contains(pya.DPoint(px, py)))
-            px = min(max(px, pin.left + 0.105), pin.right - 0.105)
-            py = min(max(py, pin.bottom + 0.145), pin.top - 0.145)
+        pairs = [(port, net) for port, net in zip(ports[device.model], device.nets) if port not in ("VDD", "VSS")]
+        candidates = [via_sites(block, metal, labels[port], f"{device.name}.{port}") for port, _ in pairs]
+        chosen = choose_sites(candidates, [stub[1] - x for stub in stubs], device.name)
+        sites = [(net, px, py) for (port, net), (px, py) in zip(pairs, chosen)]
+        for net, px, py in sites:
             stubs.append((net, x + px, y0 + height - py))
             block.square("Via1", x + px, y0 + height - py, VIA)
         x += width
@@ -491,7 +564,7 @@ def build(name, files):
             inward.append(switches[instance][1])
         if kind == "nsw" and switches[instance][0] not in crossed and switches[instance][0] not in inward:
             inward.append(switches[instance][0])
-    gap = [ground] + crossed + [mapping[net] for net in crossed] + inward + [output, "VSS"]
+    gap = [ground] + crossed + inward + [output, "VSS"] + [mapping[net] for net in crossed]
     plan = ColumnPlan(phases, signals, gap)
 
     # SUB-CELLS
@@ -524,7 +597,7 @@ def build(name, files):
     bottom_tracks = {net: ring_inner + 1.0 + 0.7 * index for index, net in enumerate(reversed(bottom_nets))}
     cmfb_y = max(bottom_tracks.values()) + 1.5
     between = cmfb_y + sizes["cmfb"].height()
-    ota_y = between + 3.6
+    ota_y = between + 4.6
     ota_top = ota_y + sizes["ota"].height()
     output_line = ota_top + 0.8
     ground_line = ota_top + 1.6
@@ -666,16 +739,19 @@ def build(name, files):
         frame.stack(plan.vss + 0.5, supply, "Metal1", "Metal3")
         reach("VSS", supply)
 
-        # into the array
+        # into the array: each net at one of its own row levels where it can, the rest clear of those
         edge = array_box.left if sign > 0 else array_box.right
+        taken = [level for key in inward + [output, "VSS"] for level in levels.get(key, [])]
         for key in inward + [output, "VSS", ground] + [mapping[net] for net in crossed]:
             net = mirror.get(key, key)
             candidates = [pin for pin in array_pins[net] if abs(pin[1].center().x - edge) < array_box.width() / 2]
             if not candidates:
                 raise LayoutError(f"{name}_array: no pin {net} on its {edge_name} edge")
             pin = candidates[0]
-            wanted = sum(levels.get(key, [array_y + 10.0])) / len(levels.get(key, [1]))
-            y, approach = entry(block, obstacles, net, pin, edge, wanted)
+            layers = ["Metal4", "Metal3"] if key == ground else ["Metal3", "Metal4"]
+            own = levels.get(key, []) if key != ground else []
+            y, approach = entry(block, obstacles, net, pin, edge, own, taken, layers)
+            taken.append(y)
             x = frame.x(plan.risers[key])
             centre = pin[1].center().x
             block.box(approach, min(x, centre) - 0.2, y - ANALOG / 2, max(x, centre) + 0.2, y + ANALOG / 2)
@@ -710,22 +786,22 @@ def build(name, files):
         block.box("Metal4", trunk - ANALOG / 2, ground_line - ANALOG / 2, trunk + ANALOG / 2, max(levels) + 0.2)
         block.box("Metal4", min(trunk, centre) - ANALOG / 2, ground_line - ANALOG / 2,
                   max(trunk, centre) + ANALOG / 2, ground_line + ANALOG / 2)
-        block.box("Metal4", centre - ANALOG / 2, pin[1].top - 0.3, centre + ANALOG / 2, ground_line)
-        via_between(block, centre, pin[1].top - 0.25, "Metal4", pin[0])
+        x, y = leave(block, pin, ota_box, 0.6)
+        via_between(block, x, y, "Metal4", pin[0])
+        block.wire("Metal4", [(x, y), (x, ground_line)], ANALOG)
         block.box("Metal3", min(trunk, centre) - 0.5, shield_line - ANALOG / 2,
                   max(trunk, centre) + 0.5, shield_line + ANALOG / 2)
         vss = frame.x(plan.risers["VSS"])
         block.box("Metal2", vss - ANALOG / 2, shield_line - 0.2, vss + ANALOG / 2, min(gap_levels[sign]["VSS"]))
         block.square("Via2", vss, shield_line, VIA)
 
-    # LOAD GATES: one short wire between the two pins
+    # LOAD GATES: one short wire between the two pins, just outside the OTA's edge
     loadg, loadgate = pin_box(ota_pins, "LOADG", "ota_core"), pin_box(ota_pins, "LOADGATE", "ota_core")
     if loadg[0] != loadgate[0]:
         raise LayoutError("ota_core: LOADG and LOADGATE are on different layers")
-    a, b = loadg[1], loadgate[1]
-    block.box(loadg[0], min(a.left, b.left), max(a.bottom, b.bottom), max(a.right, b.right), min(a.top, b.top)) \
-        if min(a.top, b.top) - max(a.bottom, b.bottom) >= 0.2 else \
-        block.box(loadg[0], min(a.left, b.left), min(a.bottom, b.bottom), max(a.right, b.right), max(a.top, b.top))
+    a, b = leave(block, loadg, ota_box, 0.6), leave(block, loadgate, ota_box, 0.6)
+    half = min(loadg[1].width(), loadg[1].height()) / 2
+    block.wire(loadg[0], [a, (b[0], a[1]), b], 2 * half)
 
     # OUTPUTS
     edges = {1: 0.0, -1: width}
@@ -734,18 +810,15 @@ def build(name, files):
         net = output if sign > 0 else ota_nets["OUTN"]
         trunk = frame.x(plan.signals[output])
         pin = pin_box(ota_pins, "OUTP" if sign > 0 else "OUTN", "ota_core")
-        centre = pin[1].center().x
-        via_between(block, centre, pin[1].top - 0.25, "Metal3", pin[0])
-        block.box("Metal3", centre - ANALOG / 2, pin[1].top - 0.45, centre + ANALOG / 2, output_line)
-        block.box("Metal3", min(edges[sign], centre) - 0.0, output_line - ANALOG / 2,
-                  max(edges[sign], centre) + ANALOG / 2, output_line + ANALOG / 2)
+        x, y = leave(block, pin, ota_box, 0.6)
+        via_between(block, x, y, "Metal3", pin[0])
+        block.wire("Metal3", [(x, y), (x, output_line), (edges[sign], output_line)], ANALOG)
         block.square("Via2", trunk, output_line, VIA)
         ports[net] = ("Metal3", edges[sign], output_line)
         sense = pin_box(cmfb_pins, "OUTP" if sign > 0 else "OUTN", "cmfb")
-        level = sense[1].center().y
-        inner = sense[1].left + 0.25 if sign > 0 else sense[1].right - 0.25
-        via_between(block, inner, level, "Metal3", sense[0])
-        block.box("Metal3", min(trunk, inner) - 0.2, level - ANALOG / 2, max(trunk, inner) + 0.2, level + ANALOG / 2)
+        x, level = leave(block, sense, cmfb_box, 1.0)
+        via_between(block, x, level, "Metal3", sense[0])
+        block.wire("Metal3", [(x, level), (trunk, level)], ANALOG)
         block.square("Via2", trunk, level, VIA)
         high = max([column_ys[sign][position + 1] + 0.5] +
                    [column_ys[sign][index] + NEAR for index, (kind, instance) in enumerate(rows)
@@ -753,31 +826,31 @@ def build(name, files):
         block.box("Metal2", trunk - ANALOG / 2, min(level, output_line) - 0.2, trunk + ANALOG / 2, high + 0.2)
 
     # BETWEEN THE OTA AND THE CMFB
-    channel = {"CMO": between + 0.9, "VBN": between + 1.7, "IB": between + 2.5}
+    channel = {"CMO": between + 1.4, "VBN": between + 2.2, "IB": between + 3.0}
     for pin_name, level in channel.items():
-        top_pin = pin_box(ota_pins, pin_name, "ota_core")
-        x0 = top_pin[1].center().x
-        via_between(block, x0, top_pin[1].bottom + 0.25, "Metal2", top_pin[0])
-        block.box("Metal2", x0 - ANALOG / 2, level - 0.2, x0 + ANALOG / 2, top_pin[1].bottom + 0.45)
+        upper = pin_box(ota_pins, pin_name, "ota_core")
+        x0, y0 = leave(block, upper, ota_box, 0.6)
+        via_between(block, x0, y0, "Metal2", upper[0])
+        block.wire("Metal2", [(x0, y0), (x0, level)], ANALOG)
         block.square("Via2", x0, level, VIA)
         if pin_name == "IB":
-            block.box("Metal3", 0.0, level - ANALOG / 2, x0 + 0.2, level + ANALOG / 2)
+            block.wire("Metal3", [(x0, level), (0.0, level)], ANALOG)
             ports["IB"] = ("Metal3", 0.0, level)
             continue
-        low_pin = pin_box(cmfb_pins, pin_name, "cmfb")
-        x1 = low_pin[1].center().x
-        block.box("Metal3", min(x0, x1) - 0.2, level - ANALOG / 2, max(x0, x1) + 0.2, level + ANALOG / 2)
+        lower = pin_box(cmfb_pins, pin_name, "cmfb")
+        x1, y1 = leave(block, lower, cmfb_box, 0.6)
+        block.wire("Metal3", [(x0, level), (x1, level)], ANALOG)
         block.square("Via2", x1, level, VIA)
-        block.box("Metal2", x1 - ANALOG / 2, low_pin[1].top - 0.45, x1 + ANALOG / 2, level + 0.2)
-        via_between(block, x1, low_pin[1].top - 0.25, "Metal2", low_pin[0])
+        block.wire("Metal2", [(x1, level), (x1, y1)], ANALOG)
+        via_between(block, x1, y1, "Metal2", lower[0])
 
     # BOTTOM BUS
     for pin_name in ("P1", "P1B", "P2", "P2B", "VCM"):
         net = cmfb_nets[pin_name]
-        for layer, box in cmfb_pins[pin_name]:
-            x = box.center().x
-            via_between(block, x, box.bottom + 0.25, "Metal2", layer)
-            block.box("Metal2", x - LINE / 2, bottom_tracks[net] - 0.15, x + LINE / 2, box.bottom + 0.45)
+        for pin in cmfb_pins[pin_name]:
+            x, y = leave(block, pin, cmfb_box, 0.6)
+            via_between(block, x, y, "Metal2", pin[0])
+            block.wire("Metal2", [(x, y), (x, bottom_tracks[net])], LINE)
             block.square("Via2", x, bottom_tracks[net], VIA)
             users.setdefault(("bottom", net), []).append(x)
     for net, level in bottom_tracks.items():
@@ -855,17 +928,28 @@ def build(name, files):
     ports["VDD"] = ("Metal3", vdd_pin, height)
 
     # sub-cells' rails to the rings: VSS on Metal1 to the outer ring, VDD on Metal1 to the inner one
-    for pins_of in (ota_pins, cmfb_pins):
+    for pins_of, box_of in ((ota_pins, ota_box), (cmfb_pins, cmfb_box)):
         for net, reach_to in (("VSS", 0.2), ("VDD", vdd_ring)):
-            for layer, box in pins_of[net]:
-                y = box.center().y
+            for pin in pins_of[net]:
+                layer, box = pin
+                if abs(box.left - box_of.left) < 0.01:
+                    end = reach_to
+                elif abs(box.right - box_of.right) < 0.01:
+                    end = width - reach_to
+                else:
+                    raise LayoutError(f"{net} pin at {box} is on neither side edge")
+                x, y = leave(block, pin, box_of, 0.8)
                 half = min(box.height(), RAIL) / 2
-                for x, end in ((box.left + 0.3, reach_to), (box.right - 0.3, width - reach_to)):
-                    block.box("Metal1", min(x, end) - 0.4, y - half, max(x, end) + 0.4, y + half)
-                    via_between(block, x, y, "Metal1", layer)
+                block.box("Metal1", min(x, end) - 0.4, y - half, max(x, end) + 0.4, y + half)
+                levels = range(METAL_ORDER.index(layer))
+                for level in levels:
+                    block.box(METAL_ORDER[level + 1], x - 0.3, y - half, x + 0.3, y + half)
+                for index in range(int((2 * half - 0.7) / 0.5) + 1):
+                    dy = index * 0.5 - (half - 0.35)
+                    for level in levels:
+                        block.square(VIAS_BY_LEVEL[level], x, y + dy, VIA)
                     if net == "VDD":
-                        for dy in (-0.5, 0.0, 0.5):
-                            block.square("Via1", end, y + dy, VIA)
+                        block.square("Via1", end, y + dy, VIA)
 
     # PORTS
     for net in block.ports:
