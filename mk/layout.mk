@@ -41,3 +41,16 @@ build/reduced/int_bp.spice: $(LAYOUT_CELLS) layout/reduce.py
 	$(PYTHON) layout/reduce.py build/extracted/int_lp.spice build/reduced/int_lp.spice --lump 1
 
 build/reduced/int_lp.spice: build/reduced/int_bp.spice
+
+# CAPACITOR ARRAYS
+# Both array cells come from one run of layout/array.py; the integrators place them.
+ARRAY_CELLS = build/layout/int_bp_array.gds build/layout/int_lp_array.gds
+
+.PHONY: arrays
+
+arrays: $(ARRAY_CELLS)
+
+build/layout/int_bp_array.gds: layout/array.py layout/draw.py layout/netlist.py circuit/int_bp.sp circuit/int_lp.sp
+	$(KLAYOUT_TMP) KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/array.py
+
+build/layout/int_lp_array.gds: build/layout/int_bp_array.gds
