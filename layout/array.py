@@ -231,17 +231,19 @@ TRUNK = 0.30            # Metal2 trunks along the side edges, one a net
 SHIELD = 0.60           # VSS trunks between trunk groups
 RAIL = 2.00             # outer VSS rail
 TRUNK_SPACE = 0.30      # beside a 0.6 or 2 um trunk the wide-metal space of 0.24 applies
+QUIET_SPACE = 0.60      # beside the trunks of the virtual grounds and the top plates
 MARGIN = 1.0            # from the dummy ring's plates to the first trunk
 VIA_END = 0.145         # metal beyond a via's centre: half the via and the 0.05 endcap
 RAIL_VIA_PITCH = 1.0
-SEPARATOR = "separator"
+GAP = ""                # an empty track between two top-plate tracks
 
 
 def stack(present, order, integrating, sides):
     """Tracks of one row from the bottom, and the index of the VSS track between bottom and top plates.
 
-    Bottom plates below, top plates above, each group ordered p then n mirrored, so that every p track has
-    its n twin's neighbours; the virtual grounds sit between VSS tracks."""
+    Bottom plates below and top plates above, each group ordered p then n mirrored, so that every p track has
+    its n twin's neighbours. The top plates join the virtual grounds while they integrate, so their tracks
+    keep an empty track between them, and the virtual grounds sit between VSS tracks."""
     others = [branch for branch in order if branch != integrating and branch in present]
     bottoms = [branch for branch in order if branch in present]
     below = ["VSS"] + [sides[(b, "p")][1] for b in bottoms] + [sides[(b, "n")][1] for b in reversed(bottoms)]
@@ -249,24 +251,25 @@ def stack(present, order, integrating, sides):
     if integrating in present:
         above += ["VSS", sides[(integrating, "p")][0], "VSS", sides[(integrating, "n")][0], "VSS"]
     above += [sides[(b, "n")][0] for b in reversed(others)] + ["VSS"]
-    merged = []
-    for net in below + [SEPARATOR] + above:
-        if net == SEPARATOR and merged and merged[-1] == "VSS":
-            merged[-1] = SEPARATOR
-        elif not (net == "VSS" and merged and merged[-1] in ("VSS", SEPARATOR)):
-            merged.append(net)
-    separator = merged.index(SEPARATOR)
-    merged[separator] = "VSS"
-    return merged, separator
+    if below == ["VSS"]:
+        below = []
+    while above and above[0] == "VSS":
+        above.pop(0)
+    above = [net for index, net in enumerate(above) if not (net == "VSS" and index and above[index - 1] == "VSS")]
+    tracks = below + ["VSS"]
+    for net in above:
+        tracks += [GAP, net]
+    return tracks, len(below)
 
 
 def trunk_order(order, integrating, sides, side):
-    """Trunks of one side edge from the array outwards, (net, width)."""
+    """Trunks of one side edge from the array outwards, (net, width, space to the next one)."""
     others = [branch for branch in order if branch != integrating]
-    trunks = [("VSS", SHIELD), (sides[(integrating, side)][0], TRUNK), ("VSS", SHIELD)]
-    trunks += [(sides[(b, side)][0], TRUNK) for b in others] + [("VSS", SHIELD)]
-    trunks += [(sides[(b, side)][1], TRUNK) for b in [integrating] + others] + [("VSS", RAIL)]
-    return trunks
+    trunks = [("VSS", SHIELD, QUIET_SPACE), (sides[(integrating, side)][0], TRUNK, QUIET_SPACE),
+              ("VSS", SHIELD, QUIET_SPACE)]
+    trunks += [(sides[(b, side)][0], TRUNK, QUIET_SPACE) for b in others] + [("VSS", SHIELD, TRUNK_SPACE)]
+    trunks += [(sides[(b, side)][1], TRUNK, TRUNK_SPACE) for b in [integrating] + others]
+    return trunks + [("VSS", RAIL, 0.0)]
 
 
 def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
@@ -350,9 +353,9 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
     axis = ((columns - 1) * PITCH_X + UNIT) / 2
     trunks = []
     x = -0.6 - MARGIN
-    for net, width in trunk_order(order, integrating, sides, "p"):
+    for net, width, space in trunk_order(order, integrating, sides, "p"):
         trunks.append((net, x - width, x))
-        x -= width + TRUNK_SPACE
+        x -= width + space
     for net, left, right in list(trunks):
         twin = net
         for (branch, side), pair in sides.items():
@@ -367,6 +370,8 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
     for row, (tracks, separator) in stacks.items():
         for index, net in enumerate(tracks):
             y = row * PITCH_Y + separator_y + (index - separator) * TRACK_PITCH
+            if net == GAP:
+                continue
             if net == "VSS":
                 ends = centres["VSS"]
                 start, stop = min(ends), max(ends)
