@@ -2,8 +2,11 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 LAYOUT_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_CELLS = build/layout/int_bp.gds build/layout/int_lp.gds
-LAYOUT_SOURCES = layout/integrators.py layout/netlist.py circuit/int_bp.sp circuit/int_lp.sp \
+LAYOUT_SOURCES = layout/integrators.py layout/draw.py layout/netlist.py circuit/int_bp.sp circuit/int_lp.sp \
 	circuit/ota.sp circuit/cmfb.sp circuit/tgate.sp
+# The integrators place the drawn OTA, CMFB and arrays, whose rules follow.
+LAYOUT_SUBCELLS = build/layout/ota_core.gds build/layout/cmfb.gds build/layout/int_bp_array.gds \
+	build/layout/int_lp_array.gds
 
 .PHONY: layout check-layout layout-picture
 
@@ -15,7 +18,7 @@ layout: $(LAYOUT_CELLS)
 # of ours gets its own temporary folder under build/.
 KLAYOUT_TMP = mkdir -p build/layout/tmp && TMPDIR=$(abspath build/layout/tmp)
 
-build/layout/int_bp.gds: $(LAYOUT_SOURCES)
+build/layout/int_bp.gds: $(LAYOUT_SOURCES) $(LAYOUT_SUBCELLS)
 	$(KLAYOUT_TMP) KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/integrators.py
 
 build/layout/int_lp.gds: build/layout/int_bp.gds
