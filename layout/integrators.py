@@ -21,8 +21,8 @@ RAIL = 2.0              # VDD and VSS inside the block
 RING = 2.4              # supply rings round the block
 LINE = 0.2              # phase, logic and branch lines
 ANALOG = 0.3            # signal trunks, virtual grounds and top plates
-PHASE_PITCH = 0.5
-SIGNAL_PITCH = 0.7
+PHASE_PITCH = 0.42
+SIGNAL_PITCH = 0.6
 STUB_PITCH = 0.42       # Metal2 stubs from the logic pins, 0.2 wide
 TRACK_PITCH = 0.55      # horizontal tracks of the buses above and below the core
 ROW = 4.8               # switch rows in a column
@@ -229,10 +229,9 @@ class ColumnPlan:
         self.pmos = self.well + 0.6
         self.vdd = self.pmos + 1.6                                      # VDD rail, left edge
         self.well_end = self.vdd + RAIL + 0.4
-        self.ground = self.well_end + 1.2                               # virtual-ground trunk on Metal4
-        self.inner = self.ground + 1.2                                  # column's inner edge
-        self.risers = {net: self.inner + 0.6 + SIGNAL_PITCH * index for index, net in enumerate(risers)}
-        self.width = self.inner + 0.6 + SIGNAL_PITCH * len(risers)
+        self.inner = self.well_end + 1.0                                # column's inner edge
+        self.risers = {net: self.inner + 1.2 + SIGNAL_PITCH * index for index, net in enumerate(risers)}
+        self.width = self.inner + 1.2 + SIGNAL_PITCH * len(risers)
 
 
 def mos(block, frame, device, x, y, where):
@@ -327,8 +326,8 @@ def draw_column(block, frame, plan, rows, switches, mapping, top):
                     layer = "Metal2"
                     frame.square("Via2", target, level, VIA)
                 elif toward == "ground":
-                    frame.box("Metal3", x, level - ANALOG / 2, plan.ground + 0.2, level + ANALOG / 2)
-                    frame.square("Via3", plan.ground, level, VIA)
+                    frame.box("Metal3", x, level - ANALOG / 2, plan.inner, level + ANALOG / 2)
+                    ends.setdefault(index, []).append((net, level))
                 else:
                     frame.box("Metal3", x, level - LINE / 2, plan.inner, level + LINE / 2)
                     ends.setdefault(index, []).append((net, level))
@@ -377,7 +376,7 @@ def entry(block, obstacles, net, pin, edge, levels, avoid, layers):
     candidates = [box.bottom + 0.5 + index * step for index in range(count + 1)]
     candidates.sort(key=lambda y: abs(y - wanted))
     candidates = [y for y in levels if box.bottom + 0.5 <= y <= box.top - 0.5] + \
-        [y for y in candidates if all(abs(y - other) >= 0.7 for other in avoid)]
+        [y for y in candidates if all(abs(y - other) >= 0.7 for other in list(avoid) + list(levels))]
     for approach in layers:
         if approach == layer:
             continue
@@ -724,8 +723,9 @@ def build(name, files):
 
         def reach(key, level):
             levels.setdefault(key, []).append(level)
-            frame.box("Metal3", plan.inner - 0.2, level - LINE / 2, plan.risers[key] + 0.15, level + LINE / 2)
-            frame.square("Via2", plan.risers[key], level, VIA)
+            wide = ANALOG if key == ground else LINE
+            frame.box("Metal3", plan.inner - 0.2, level - wide / 2, plan.risers[key] + 0.15, level + wide / 2)
+            frame.square("Via3" if key == ground else "Via2", plan.risers[key], level, VIA)
 
         for index, lines in ends[sign].items():
             for net, level in lines:
@@ -748,9 +748,12 @@ def build(name, files):
             if not candidates:
                 raise LayoutError(f"{name}_array: no pin {net} on its {edge_name} edge")
             pin = candidates[0]
-            layers = ["Metal4", "Metal3"] if key == ground else ["Metal3", "Metal4"]
-            own = levels.get(key, []) if key != ground else []
-            y, approach = entry(block, obstacles, net, pin, edge, own, taken, layers)
+            own = levels.get(key, [])
+            if key == ground:
+                avoid = [level for other, ys in levels.items() if other != ground for level in ys]
+                y, approach = entry(block, obstacles, net, pin, edge, own, avoid + taken, ["Metal3"])
+            else:
+                y, approach = entry(block, obstacles, net, pin, edge, own, taken, ["Metal3"])
             taken.append(y)
             x = frame.x(plan.risers[key])
             centre = pin[1].center().x
@@ -775,25 +778,21 @@ def build(name, files):
         for x in xs:
             block.square("Via2", x, level, VIA)
 
-    # VIRTUAL GROUNDS
+    # VIRTUAL GROUNDS, with VSS on Metal4 on both sides
     for frame, sign, mirror, edge_name in sides:
-        net = ota_nets["INN"] if sign > 0 else ota_nets["INP"]
         pin = pin_box(ota_pins, "INN" if sign > 0 else "INP", "ota_core")
-        centre = pin[1].center().x
-        trunk = frame.x(plan.ground)
-        levels = [column_ys[sign][index] + NEAR for index, (kind, instance) in enumerate(rows)
-                  if kind == "nsw" and switches[instance][1] == ground]
-        block.box("Metal4", trunk - ANALOG / 2, ground_line - ANALOG / 2, trunk + ANALOG / 2, max(levels) + 0.2)
-        block.box("Metal4", min(trunk, centre) - ANALOG / 2, ground_line - ANALOG / 2,
-                  max(trunk, centre) + ANALOG / 2, ground_line + ANALOG / 2)
         x, y = leave(block, pin, ota_box, 0.6)
         via_between(block, x, y, "Metal4", pin[0])
-        block.wire("Metal4", [(x, y), (x, ground_line)], ANALOG)
-        block.box("Metal3", min(trunk, centre) - 0.5, shield_line - ANALOG / 2,
-                  max(trunk, centre) + 0.5, shield_line + ANALOG / 2)
+        block.wire("Metal4", [(x, y), (x, ground_line), (frame.x(plan.risers[ground]), ground_line)], ANALOG)
+        local = plan.risers[ground]
+        top = max(gap_levels[sign][ground]) + 0.9
+        toward = x - sign * 0.6
+        block.wire("Metal4", [(frame.x(local - 0.8), top), (frame.x(local - 0.8), ground_line - 0.8), (toward, ground_line - 0.8)], ANALOG)
+        block.wire("Metal4", [(frame.x(local - 0.8), top), (frame.x(local + 0.8), top), (frame.x(local + 0.8), shield_line),
+                              (x + sign * 0.8, shield_line)], ANALOG)
         vss = frame.x(plan.risers["VSS"])
         block.box("Metal2", vss - ANALOG / 2, shield_line - 0.2, vss + ANALOG / 2, min(gap_levels[sign]["VSS"]))
-        block.square("Via2", vss, shield_line, VIA)
+        block.stack(vss, shield_line, "Metal2", "Metal4")
 
     # LOAD GATES: one short wire between the two pins, just outside the OTA's edge
     loadg, loadgate = pin_box(ota_pins, "LOADG", "ota_core"), pin_box(ota_pins, "LOADGATE", "ota_core")
