@@ -221,7 +221,8 @@ class ColumnPlan:
 
     def __init__(self, phases, signals, risers):
         self.phases = {net: 0.6 + PHASE_PITCH * index for index, net in enumerate(phases)}
-        start = 0.6 + PHASE_PITCH * len(phases) + 0.6
+        self.shield = 0.6 + PHASE_PITCH * len(phases) + 0.5               # VSS between the phases and the signals
+        start = self.shield + 0.9
         self.signals = {net: start + SIGNAL_PITCH * index for index, net in enumerate(signals)}
         self.vss = start + SIGNAL_PITCH * len(signals) + 0.6           # VSS rail, left edge
         self.nmos = self.vss + RAIL + 0.8
@@ -592,7 +593,7 @@ def build(name, files):
     right = Frame(block.drawing, block.cell, right_outer, -1)
 
     # vertical floorplan, bottom up
-    bottom_nets = [cmfb_nets["P1"], cmfb_nets["P1B"], cmfb_nets["P2"], cmfb_nets["P2B"], "VCM"]
+    bottom_nets = [cmfb_nets["P1"], cmfb_nets["P1B"], cmfb_nets["P2"], cmfb_nets["P2B"], "VSS", "VCM"]
     bottom_tracks = {net: ring_inner + 1.0 + 0.7 * index for index, net in enumerate(reversed(bottom_nets))}
     cmfb_y = max(bottom_tracks.values()) + 1.5
     between = cmfb_y + sizes["cmfb"].height()
@@ -601,9 +602,16 @@ def build(name, files):
     output_line = ota_top + 0.8
     ground_line = ota_top + 1.6
     shield_line = ota_top + 2.4
-    crossing = crossed + [mapping[net] for net in crossed]
-    crossing_lines = {net: ota_top + 3.3 + 0.8 * index for index, net in enumerate(crossing)}
-    array_y = (max(crossing_lines.values()) if crossing_lines else shield_line) + 1.5
+    # crossing top plates in mirrored pairs, VSS between the pairs
+    crossing_lines, crossing_shields = {}, []
+    y = ota_top + 3.3
+    for net in crossed:
+        crossing_shields.append(y)
+        crossing_lines[net], crossing_lines[mapping[net]] = y + 0.8, y + 1.6
+        y += 2.4
+    if crossed:
+        crossing_shields.append(y)
+    array_y = y + 1.5
     array_top = array_y + sizes["array"].height()
 
     # PLACEMENT
@@ -660,9 +668,12 @@ def build(name, files):
         top_tracks[net] = y
         top_tracks[mapping.get(net, net)] = y
         y += 0.8
+    top_shields = [y]
+    y += 0.8
     for net in top_nets:
         top_tracks[net] = y
-        y += 0.8
+        top_shields.append(y + 0.8)
+        y += 1.6
     for net in phases + [net for net in logic_nets if net not in phases]:
         top_tracks[net] = y
         y += TRACK_PITCH
@@ -777,6 +788,25 @@ def build(name, files):
         block.box("Metal3", min(xs) - 0.2, level - ANALOG / 2, max(xs) + 0.2, level + ANALOG / 2)
         for x in xs:
             block.square("Via2", x, level, VIA)
+    for level in crossing_shields:
+        xs = [frame.x(plan.risers["VSS"]) for frame in (left, right)]
+        block.wire("Metal3", [(xs[0], level), (xs[1], level)], ANALOG)
+        for x in xs:
+            block.square("Via2", x, level, VIA)
+
+    # VSS between the phase trunks and the signal trunks, and across the buses
+    shields = [frame.x(plan.shield) for frame in (left, right)]
+    for x in shields:
+        block.wire("Metal2", [(x, bottom_tracks["VSS"]), (x, top_shields[-1])], ANALOG)
+        for level in [bottom_tracks["VSS"]] + top_shields:
+            block.square("Via2", x, level, VIA)
+        users.setdefault(("bottom", "VSS"), []).append(x)
+    for level in top_shields:
+        block.wire("Metal3", [(shields[0], level), (shields[1], level)], ANALOG)
+    for sign in (1, -1):
+        for level in (rails[sign][0] + RAIL / 2, rails[sign][1] - RAIL / 2):
+            for dy in (-0.5, 0.0, 0.5):
+                block.square("Via1", shields[0 if sign > 0 else 1], level + dy, VIA)
 
     # VIRTUAL GROUNDS, with VSS on Metal4 on both sides
     for frame, sign, mirror, edge_name in sides:
@@ -940,6 +970,10 @@ def build(name, files):
                 x, y = leave(block, pin, box_of, 0.8)
                 half = min(box.height(), RAIL) / 2
                 block.box("Metal1", min(x, end) - 0.4, y - half, max(x, end) + 0.4, y + half)
+                if net == "VSS":
+                    for shield in shields:
+                        if min(x, end) < shield < max(x, end):
+                            block.square("Via1", shield, y, VIA)
                 levels = range(METAL_ORDER.index(layer))
                 for level in levels:
                     block.box(METAL_ORDER[level + 1], x - 0.3, y - half, x + 0.3, y + half)
