@@ -24,7 +24,7 @@ ANALOG = 0.3            # signal trunks, virtual grounds and top plates
 PHASE_PITCH = 0.42
 SIGNAL_PITCH = 0.6
 STUB_PITCH = 0.42       # Metal2 stubs from the logic pins, 0.2 wide
-TRACK_PITCH = 0.55      # horizontal tracks of the buses above and below the core
+TRACK_PITCH = 0.45      # horizontal tracks of the buses above and below the core
 ROW = 4.8               # switch rows in a column
 GAP = 2.0               # between placed parts
 
@@ -468,11 +468,16 @@ def choose_sites(candidates, taken, where):
     return best[1]
 
 
-def logic_row(block, devices, x0, y0):
-    """The kit's standard cells in one row, flipped so that VSS runs along its top; returns the pins' stubs
-    [(net, x, y)], the row's extent and its rails' heights."""
+def logic_row(block, devices, centre, y0):
+    """The kit's standard cells in one row centred on the block's axis, flipped so that VSS runs along its top;
+    returns the pins' stubs [(net, x, y)], the row's extent and its rails' heights."""
     source = pya.Layout()
     source.read(os.path.join(STDCELLS, "gds", "sg13g2_stdcell.gds"))
+    for device in devices:
+        if source.cell(device.model) is None:
+            raise LayoutError(f"the kit has no standard cell {device.model}")
+    span = sum(source.cell(device.model).dbbox_per_layer(source.layer(8, 0)).width() for device in devices)
+    x0 = centre - span / 2 - 2.0
     ports = {}
     for line in open(os.path.join(STDCELLS, "spice", "sg13g2_stdcell.spice")):
         words = line.split()
@@ -484,8 +489,6 @@ def logic_row(block, devices, x0, y0):
     x = x0 + 2.0
     for device in devices:
         if device.model not in copied:
-            if source.cell(device.model) is None:
-                raise LayoutError(f"the kit has no standard cell {device.model}")
             target = block.layout.create_cell(device.model)
             target.copy_tree(source.cell(device.model))
             labels = {}
@@ -571,7 +574,6 @@ def build(name, files):
     array_path = os.path.join(OUTPUT, f"{name}_array.gds")
     ota_path = os.path.join(OUTPUT, "ota_core.gds")
     cmfb_path = os.path.join(OUTPUT, "cmfb.gds")
-    probe = pya.Layout()
     sizes = {}
     for key, path in (("array", array_path), ("ota", ota_path), ("cmfb", cmfb_path)):
         if not os.path.isfile(path):
@@ -616,7 +618,7 @@ def build(name, files):
 
     # PLACEMENT
     _, array_box, array_pins = block.place(array_path, axis - sizes["array"].width() / 2, array_y)
-    ota_cell, ota_box, ota_pins = block.place(ota_path, axis - sizes["ota"].width() / 2, ota_y)
+    _, ota_box, ota_pins = block.place(ota_path, axis - sizes["ota"].width() / 2, ota_y)
     _, cmfb_box, cmfb_pins = block.place(cmfb_path, axis - sizes["cmfb"].width() / 2, cmfb_y)
     expect(ota_pins, OTA_PINS, "ota_core")
     expect(cmfb_pins, CMFB_PINS, "cmfb")
@@ -680,7 +682,7 @@ def build(name, files):
     logic_y = y + 1.2
     stubs, logic_span, logic_rails = [], None, None
     if logic:
-        stubs, logic_span, logic_rails = logic_row(block, logic, axis - 15.0, logic_y)
+        stubs, logic_span, logic_rails = logic_row(block, logic, axis, logic_y)
         top = logic_rails[1] + 1.5
     else:
         top = y + 0.6
@@ -717,14 +719,12 @@ def build(name, files):
                 block.square("Via2", x, low, VIA)
                 users.setdefault(("bottom", "VCM"), []).append(x)
             elif key == output:
-                low, high = None, column_ys[sign][position + 1]
+                continue
             else:
                 low, high = min(row_levels), top_tracks[net]
                 block.square("Via2", x, high, VIA)
                 use(net, x)
-            if low is not None:
-                block.box("Metal2", x - ANALOG / 2, low - 0.2, x + ANALOG / 2, high + 0.2)
-            rails.setdefault(("signal", sign, key), (x, low, high))
+            block.box("Metal2", x - ANALOG / 2, low - 0.2, x + ANALOG / 2, high + 0.2)
 
     # TAP AND SUPPLY ROWS, GAP COLUMNS, ARRAY ENTRIES
     gap_levels = {}
@@ -843,7 +843,7 @@ def build(name, files):
         via_between(block, x, y, "Metal3", pin[0])
         block.wire("Metal3", [(x, y), (x, output_line), (edges[sign], output_line)], ANALOG)
         block.square("Via2", trunk, output_line, VIA)
-        ports[net] = ("Metal3", edges[sign], output_line)
+        ports[net] = ("Metal3", edges[sign], output_line, ANALOG)
         sense = pin_box(cmfb_pins, "OUTP" if sign > 0 else "OUTN", "cmfb")
         x, level = leave(block, sense, cmfb_box, 1.0)
         via_between(block, x, level, "Metal3", sense[0])
@@ -864,7 +864,7 @@ def build(name, files):
         block.square("Via2", x0, level, VIA)
         if pin_name == "IB":
             block.wire("Metal3", [(x0, level), (0.0, level)], ANALOG)
-            ports["IB"] = ("Metal3", 0.0, level)
+            ports["IB"] = ("Metal3", 0.0, level, ANALOG)
             continue
         lower = pin_box(cmfb_pins, pin_name, "cmfb")
         x1, y1 = leave(block, lower, cmfb_box, 0.6)
@@ -887,7 +887,7 @@ def build(name, files):
         low = 0.0 if net == "VCM" else min(xs) - 0.2
         wide = ANALOG if net == "VCM" else LINE
         block.box("Metal3", low, level - wide / 2, max(xs) + 0.2, level + wide / 2)
-    ports["VCM"] = ("Metal3", 0.0, bottom_tracks["VCM"])
+    ports["VCM"] = ("Metal3", 0.0, bottom_tracks["VCM"], ANALOG)
 
     # TOP BUS AND LOGIC
     for net, x, y in stubs:
@@ -905,8 +905,9 @@ def build(name, files):
                 high = width
             else:
                 low = 0.0
-            ports[net] = ("Metal3", width if on_right else 0.0, level)
         wide = ANALOG if net in signals or mapping.get(net) in signals else LINE
+        if net in block.ports:
+            ports[net] = ("Metal3", width if on_right else 0.0, level, wide)
         block.box("Metal3", low, level - wide / 2, high, level + wide / 2)
 
     # SUPPLIES
@@ -950,11 +951,11 @@ def build(name, files):
         vss_pin = axis
     block.stack(vss_pin, height - RING / 2, "Metal1", "Metal3")
     block.box("Metal3", vss_pin - 1.0, height - RING, vss_pin + 1.0, height)
-    ports["VSS"] = ("Metal3", vss_pin, height)
+    ports["VSS"] = ("Metal3", vss_pin, height, ANALOG)
     vdd_pin = axis - 20.0
     block.box("Metal3", vdd_pin - 1.0, height - 2 * RING - 0.6, vdd_pin + 1.0, height)
     block.square("Via2", vdd_pin, height - RING - 0.6 - RING / 2, VIA)
-    ports["VDD"] = ("Metal3", vdd_pin, height)
+    ports["VDD"] = ("Metal3", vdd_pin, height, ANALOG)
 
     # sub-cells' rails to the rings: VSS on Metal1 to the outer ring, VDD on Metal1 to the inner one
     for pins_of, box_of in ((ota_pins, ota_box), (cmfb_pins, cmfb_box)):
@@ -988,13 +989,13 @@ def build(name, files):
     for net in block.ports:
         if net not in ports:
             raise LayoutError(f"{name}: port {net} reaches no edge")
-        layer, x, y = ports[net]
+        layer, x, y, wide = ports[net]
         if net in ("VDD", "VSS"):
             block.drawing.pin(block.cell, layer, net, x - 1.0, y - RING, x + 1.0, y)
         elif x == 0.0:
-            block.drawing.pin(block.cell, layer, net, 0.0, y - 0.15, 1.0, y + 0.15)
+            block.drawing.pin(block.cell, layer, net, 0.0, y - wide / 2, 1.0, y + wide / 2)
         else:
-            block.drawing.pin(block.cell, layer, net, x - 1.0, y - 0.15, x, y + 0.15)
+            block.drawing.pin(block.cell, layer, net, x - 1.0, y - wide / 2, x, y + wide / 2)
 
     block.check_drawn()
     box = block.cell.dbbox()
