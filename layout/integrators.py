@@ -123,9 +123,9 @@ class Block:
         half = width / 2
         end = max(half, 0.15)
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
-            if x0 != x1 and y0 != y1:
+            if abs(x1 - x0) > 0.001 and abs(y1 - y0) > 0.001:
                 raise LayoutError(f"{self.name}: diagonal segment on {layer} from ({x0}, {y0}) to ({x1}, {y1})")
-            if y0 == y1:
+            if abs(y1 - y0) <= 0.001:
                 self.box(layer, min(x0, x1) - end, y0 - half, max(x0, x1) + end, y0 + half)
             else:
                 self.box(layer, x0 - half, min(y0, y1) - end, x0 + half, max(y0, y1) + end)
@@ -861,17 +861,21 @@ def build(name, files):
         x0, y0 = leave(block, upper, ota_box, 0.6)
         via_between(block, x0, y0, "Metal2", upper[0])
         block.wire("Metal2", [(x0, y0), (x0, level)], ANALOG)
-        block.square("Via2", x0, level, VIA)
+        if pin_name == "IB" or abs(pin_box(cmfb_pins, pin_name, "cmfb")[1].center().x - x0) >= 0.01:
+            block.square("Via2", x0, level, VIA)
         if pin_name == "IB":
             block.wire("Metal3", [(x0, level), (0.0, level)], ANALOG)
             ports["IB"] = ("Metal3", 0.0, level, ANALOG)
             continue
         lower = pin_box(cmfb_pins, pin_name, "cmfb")
         x1, y1 = leave(block, lower, cmfb_box, 0.6)
+        via_between(block, x1, y1, "Metal2", lower[0])
+        if abs(x1 - x0) < 0.01:
+            block.wire("Metal2", [(x0, level), (x1, y1)], ANALOG)
+            continue
         block.wire("Metal3", [(x0, level), (x1, level)], ANALOG)
         block.square("Via2", x1, level, VIA)
         block.wire("Metal2", [(x1, level), (x1, y1)], ANALOG)
-        via_between(block, x1, y1, "Metal2", lower[0])
 
     # BOTTOM BUS
     for pin_name in ("P1", "P1B", "P2", "P2B", "VCM"):
