@@ -11,7 +11,6 @@ import netlist  # noqa: E402
 from draw import OUTPUT, PAD, VIA, Drawing, LayoutError, pins, snap  # noqa: E402
 
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
-SUBCELLS = {"ota": "ota_core", "cmfb": "cmfb"}
 SCHEMATICS = ["circuit/ota.sp", "circuit/cmfb.sp", "circuit/tgate.sp"]
 OTA_PINS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMO", "VBN", "IB", "LOADG", "LOADGATE")
 CMFB_PINS = ("VDD", "VSS", "OUTP", "OUTN", "VCM", "VBN", "CMO", "P1", "P1B", "P2", "P2B")
@@ -24,7 +23,7 @@ ANALOG = 0.3            # signal trunks, virtual grounds and top plates
 PHASE_PITCH = 0.42
 SIGNAL_PITCH = 0.6
 STUB_PITCH = 0.42       # Metal2 stubs from the logic pins, 0.2 wide
-TRACK_PITCH = 0.45      # horizontal tracks of the buses above and below the core
+TRACK_PITCH = 0.45      # phase and logic tracks above the array
 ROW = 4.8               # switch rows in a column
 GAP = 2.0               # between placed parts
 
@@ -581,16 +580,13 @@ def build(name, files):
         probe = pya.Layout()
         probe.read(path)
         sizes[key] = probe.top_cell().dbbox()
-    core = max(sizes["array"].width(), sizes["ota"].width(), sizes["cmfb"].width())
-
-    # horizontal floorplan
+    # horizontal floorplan: the columns hug the array; below it only their trunks must clear the OTA and CMFB
     ring_inner = 2 * RING + 0.6
-    left_outer = ring_inner + 1.0
-    core_left = left_outer + plan.width + 1.0
-    core_right = core_left + core
-    right_outer = core_right + 1.0 + plan.width
-    width = right_outer + 1.0 + ring_inner
-    axis = (core_left + core_right) / 2
+    reach_out = max(sizes["array"].width() / 2 + 1.0 + plan.width,
+                    max(sizes["ota"].width(), sizes["cmfb"].width()) / 2 + 1.0 + plan.vss)
+    width = 2 * (ring_inner + 1.0 + reach_out)
+    axis = width / 2
+    left_outer, right_outer = axis - reach_out, axis + reach_out
     left = Frame(block.drawing, block.cell, left_outer, +1)
     right = Frame(block.drawing, block.cell, right_outer, -1)
 
