@@ -634,16 +634,16 @@ def build(name, files):
     obstacles = Obstacles(block, array_cell, array_trans)
 
     # SWITCH COLUMNS
-    column_top = array_top - 6.5
+    # rows from the array's lower edge up, so that the virtual grounds stay short
+    column_top = array_y + 4.0 + ROW * (len(rows) - 1)
+    if column_top > array_top - 6.5:
+        raise LayoutError(f"{name}: the switch column is taller than the array")
     ends = {}
     column_ys = {}
     rails = {}
     for frame, mirror in ((left, {}), (right, mapping)):
         ends[frame.sign], column_ys[frame.sign], rails[frame.sign] = draw_column(
             block, frame, plan, rows, switches, mirror, column_top)
-    lowest = min(column_ys[1])
-    if lowest - 4.6 < array_y - 1.0:
-        raise LayoutError(f"{name}: the switch column is taller than the array")
 
     # TOP BUS
     logic = [device for device in block.devices.values() if device.model.startswith("sg13g2_")]
