@@ -22,19 +22,19 @@ PITCH_Y = 11.3          # room for the top-plate tab, its TopVia1 and Metal5 isl
 # are added.
 INT_BP_MAP = """
 DDDDDDDDDDDDDDDDDD
-DSgisJBgFfGbjSIGsD
+DbJbfBFjFfJfbFBjBD
 DcCcCcCcCcCcCcCcCD
-DFjbjBFbQqBfbJBJfD
+DgiBiSiBjJbIsIbIGD
 DCcCcCcCcCcCcCcCcD
-DjSfsiIbgGBiISFsJD
+DSsIGiqiGgIQIgiSsD
 DcCcCcCcCcCcCcCcCD
-DIsiGigRCcrGIgISiD
+DgjgSGsRCcrSgsGJGD
 DCcCcCcCcCcCcCcCcD
-DfJfIbIfbBFiBiFjFD
+DGsFfSQfjJFqsFfSgD
 DcCcCcCcCcCcCcCcCD
-DGJSFbjgqQGJBfsjgD
+DFBfjBsJFfjSbJFbfD
 DCcCcCcCcCcCcCcCcD
-DBsFJSBIGgibsjfSbD
+DIbJGIIbBbBiigjBiD
 DDDDDDDDDDDDDDDDDD
 """
 INT_BP_LEGEND = {
@@ -235,15 +235,17 @@ QUIET_SPACE = 0.60      # beside the trunks of the virtual grounds and the top p
 MARGIN = 1.0            # from the dummy ring's plates to the first trunk
 VIA_END = 0.145         # metal beyond a via's centre: half the via and the 0.05 endcap
 RAIL_VIA_PITCH = 1.0
-GAP = ""                # an empty track between two top-plate tracks
+GAP = ""                # an empty track
+STACK = 20              # tracks under a plate, 0.56 um inside its edges
 
 
-def stack(present, order, integrating, sides):
+def stack(present, order, integrating, sides, spacious):
     """Tracks of one row from the bottom, and the index of the VSS track between bottom and top plates.
 
     Bottom plates below and top plates above, each group ordered p then n mirrored, so that every p track has
-    its n twin's neighbours. The top plates join the virtual grounds while they integrate, so their tracks
-    keep an empty track between them, and the virtual grounds sit between VSS tracks."""
+    its n twin's neighbours. The top plates join the virtual grounds while they integrate, so an empty track
+    separates two top-plate tracks and each virtual ground from the VSS tracks on its sides; a spacious stack
+    also keeps one between a top plate and VSS."""
     others = [branch for branch in order if branch != integrating and branch in present]
     bottoms = [branch for branch in order if branch in present]
     below = ["VSS"] + [sides[(b, "p")][1] for b in bottoms] + [sides[(b, "n")][1] for b in reversed(bottoms)]
@@ -256,10 +258,36 @@ def stack(present, order, integrating, sides):
     while above and above[0] == "VSS":
         above.pop(0)
     above = [net for index, net in enumerate(above) if not (net == "VSS" and index and above[index - 1] == "VSS")]
+    grounds = (sides[(integrating, "p")][0], sides[(integrating, "n")][0])
     tracks = below + ["VSS"]
     for net in above:
-        tracks += [GAP, net]
+        previous = tracks[-1]
+        if spacious or net in grounds or previous in grounds or "VSS" not in (net, previous):
+            tracks.append(GAP)
+        tracks.append(net)
     return tracks, len(below)
+
+
+def row_stacks(sites, legend, order, integrating, sides):
+    """Track stack of every row. All rows share the VSS track between the plate groups, so that every unit's
+    top-plate strip is the same; a row is spacious where that still fits under the plates."""
+    columns, rows = size(sites)
+    present = {row: set() for row in range(rows)}
+    for (column, row), character in sites.items():
+        branch, _, used = legend[character]
+        if branch is not None and used:
+            present[row].add(branch)
+    plain = {row: stack(present[row], order, integrating, sides, False) for row in range(rows)}
+    below = max(separator for _, separator in plain.values())
+    result = {}
+    for row in range(rows):
+        tracks, separator = stack(present[row], order, integrating, sides, True)
+        if below + len(tracks) - separator > STACK:
+            tracks, separator = plain[row]
+        if below + len(tracks) - separator > STACK:
+            raise ArrayError(f"row {row} needs {below + len(tracks) - separator} tracks, {STACK} fit under a plate")
+        result[row] = (tracks, separator)
+    return result
 
 
 def trunk_order(order, integrating, sides, side):
@@ -299,14 +327,7 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
         return x if column < half else UNIT - x
 
     # TRACK STACKS
-    stacks = {}
-    for row in range(rows):
-        present = set()
-        for column in range(columns):
-            branch, _, used = legend[sites[(column, row)]]
-            if branch is not None and used:
-                present.add(branch)
-        stacks[row] = stack(present, order, integrating, sides)
+    stacks = row_stacks(sites, legend, order, integrating, sides)
     below = max(separator for _, separator in stacks.values())
     above = max(len(tracks) - 1 - separator for tracks, separator in stacks.values())
     separator_y = UNIT / 2 + (below - above) * TRACK_PITCH / 2
