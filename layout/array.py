@@ -244,8 +244,8 @@ def stack(present, order, integrating, sides, spacious):
 
     Bottom plates below and top plates above, each group ordered p then n mirrored, so that every p track has
     its n twin's neighbours. The top plates join the virtual grounds while they integrate, so an empty track
-    separates two top-plate tracks and each virtual ground from the VSS tracks on its sides; a spacious stack
-    also keeps one between a top plate and VSS."""
+    separates two top-plate tracks and each virtual ground from the VSS tracks on its sides. A spacious stack
+    also keeps one between a top plate and VSS, and two beside a virtual ground."""
     others = [branch for branch in order if branch != integrating and branch in present]
     bottoms = [branch for branch in order if branch in present]
     below = ["VSS"] + [sides[(b, "p")][1] for b in bottoms] + [sides[(b, "n")][1] for b in reversed(bottoms)]
@@ -262,7 +262,10 @@ def stack(present, order, integrating, sides, spacious):
     tracks = below + ["VSS"]
     for net in above:
         previous = tracks[-1]
-        if spacious or net in grounds or previous in grounds or "VSS" not in (net, previous):
+        quiet = net in grounds or previous in grounds
+        if spacious or quiet or "VSS" not in (net, previous):
+            tracks.append(GAP)
+        if spacious and quiet:
             tracks.append(GAP)
         tracks.append(net)
     return tracks, len(below)
