@@ -19,7 +19,8 @@ PITCH_Y = 11.3          # room for the top-plate tab, its TopVia1 and Metal5 isl
 # is the p half mirrored about the vertical axis. The integrating units are checkerboarded, and every branch
 # is spread over the rows so that its centroid lands on theirs. The outer ring is dummies. Sites marked as
 # reserved belong to the programmable corner and are drawn as dummies (both plates on VSS) until its banks
-# are added.
+# are added. A row holds at most two branches, so that its tracks fit under the plates with empty tracks
+# between the top plates.
 INT_BP_MAP = """
 DDDDDDDDDDDDDDDDDD
 DbJbfBFjFfJfbFBjBD
@@ -222,6 +223,7 @@ TOPVIA = (1.095, 9.305)             # TopVia1 centre, 0.42 inside the tab, its i
 ISLAND = 0.62                       # Metal5 around TopVia1 (0.1 enclosure)
 DROP_X = 7.0                        # bottom plate: Via4 and Via3 stacked onto its track
 DROP_PAD = (0.26, 0.6)              # Metal4 between the stacked vias, above its least area
+PLATE_EDGE = 0.6                    # the kit's Metal5 bottom plate beyond the MIM
 
 # BUSES
 TRACK = 0.20            # Metal3 tracks under each row, one a net
@@ -361,31 +363,29 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
         drawing.square(cell, "Via4", via_x, via_y, 0.19)
         bottom_end = y0 + separator_y - VIA_END
         drawing.box(cell, "Metal4", via_x - STRIP / 2, bottom_end, via_x + STRIP / 2, via_y + VIA_END)
-        top_y = track_y(row, top, "top")
-        drawing.square(cell, "Via3", via_x, top_y, 0.19)
+        top_track = track_y(row, top, "top")
+        drawing.square(cell, "Via3", via_x, top_track, 0.19)
         drop_x = x0 + local(column, DROP_X)
         drop_y = track_y(row, bottom, "bottom")
         drawing.box(cell, "Metal4", drop_x - DROP_PAD[0] / 2, drop_y - DROP_PAD[1] / 2,
                     drop_x + DROP_PAD[0] / 2, drop_y + DROP_PAD[1] / 2)
         drawing.square(cell, "Via4", drop_x, drop_y, 0.19)
         drawing.square(cell, "Via3", drop_x, drop_y, 0.19)
-        for net, x, y in ((top, via_x, top_y), (bottom, drop_x, drop_y)):
-            span = reach.setdefault((row, net, y), [x, x])
+        for net, x in ((top, via_x), (bottom, drop_x)):
+            span = reach.setdefault((row, net), [x, x])
             span[0], span[1] = min(span[0], x), max(span[1], x)
 
     # TRUNKS
     axis = ((columns - 1) * PITCH_X + UNIT) / 2
     trunks = []
-    x = -0.6 - MARGIN
+    twins = {"VSS": "VSS"}
+    for branch in order:
+        twins.update(zip(sides[(branch, "p")], sides[(branch, "n")]))
+    x = -PLATE_EDGE - MARGIN
     for net, width, space in trunk_order(order, integrating, sides, "p"):
         trunks.append((net, x - width, x))
         x -= width + space
-    for net, left, right in list(trunks):
-        twin = net
-        for (branch, side), pair in sides.items():
-            if side == "p" and net in pair:
-                twin = sides[(branch, "n")][pair.index(net)]
-        trunks.append((twin, 2 * axis - right, 2 * axis - left))
+    trunks += [(twins[net], 2 * axis - right, 2 * axis - left) for net, left, right in trunks]
     centres = {}
     for net, left, right in trunks:
         centres.setdefault(net, []).append((left + right) / 2)
@@ -401,7 +401,7 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
                 start, stop = min(ends), max(ends)
                 taps = ends
             else:
-                span = reach.get((row, net, y))
+                span = reach.get((row, net))
                 if span is None:
                     raise ArrayError(f"{cell_name}: track {net} of row {row} serves no unit")
                 (trunk_x,) = centres[net]
@@ -412,7 +412,7 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
                 drawing.square(cell, "Via2", tap, y, 0.19)
 
     # EDGES AND PINS
-    bottom_y = -0.6
+    bottom_y = -PLATE_EDGE
     top_y = (rows - 1) * PITCH_Y + TAB[3]
     for net, left, right in trunks:
         drawing.pin(cell, "Metal2", net, left, bottom_y, right, top_y)
@@ -428,7 +428,6 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
 
 
 def main():
-    sys.path.insert(0, FOLDER)
     import draw
 
     for cell_name, subcircuit, path, integrating, text, legend in ARRAYS:
@@ -438,7 +437,15 @@ def main():
         print(f"{cell_name}: pitch {PITCH_X:g} x {PITCH_Y:g} um, {box.width():.2f} x {box.height():.2f} um")
         for (branch, side), (dx, dy, distance) in sorted(shifts.items()):
             print(f"{cell_name}: {branch}{side} centroid from {integrating}{side}: "
-                  f"x {dx:+.3f} um, y {dy:+.3f} um, {distance:.3f} um")
+                  f"x {round(dx, 3) + 0:+.3f} um, y {round(dy, 3) + 0:+.3f} um, {distance:.3f} um")
+
+        # the reserved sites, for the programmable corner's banks
+        sites = read_map(text, legend)
+        used = centroids(sites, legend)
+        for (branch, side), (x, y, count) in sorted(centroids(sites, legend, in_use=False).items()):
+            x0, y0, _ = used[(integrating, side)]
+            print(f"{cell_name}: {count} reserved sites of {branch}{side}, centroid from {integrating}{side}: "
+                  f"x {round(x - x0, 3) + 0:+.3f} um, y {round(y - y0, 3) + 0:+.3f} um")
 
 
 if __name__ == "__main__":
