@@ -234,7 +234,6 @@ SHIELD = 0.60           # VSS trunks between trunk groups
 RAIL = 2.00             # outer VSS rail
 TRUNK_SPACE = 0.30      # beside a 0.6 or 2 um trunk the wide-metal space of 0.24 applies
 QUIET_SPACE = 0.60      # beside the trunks of the virtual grounds and the top plates
-MARGIN = 1.0            # from the dummy ring's plates to the first trunk
 VIA_END = 0.145         # metal beyond a via's centre: half the via and the 0.05 endcap
 RAIL_VIA_PITCH = 1.0
 GAP = ""                # an empty track
@@ -381,7 +380,8 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
     twins = {"VSS": "VSS"}
     for branch in order:
         twins.update(zip(sides[(branch, "p")], sides[(branch, "n")]))
-    x = -PLATE_EDGE - MARGIN
+    # under the dummy ring's outer column and beyond it
+    x = UNIT + PLATE_EDGE
     for net, width, space in trunk_order(order, integrating, sides, "p"):
         trunks.append((net, x - width, x))
         x -= width + space
@@ -396,17 +396,11 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
             y = row * PITCH_Y + separator_y + (index - separator) * TRACK_PITCH
             if net == GAP:
                 continue
-            if net == "VSS":
-                ends = centres["VSS"]
-                start, stop = min(ends), max(ends)
-                taps = ends
-            else:
-                span = reach.get((row, net))
-                if span is None:
-                    raise ArrayError(f"{cell_name}: track {net} of row {row} serves no unit")
-                (trunk_x,) = centres[net]
-                start, stop = min(trunk_x, span[0]), max(trunk_x, span[1])
-                taps = [trunk_x]
+            taps = centres[net]
+            span = reach.get((row, net), [])
+            if net != "VSS" and not span:
+                raise ArrayError(f"{cell_name}: track {net} of row {row} serves no unit")
+            start, stop = min(taps + span), max(taps + span)
             drawing.box(cell, "Metal3", start - VIA_END, y - TRACK / 2, stop + VIA_END, y + TRACK / 2)
             for tap in taps:
                 drawing.square(cell, "Via2", tap, y, 0.19)
