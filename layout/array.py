@@ -23,17 +23,17 @@ PITCH_Y = 11.3          # room for the top-plate tab, its TopVia1 and Metal5 isl
 # between the top plates.
 INT_BP_MAP = """
 DDDDDDDDDDDDDDDDDD
-DbJbfBFjFfJfbFBjBD
+DbjbfBFJFfjfbFBJBD
 DcCcCcCcCcCcCcCcCD
 DgiBiSiBjJbIsIbIGD
 DCcCcCcCcCcCcCcCcD
-DSsIGiqiGgIQIgiSsD
+DssIGiqiGgIQIgiSSD
 DcCcCcCcCcCcCcCcCD
-DgjgSGsRCcrSgsGJGD
+DgjgsGSCRrcsgSGJGD
 DCcCcCcCcCcCcCcCcD
-DGsFfSQfjJFqsFfSgD
+DGSFfSQfJjFqsFfsgD
 DcCcCcCcCcCcCcCcCD
-DFBfjBsJFfjSbJFbfD
+DFBfJBSJFfjsbjFbfD
 DCcCcCcCcCcCcCcCcD
 DIbJGIIbBbBiigjBiD
 DDDDDDDDDDDDDDDDDD
@@ -55,10 +55,10 @@ INT_LP_MAP = """
 DDDDDDDDDDDDDD
 DCcCcCcCcCcCcD
 DcCcCcCcCcCcCD
-DJiIJIiIijiIjD
+DjiIjIiIiJiIJD
 DcCcCcCcCcCcCD
 DCcCcCcCcCcCcD
-DjIjjJCcjJJiJD
+DJIJjCjJcJjijD
 DCcCcCcCcCcCcD
 DcCcCcCcCcCcCD
 DiIJijiIJIjiID
@@ -421,12 +421,27 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
     return cell, shifts, box
 
 
+def static_units(layout, cell):
+    """The kit's PCell variants as plain cells named after the array. Written under the PCell's own name they
+    would clash with another cell's variants when an integrator reads several of our files into one layout."""
+    static = {}
+    for instance in list(cell.each_inst()):
+        index = instance.cell_index
+        if index not in static:
+            static[index] = layout.convert_cell_to_static(index)
+            layout.rename_cell(static[index], f"{cell.name}_{layout.cell(index).basic_name()}_{len(static)}")
+        instance.cell_index = static[index]
+    if any(layout.cell(index).is_proxy() for index in cell.called_cells()):
+        raise ArrayError(f"{cell.name}: a kit cell is still a library proxy")
+
+
 def main():
     import draw
 
     for cell_name, subcircuit, path, integrating, text, legend in ARRAYS:
         drawing = draw.Drawing()
         cell, shifts, box = draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend)
+        static_units(drawing.layout, cell)
         drawing.write(cell, os.path.join(draw.OUTPUT, f"{cell_name}.gds"))
         print(f"{cell_name}: pitch {PITCH_X:g} x {PITCH_Y:g} um, {box.width():.2f} x {box.height():.2f} um")
         for (branch, side), (dx, dy, distance) in sorted(shifts.items()):
