@@ -19,22 +19,23 @@ PITCH_Y = 11.3          # room for the top-plate tab, its TopVia1 and Metal5 isl
 # is the p half mirrored about the vertical axis. The integrating units are checkerboarded, and every branch
 # is spread over the rows so that its centroid lands on theirs. The outer ring is dummies. Sites marked as
 # reserved belong to the programmable corner and are drawn as dummies (both plates on VSS) until its banks
-# are added.
+# are added. A row holds at most two branches, so that its tracks fit under the plates with empty tracks
+# between the top plates.
 INT_BP_MAP = """
 DDDDDDDDDDDDDDDDDD
-DSgisJBgFfGbjSIGsD
+DbjbfBFJFfjfbFBJBD
 DcCcCcCcCcCcCcCcCD
-DFjbjBFbQqBfbJBJfD
+DgiBiSiBjJbIsIbIGD
 DCcCcCcCcCcCcCcCcD
-DjSfsiIbgGBiISFsJD
+DssIGiqiGgIQIgiSSD
 DcCcCcCcCcCcCcCcCD
-DIsiGigRCcrGIgISiD
+DgjgsGSCRrcsgSGJGD
 DCcCcCcCcCcCcCcCcD
-DfJfIbIfbBFiBiFjFD
+DGSFfSQfJjFqsFfsgD
 DcCcCcCcCcCcCcCcCD
-DGJSFbjgqQGJBfsjgD
+DFBfJBSJFfjsbjFbfD
 DCcCcCcCcCcCcCcCcD
-DBsFJSBIGgibsjfSbD
+DIbJGIIbBbBiigjBiD
 DDDDDDDDDDDDDDDDDD
 """
 INT_BP_LEGEND = {
@@ -54,10 +55,10 @@ INT_LP_MAP = """
 DDDDDDDDDDDDDD
 DCcCcCcCcCcCcD
 DcCcCcCcCcCcCD
-DJiIJIiIijiIjD
+DjiIjIiIiJiIJD
 DcCcCcCcCcCcCD
 DCcCcCcCcCcCcD
-DjIjjJCcjJJiJD
+DJIJjCjJcJjijD
 DCcCcCcCcCcCcD
 DcCcCcCcCcCcCD
 DiIJijiIJIjiID
@@ -222,6 +223,7 @@ TOPVIA = (1.095, 9.305)             # TopVia1 centre, 0.42 inside the tab, its i
 ISLAND = 0.62                       # Metal5 around TopVia1 (0.1 enclosure)
 DROP_X = 7.0                        # bottom plate: Via4 and Via3 stacked onto its track
 DROP_PAD = (0.26, 0.6)              # Metal4 between the stacked vias, above its least area
+PLATE_EDGE = 0.6                    # the kit's Metal5 bottom plate beyond the MIM
 
 # BUSES
 TRACK = 0.20            # Metal3 tracks under each row, one a net
@@ -232,18 +234,19 @@ SHIELD = 0.60           # VSS trunks between trunk groups
 RAIL = 2.00             # outer VSS rail
 TRUNK_SPACE = 0.30      # beside a 0.6 or 2 um trunk the wide-metal space of 0.24 applies
 QUIET_SPACE = 0.60      # beside the trunks of the virtual grounds and the top plates
-MARGIN = 1.0            # from the dummy ring's plates to the first trunk
 VIA_END = 0.145         # metal beyond a via's centre: half the via and the 0.05 endcap
 RAIL_VIA_PITCH = 1.0
-GAP = ""                # an empty track between two top-plate tracks
+GAP = ""                # an empty track
+STACK = 20              # tracks under a plate, 0.56 um inside its edges
 
 
-def stack(present, order, integrating, sides):
+def stack(present, order, integrating, sides, spacious):
     """Tracks of one row from the bottom, and the index of the VSS track between bottom and top plates.
 
     Bottom plates below and top plates above, each group ordered p then n mirrored, so that every p track has
-    its n twin's neighbours. The top plates join the virtual grounds while they integrate, so their tracks
-    keep an empty track between them, and the virtual grounds sit between VSS tracks."""
+    its n twin's neighbours. The top plates join the virtual grounds while they integrate, so an empty track
+    separates two top-plate tracks and each virtual ground from the VSS tracks on its sides. A spacious stack
+    also keeps one between a top plate and VSS, and two beside a virtual ground."""
     others = [branch for branch in order if branch != integrating and branch in present]
     bottoms = [branch for branch in order if branch in present]
     below = ["VSS"] + [sides[(b, "p")][1] for b in bottoms] + [sides[(b, "n")][1] for b in reversed(bottoms)]
@@ -256,10 +259,39 @@ def stack(present, order, integrating, sides):
     while above and above[0] == "VSS":
         above.pop(0)
     above = [net for index, net in enumerate(above) if not (net == "VSS" and index and above[index - 1] == "VSS")]
+    grounds = (sides[(integrating, "p")][0], sides[(integrating, "n")][0])
     tracks = below + ["VSS"]
     for net in above:
-        tracks += [GAP, net]
+        previous = tracks[-1]
+        quiet = net in grounds or previous in grounds
+        if spacious or quiet or "VSS" not in (net, previous):
+            tracks.append(GAP)
+        if spacious and quiet:
+            tracks.append(GAP)
+        tracks.append(net)
     return tracks, len(below)
+
+
+def row_stacks(sites, legend, order, integrating, sides):
+    """Track stack of every row. All rows share the VSS track between the plate groups, so that every unit's
+    top-plate strip is the same; a row is spacious where that still fits under the plates."""
+    columns, rows = size(sites)
+    present = {row: set() for row in range(rows)}
+    for (column, row), character in sites.items():
+        branch, _, used = legend[character]
+        if branch is not None and used:
+            present[row].add(branch)
+    plain = {row: stack(present[row], order, integrating, sides, False) for row in range(rows)}
+    below = max(separator for _, separator in plain.values())
+    result = {}
+    for row in range(rows):
+        tracks, separator = stack(present[row], order, integrating, sides, True)
+        if below + len(tracks) - separator > STACK:
+            tracks, separator = plain[row]
+        if below + len(tracks) - separator > STACK:
+            raise ArrayError(f"row {row} needs {below + len(tracks) - separator} tracks, {STACK} fit under a plate")
+        result[row] = (tracks, separator)
+    return result
 
 
 def trunk_order(order, integrating, sides, side):
@@ -299,14 +331,7 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
         return x if column < half else UNIT - x
 
     # TRACK STACKS
-    stacks = {}
-    for row in range(rows):
-        present = set()
-        for column in range(columns):
-            branch, _, used = legend[sites[(column, row)]]
-            if branch is not None and used:
-                present.add(branch)
-        stacks[row] = stack(present, order, integrating, sides)
+    stacks = row_stacks(sites, legend, order, integrating, sides)
     below = max(separator for _, separator in stacks.values())
     above = max(len(tracks) - 1 - separator for tracks, separator in stacks.values())
     separator_y = UNIT / 2 + (below - above) * TRACK_PITCH / 2
@@ -337,31 +362,30 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
         drawing.square(cell, "Via4", via_x, via_y, 0.19)
         bottom_end = y0 + separator_y - VIA_END
         drawing.box(cell, "Metal4", via_x - STRIP / 2, bottom_end, via_x + STRIP / 2, via_y + VIA_END)
-        top_y = track_y(row, top, "top")
-        drawing.square(cell, "Via3", via_x, top_y, 0.19)
+        top_track = track_y(row, top, "top")
+        drawing.square(cell, "Via3", via_x, top_track, 0.19)
         drop_x = x0 + local(column, DROP_X)
         drop_y = track_y(row, bottom, "bottom")
         drawing.box(cell, "Metal4", drop_x - DROP_PAD[0] / 2, drop_y - DROP_PAD[1] / 2,
                     drop_x + DROP_PAD[0] / 2, drop_y + DROP_PAD[1] / 2)
         drawing.square(cell, "Via4", drop_x, drop_y, 0.19)
         drawing.square(cell, "Via3", drop_x, drop_y, 0.19)
-        for net, x, y in ((top, via_x, top_y), (bottom, drop_x, drop_y)):
-            span = reach.setdefault((row, net, y), [x, x])
+        for net, x in ((top, via_x), (bottom, drop_x)):
+            span = reach.setdefault((row, net), [x, x])
             span[0], span[1] = min(span[0], x), max(span[1], x)
 
     # TRUNKS
     axis = ((columns - 1) * PITCH_X + UNIT) / 2
     trunks = []
-    x = -0.6 - MARGIN
+    twins = {"VSS": "VSS"}
+    for branch in order:
+        twins.update(zip(sides[(branch, "p")], sides[(branch, "n")]))
+    # under the dummy ring's outer column and beyond it
+    x = UNIT + PLATE_EDGE
     for net, width, space in trunk_order(order, integrating, sides, "p"):
         trunks.append((net, x - width, x))
         x -= width + space
-    for net, left, right in list(trunks):
-        twin = net
-        for (branch, side), pair in sides.items():
-            if side == "p" and net in pair:
-                twin = sides[(branch, "n")][pair.index(net)]
-        trunks.append((twin, 2 * axis - right, 2 * axis - left))
+    trunks += [(twins[net], 2 * axis - right, 2 * axis - left) for net, left, right in trunks]
     centres = {}
     for net, left, right in trunks:
         centres.setdefault(net, []).append((left + right) / 2)
@@ -372,23 +396,17 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
             y = row * PITCH_Y + separator_y + (index - separator) * TRACK_PITCH
             if net == GAP:
                 continue
-            if net == "VSS":
-                ends = centres["VSS"]
-                start, stop = min(ends), max(ends)
-                taps = ends
-            else:
-                span = reach.get((row, net, y))
-                if span is None:
-                    raise ArrayError(f"{cell_name}: track {net} of row {row} serves no unit")
-                (trunk_x,) = centres[net]
-                start, stop = min(trunk_x, span[0]), max(trunk_x, span[1])
-                taps = [trunk_x]
+            taps = centres[net]
+            span = reach.get((row, net), [])
+            if net != "VSS" and not span:
+                raise ArrayError(f"{cell_name}: track {net} of row {row} serves no unit")
+            start, stop = min(taps + span), max(taps + span)
             drawing.box(cell, "Metal3", start - VIA_END, y - TRACK / 2, stop + VIA_END, y + TRACK / 2)
             for tap in taps:
                 drawing.square(cell, "Via2", tap, y, 0.19)
 
     # EDGES AND PINS
-    bottom_y = -0.6
+    bottom_y = -PLATE_EDGE
     top_y = (rows - 1) * PITCH_Y + TAB[3]
     for net, left, right in trunks:
         drawing.pin(cell, "Metal2", net, left, bottom_y, right, top_y)
@@ -403,18 +421,40 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
     return cell, shifts, box
 
 
+def static_units(layout, cell):
+    """The kit's PCell variants as plain cells named after the array. Written under the PCell's own name they
+    would clash with another cell's variants when an integrator reads several of our files into one layout."""
+    static = {}
+    for instance in list(cell.each_inst()):
+        index = instance.cell_index
+        if index not in static:
+            static[index] = layout.convert_cell_to_static(index)
+            layout.rename_cell(static[index], f"{cell.name}_{layout.cell(index).basic_name()}_{len(static)}")
+        instance.cell_index = static[index]
+    if any(layout.cell(index).is_proxy() for index in cell.called_cells()):
+        raise ArrayError(f"{cell.name}: a kit cell is still a library proxy")
+
+
 def main():
-    sys.path.insert(0, FOLDER)
     import draw
 
     for cell_name, subcircuit, path, integrating, text, legend in ARRAYS:
         drawing = draw.Drawing()
         cell, shifts, box = draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend)
+        static_units(drawing.layout, cell)
         drawing.write(cell, os.path.join(draw.OUTPUT, f"{cell_name}.gds"))
         print(f"{cell_name}: pitch {PITCH_X:g} x {PITCH_Y:g} um, {box.width():.2f} x {box.height():.2f} um")
         for (branch, side), (dx, dy, distance) in sorted(shifts.items()):
             print(f"{cell_name}: {branch}{side} centroid from {integrating}{side}: "
-                  f"x {dx:+.3f} um, y {dy:+.3f} um, {distance:.3f} um")
+                  f"x {round(dx, 3) + 0:+.3f} um, y {round(dy, 3) + 0:+.3f} um, {distance:.3f} um")
+
+        # the reserved sites, for the programmable corner's banks
+        sites = read_map(text, legend)
+        used = centroids(sites, legend)
+        for (branch, side), (x, y, count) in sorted(centroids(sites, legend, in_use=False).items()):
+            x0, y0, _ = used[(integrating, side)]
+            print(f"{cell_name}: {count} reserved sites of {branch}{side}, centroid from {integrating}{side}: "
+                  f"x {round(x - x0, 3) + 0:+.3f} um, y {round(y - y0, 3) + 0:+.3f} um")
 
 
 if __name__ == "__main__":
