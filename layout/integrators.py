@@ -17,7 +17,7 @@ CMFB_PINS = ("VDD", "VSS", "OUTP", "OUTN", "VCM", "VBN", "CMO", "P1", "P1B", "P2
 
 # WIDTHS AND PITCHES (um)
 RAIL = 2.0              # VDD and VSS inside the block
-RING = 2.4              # supply rings round the block
+RING = 2.0              # supply rings round the block
 LINE = 0.2              # phase, logic and branch lines
 ANALOG = 0.3            # signal trunks, virtual grounds and top plates
 PHASE_PITCH = 0.42
@@ -919,12 +919,13 @@ def build(name, files):
                 (0.2, 0.2, RING - 0.2, height - 0.2), (width - RING + 0.2, 0.2, width - 0.2, height - 0.2)):
         block.box("Activ", *box)
         block.box("pSD", box[0] - 0.03, box[1] - 0.03, box[2] + 0.03, box[3] + 0.03)
+    contacts = [RING / 2 - 0.5, RING / 2, RING / 2 + 0.5]
     for index in range(int((width - 1.0) / 1.0)):
-        for y in (0.6, 1.2, 1.8, height - 0.6, height - 1.2, height - 1.8):
+        for y in contacts + [height - offset for offset in contacts]:
             block.square("Cont", 0.8 + index * 1.0, y, 0.16)
-    for index in range(int((height - 5.0) / 1.0)):
-        for x in (0.6, 1.2, 1.8, width - 0.6, width - 1.2, width - 1.8):
-            block.square("Cont", x, 2.8 + index * 1.0, 0.16)
+    for index in range(int((height - 2 * RING - 1.0) / 1.0)):
+        for x in contacts + [width - offset for offset in contacts]:
+            block.square("Cont", x, RING + 0.8 + index * 1.0, 0.16)
     vdd_ring = RING + 0.6 + RING / 2
 
     # column rails to the rings, at both ends
