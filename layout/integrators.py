@@ -8,7 +8,7 @@ import pya
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import netlist  # noqa: E402
-from draw import OUTPUT, PAD, VIA, Drawing, LayoutError, pins, snap  # noqa: E402
+from draw import OUTPUT, PAD, VIA, Drawing, LayoutError, pins  # noqa: E402
 
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 SCHEMATICS = ["circuit/ota.sp", "circuit/cmfb.sp", "circuit/tgate.sp"]
@@ -25,7 +25,6 @@ SIGNAL_PITCH = 0.6
 STUB_PITCH = 0.42       # Metal2 stubs from the logic pins, 0.2 wide
 TRACK_PITCH = 0.45      # phase and logic tracks above the array
 ROW = 4.8               # switch rows in a column
-GAP = 2.0               # between placed parts
 
 # switch row, heights from the diffusion's lower edge
 GATE_N = 2.0
@@ -74,7 +73,6 @@ class Block:
         self.ports = self.subcircuits[name][1]
         self.instances = {words[0]: words for words in self.subcircuits[name][2] if words[0][0].lower() == "x"}
         self.drawn = {}
-        self.edges = {}
 
     # BOOKKEEPING
     def mark(self, name, where):
@@ -83,13 +81,6 @@ class Block:
         if name in self.drawn:
             raise LayoutError(f"{self.name}: {name} drawn twice ({self.drawn[name]} and {where})")
         self.drawn[name] = where
-
-    def mark_instance(self, instance, where):
-        found = [name for name in self.devices if name.startswith(instance + ".")]
-        if not found:
-            raise LayoutError(f"{self.name}: instance {instance} has no devices")
-        for name in found:
-            self.mark(name, where)
 
     def device(self, name):
         if name not in self.devices:
@@ -129,7 +120,7 @@ class Block:
             else:
                 self.box(layer, x0 - half, min(y0, y1) - end, x0 + half, max(y0, y1) + end)
 
-    def place(self, path, x, y, mirror=False):
+    def place(self, path, x, y):
         """Copies a drawn cell's GDS into the block with its lower-left corner at (x, y); returns its pins."""
         if not os.path.isfile(path):
             raise LayoutError(f"{self.name}: {path} is missing; build the sub-cells first")
@@ -141,10 +132,7 @@ class Block:
         target = self.layout.create_cell(tops[0].name)
         target.copy_tree(tops[0])
         box = target.dbbox()
-        if mirror:
-            trans = pya.DTrans(2, True, x + box.right, y - box.bottom)
-        else:
-            trans = pya.DTrans(0, False, x - box.left, y - box.bottom)
+        trans = pya.DTrans(0, False, x - box.left, y - box.bottom)
         self.cell.insert(pya.DCellInstArray(target.cell_index(), trans))
         found = {}
         for net, shapes in pins(target, self.layout).items():
@@ -360,7 +348,8 @@ class Obstacles:
 
     def free(self, layer, x0, y0, x1, y1):
         dbu = self.block.layout.dbu
-        probe = pya.Region(pya.Box(round(min(x0, x1) / dbu), round(y0 / dbu), round(max(x0, x1) / dbu), round(y1 / dbu)))
+        probe = pya.Region(pya.Box(round(min(x0, x1) / dbu), round(y0 / dbu),
+                                   round(max(x0, x1) / dbu), round(y1 / dbu)))
         return (self.regions[layer] & probe).is_empty()
 
 
@@ -810,12 +799,10 @@ def build(name, files):
         x, y = leave(block, pin, ota_box, 0.6)
         via_between(block, x, y, "Metal4", pin[0])
         block.wire("Metal4", [(x, y), (x, ground_line), (frame.x(plan.risers[ground]), ground_line)], ANALOG)
-        local = plan.risers[ground]
+        outer, inner = frame.x(plan.risers[ground] - 0.8), frame.x(plan.risers[ground] + 0.8)
         top = max(gap_levels[sign][ground]) + 0.9
-        toward = x - sign * 0.6
-        block.wire("Metal4", [(frame.x(local - 0.8), top), (frame.x(local - 0.8), ground_line - 0.8), (toward, ground_line - 0.8)], ANALOG)
-        block.wire("Metal4", [(frame.x(local - 0.8), top), (frame.x(local + 0.8), top), (frame.x(local + 0.8), shield_line),
-                              (x + sign * 0.8, shield_line)], ANALOG)
+        block.wire("Metal4", [(outer, top), (outer, ground_line - 0.8), (x - sign * 0.6, ground_line - 0.8)], ANALOG)
+        block.wire("Metal4", [(outer, top), (inner, top), (inner, shield_line), (x + sign * 0.8, shield_line)], ANALOG)
         vss = frame.x(plan.risers["VSS"])
         block.box("Metal2", vss - ANALOG / 2, shield_line - 0.2, vss + ANALOG / 2, min(gap_levels[sign]["VSS"]))
         block.stack(vss, shield_line, "Metal2", "Metal4")
