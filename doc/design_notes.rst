@@ -711,6 +711,61 @@ Simulator settings of the whole circuit
 Drawn integrators
 -----------------
 
+The integrators are drawn by layout/integrators.py from explicit placements around three drawn cells: the
+capacitor array in the middle (layout/array.py), the OTA core below it and the CMFB below the OTA
+(layout/ota.py). A switch column on each side of the array holds that side's switches, the n column a mirror
+image of the p column. The script reads the schematics with layout/netlist.py and stops when a device is
+missing, left undrawn or drawn twice, or when a sub-cell lacks a pin it expects. The figures below come from the
+layout of commit 0ede69e (signoff integrators configuration, DRC, LVS and extraction, and `make check-wiring`).
+
+======= ================= ================= ================= ====================================
+cell    array (um)        OTA core (um)     CMFB (um)         cell (um)
+======= ================= ================= ================= ====================================
+int_bp  186.3 x 168.7     172 x 69.6        128.6 x 17.2      265.7 x 311.7, 0.083 mm2
+int_lp  139.3 x 146.1     172 x 69.6        128.6 x 17.2      199.4 x 263.9, 0.053 mm2
+======= ================= ================= ================= ====================================
+
+- A column holds, from its outer edge inwards: the phase and logic trunks (Metal2, 0.42 um pitch), a VSS trunk,
+  the signal trunks (VCM, the integrator's output, its inputs and references), the 2 um VSS rail on a substrate
+  tie strip, the NMOS switches, the PMOS switches in an NWell with the 2 um VDD rail on a well tie strip, and one
+  Metal2 riser a net out to the array's edge trunks. Each switch has a row of 4.8 um, its gates leave outwards on
+  Metal3 and its plate inwards. The rows start at the array's lower edge, and 8 rows (int_bp) and 2 rows
+  (int_lp) are left free for the select and park switches of the programmable corner.
+- The top-plate switches sit in the column of the virtual ground they close on, so the crossed branches (C1,
+  CQa and CQb in INT1, C3 in INT2) take their top plate across below the array, in mirrored pairs with a VSS
+  line between the pairs. Each virtual ground is one Metal4 riser from its switches and the array's trunk down
+  to one Metal4 line into the OTA's input, with Metal4 VSS on both sides. LOADG and LOADGATE are joined by one
+  wire just above the OTA's edge, between the two inputs.
+- The phases run in the columns' outer trunks, in a bus of Metal3 tracks above the array with the test logic's
+  row above it, and in a second bus below the CMFB for its own phases. No phase, test or logic line crosses a
+  virtual ground, a top plate, LOADG or the array. VREFP and VREFN have a VSS track on both sides in the bus.
+- VSS (Metal1 over a substrate tie ring) and VDD (Metal2) run round each cell 2 um wide. The column rails and the
+  sub-cells' rails are tied to the rings at both ends, and the test logic's VSS goes up by its own Metal1 line
+  to the block's VSS pin. With the worst sheet resistances of the kit's extraction rules (Metal1 135, Metal2 103
+  mOhm a square), the longest supply path, from the VDD pin round the ring to the OTA's rail, is about 10 Ohm,
+  which drops 0.1 mV at 10 uA. This is a hand estimate; the extraction is capacitance only.
+- Every mirrored net pair (layout/wiring.py, from the switches named p and n and the OTA's and CMFB's ports)
+  has its wiring within 1.14 % of its twin's (V2P 806.1 fF against V2N 815.3 fF in INT2). The virtual grounds
+  carry 388.3 and 388.2 fF (INT1) and 362.0 fF each (INT2). The largest coupling from a switching net onto an
+  analog net is 1.9 fF (P2 to VCM).
+- int_lp meets its 0.06 mm2 goal. int_bp misses 0.07 mm2: its array, OTA core and CMFB stacked take 186.3 by
+  255.5 um (0.048 mm2) before any switch, bus or ring, and each column with its risers takes 36 um beside the
+  array.
+- The step bench (integrator_ratio) and the whole-circuit benches were not run on this drawing.
+
+Failures met while drawing them:
+
+- The first LVS of int_bp found TEST shorted to two logic outputs. The vias of a NOR2's B input and of its Y
+  output sat 0.06 um apart, so their Metal2 stubs merged. Each pin's via now sits on the pin's own Metal1 where
+  every stub of the row keeps 0.42 um from the others.
+- With the switch rows hung from the array's upper edge, INT2's virtual grounds ran down most of the array's
+  side. The rows now start at its lower edge, which took wgn from 447.5 to 423.9 fF on the same array.
+- The crossing top plates in one stack left rqbp beside the array and rqbn between two other plates, 5.7 %
+  apart. VREFN lay beside the first phase track (20 fF to sn) and carried 19 % more wiring than VREFP. The pairs
+  between VSS lines, and the VSS tracks round the references, bring both within 0.5 %.
+
+The notes below concern the first drawing, a row placer with a channel router, which this one replaces.
+
 - Both integrators are drawn by one klayout.db script from their circuit files, so the layout follows the device
   sizes there. With the top-plate and virtual-ground tracks at the 0.8 um pitch of the other nets, the extracted
   CQa ratio read +1.65 % at tt (earlier OTA), because coupling from a driven net onto a top plate acts as an

@@ -196,18 +196,23 @@ by" names the bench or test that shows the case, or says plainly that nothing co
    * - R27
      - INT1 and INT2 take 0.443 and 0.285 mm2, half of it empty.
      - costs area
-     - Not built yet: a compact floorplan, goal 0.13 mm2 for both.
-     - layout_area in signoff/pending
+     - The integrators are redrawn by explicit placement round the drawn array, OTA and CMFB cells: 0.083 mm2
+       (INT1) and 0.053 mm2 (INT2), 0.136 mm2 for both against the goal of 0.13.
+     - CELL.area_um2 of the integrators configuration (layout of 0ede69e); layout_area in signoff/pending
+       for INT1
    * - R28
      - p and n wiring differ by up to 60 %, and logic tracks cross LOADG.
      - costs noise, settling and common-mode rejection
-     - Not built yet: mirrored p and n routing, shields, a p/n comparison of the extraction.
-     - nothing yet
+     - Mirrored switch columns, the crossed top plates in pairs between VSS lines, VSS on both sides of the
+       virtual grounds and the references, and no logic or phase line over LOADG.
+     - make check-wiring (layout/wiring.py) on the extraction of 0ede69e: every pair within 1.14 %
    * - R29
      - Rails are 0.3 um wide, the VSS trunk doubles as shield and logic return, and the OTA has no guard ring.
      - costs supply noise and latch-up margin
-     - Not built yet: rails of at least 2 um, a separate logic return, guard rings, an IR-drop estimate.
-     - nothing yet
+     - 2 um VSS and VDD rings round each integrator, 2 um rails in the switch columns tied to the rings at both
+       ends, the test logic's own VSS line to the VSS pin, and the OTA's own tie rings (layout/ota.py).
+     - our LU.b check (layout/rules.py) and the hand estimate of about 10 Ohm on the longest supply path in the
+       design notes (Drawn integrators)
    * - R30
      - The co-simulated counter ran on an ideal clock a quarter period after CLK and took CMP through an ideal
        flip-flop, so HOLD cleared 7 decisions where the part, counting on CLK, clears 8.
