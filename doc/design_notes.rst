@@ -708,6 +708,53 @@ Simulator settings of the whole circuit
   probe took 956 and 973 iterations a clock, with the first CMP rise at clock 20 and no wrong decision. Against
   the landed 2,101, 1,925 and 1,932 that is 49 to 50 % of the iterations.
 
+Capacitor arrays
+----------------
+
+- Each integrator's units sit in a cell of their own (layout/array.py), drawn from a character map in the
+  script: int_bp_array holds a core of 16 by 13 sites and int_lp_array 12 by 11, each inside a ring of dummy
+  units, on a pitch of 10.0 um by 11.3 um. The n half is the p half mirrored, C2p and C2n (C4p and C4n)
+  alternate along every row of the integrating capacitor, and the branches fill the rows between them, at most
+  two branches a row. The 25 (INT1) and 8 (INT2) units a side of the programmable corner's banks have sites in
+  the map already and are drawn as dummies until then. The script fails when a unit of the netlist has no site
+  or a site has no unit. The cells are 186.3 by 168.7 um (INT1) and 139.3 by 146.1 um (INT2).
+- Every branch's centroid lies within 0.31 um of its integrating capacitor's on each side (0.25 um for Cin, C1
+  and C3, 0.31 um for CQa and CQb), and so do the reserved banks, except the single reserved CQa unit (4.7 um).
+- Each unit's top plate leaves by a TopMetal1 tab into the row gap, drops through a Metal5 island to a Metal4
+  strip that reaches down to a VSS track, and lands on its net's Metal3 track under the row. The bottom plate
+  drops by stacked vias onto its track. Bottom-plate tracks lie below that VSS track and top-plate tracks
+  above it, p then n mirrored, so every p track has the neighbours of its n twin. The tracks join Metal2
+  trunks along the side edges, p nets on the left and n nets on the right, under the outer dummy columns.
+- With the virtual-ground tracks 0.22 um from the VSS tracks on their sides, vgn carried 529 fF to VSS and
+  702 fF in all (first cut of the cell, commit 22b8f01). Two empty tracks beside each virtual ground, one between top-plate
+  tracks and 0.6 um between the quiet trunks brought vgn to 329 fF, and the four top plates that join it while
+  it integrates (rip, r1n, rqan, rqbn) from 1,056 to 422 fF together.
+- Wiring of the arrays alone (``signoff extract`` on a configuration of the two cells, capacitance only, commit
+  6788a27). The figures include each unit's own plate-to-plate fringe (V1P to vgn 70 fF) and the coupling of
+  neighbouring C2p and C2n plates (V1P to V1N 240 fF):
+
+  ===== ====== ======= ======= ======
+  cell  p net  p fF    n fF    n net
+  ===== ====== ======= ======= ======
+  INT1  vgn    328.7   328.7   vgp
+  INT1  V1P    711.7   711.8   V1N
+  INT1  rip    111.7   111.6   rin
+  INT1  lip    234.6   234.7   lin
+  INT1  r1p    121.9   121.9   r1n
+  INT1  l1p    253.3   253.4   l1n
+  INT1  rqap   60.6    60.6    rqan
+  INT1  lqap   122.4   122.4   lqan
+  INT1  rqbp   127.6   127.6   rqbn
+  INT1  lqbp   257.4   257.4   lqbn
+  INT2  wgn    322.5   322.5   wgp
+  INT2  V2P    683.7   683.8   V2N
+  INT2  r3p    103.0   103.0   r3n
+  INT2  l3p    192.7   192.8   l3n
+  ===== ====== ======= ======= ======
+
+- From the couplings of each top plate to its own and to the opposite bottom plate, the extracted ratios
+  differ from the unit counts by +0.10 to +0.20 %. The step bench has not been run on the arrays.
+
 Drawn integrators
 -----------------
 
