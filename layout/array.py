@@ -167,6 +167,23 @@ def check_mirror(sites, legend):
             raise ArrayError(f"site ({column}, {row}) holds {character!r}, its mirror is not the other side's twin")
 
 
+def check_checkerboard(sites, legend, integrating):
+    """Units of the integrating capacitor side by side are of opposite sides, and so are those one above the
+    other in two rows that it fills."""
+    columns, rows = size(sites)
+    full = {row for row in range(rows)
+            if all(legend[sites[(column, row)]][0] == integrating for column in range(1, columns - 1))}
+    for (column, row), character in sites.items():
+        branch, side, _ = legend[character]
+        if branch != integrating:
+            continue
+        neighbours = [(column + 1, row)] + ([(column, row + 1)] if {row, row + 1} <= full else [])
+        for neighbour in neighbours:
+            other = legend[sites[neighbour]]
+            if other[0] == integrating and other[1] == side:
+                raise ArrayError(f"sites ({column}, {row}) and {neighbour} both hold {integrating}{side}")
+
+
 # NETLIST
 def array_units(path, subcircuit):
     """Units of an integrator's arrays, {(branch, side): (top, bottom, [names in index order])}."""
@@ -309,6 +326,7 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
 
     sites = read_map(text, legend)
     check_mirror(sites, legend)
+    check_checkerboard(sites, legend, integrating)
     units = array_units(path, subcircuit)
     for key in units:
         if not any(entry[:2] == key for entry in legend.values()):

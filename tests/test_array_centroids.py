@@ -108,3 +108,47 @@ def test_drawn_maps_hold_the_netlists(cell, subcircuit, path, integrating, text,
     placed = array_layout.assign(sites, legend, units)
     names = [name for name, _, _ in placed.values() if name]
     assert len(names) == len(set(names)) == sum(counts.values())
+
+
+def test_checkerboard():
+    array_layout.check_checkerboard(array_layout.read_map("DDDDD\nDCcID\nDcCiD\nDDDDD", LEGEND), LEGEND, "c2")
+    with pytest.raises(ArrayError, match="both hold c2p"):
+        array_layout.check_checkerboard(array_layout.read_map("DDDD\nDCcD\nDCcD\nDDDD", LEGEND), LEGEND, "c2")
+    with pytest.raises(ArrayError, match="both hold c2n"):
+        array_layout.check_checkerboard(array_layout.read_map("DDDDD\nDccID\nDDDDD", LEGEND), LEGEND, "c2")
+    # a row that the capacitor does not fill may hold its extra unit above one of the same side
+    array_layout.check_checkerboard(array_layout.read_map("DDDDD\nDCIiD\nDCcCD\nDDDDD", LEGEND), LEGEND, "c2")
+
+
+def test_track_stack_mirrors_p_and_n():
+    sides = {("c2", "p"): ("vgn", "V1P"), ("c2", "n"): ("vgp", "V1N"),
+             ("cin", "p"): ("rip", "lip"), ("cin", "n"): ("rin", "lin"),
+             ("c1", "p"): ("r1p", "l1p"), ("c1", "n"): ("r1n", "l1n")}
+    twins = {"VSS": "VSS", array_layout.GAP: array_layout.GAP}
+    for branch in ("c2", "cin", "c1"):
+        twins.update(zip(sides[(branch, "p")], sides[(branch, "n")]))
+        twins.update(zip(sides[(branch, "n")], sides[(branch, "p")]))
+    for present in ({"c2"}, {"cin", "c1"}, {"c2", "cin"}):
+        for spacious in (False, True):
+            tracks, separator = array_layout.stack(present, ["c2", "cin", "c1"], "c2", sides, spacious)
+            assert tracks[separator] == "VSS"
+            below, above = tracks[1:separator], tracks[separator + 1:-1]
+            assert [twins[net] for net in reversed(below)] == below
+            assert [twins[net] for net in reversed(above)] == above
+            assert tracks[-1] == "VSS"
+            tops = {sides[(branch, side)][0] for branch in present for side in "pn"}
+            bottoms = {sides[(branch, side)][1] for branch in present for side in "pn"}
+            assert set(above) - {"VSS", array_layout.GAP} == tops
+            assert set(below) == bottoms
+
+
+def test_virtual_grounds_between_vss_tracks():
+    sides = {("c2", "p"): ("vgn", "V1P"), ("c2", "n"): ("vgp", "V1N")}
+    for spacious in (False, True):
+        tracks, _ = array_layout.stack({"c2"}, ["c2"], "c2", sides, spacious)
+        for ground in ("vgn", "vgp"):
+            index = tracks.index(ground)
+            below = [net for net in tracks[:index] if net][-1]
+            above = [net for net in tracks[index + 1:] if net][0]
+            assert below == above == "VSS"
+            assert tracks[index - 1] == tracks[index + 1] == array_layout.GAP
