@@ -236,7 +236,9 @@ def assign(sites, legend, units):
 
 # UNIT DRAWING (um, from the MIM's lower-left corner, for a unit of the left half; the right half is mirrored)
 TAB = (0.275, 7.0, 1.915, 9.935)    # TopMetal1 from the top plate into the row gap, 1.64 um from the next row's
-TOPVIA = (1.095, 9.305)             # TopVia1 centre, 0.42 inside the tab, its island 0.285 above the plate
+TOPVIA_CENTRE = (1.095, 9.305)      # 0.42 inside the tab, its island 0.285 above the plate
+TOPVIA = 0.42
+VIA = 0.19                          # Via1 to Via4
 ISLAND = 0.62                       # Metal5 around TopVia1 (0.1 enclosure)
 DROP_X = 7.0                        # bottom plate: Via4 and Via3 stacked onto its track
 DROP_PAD = (0.26, 0.6)              # Metal4 between the stacked vias, above its least area
@@ -369,25 +371,25 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
 
     # UNITS
     reach = {}
-    for (column, row), (name, top, bottom) in sorted(placed.items()):
+    for (column, row), (_, top, bottom) in sorted(placed.items()):
         x0, y0 = column * PITCH_X, row * PITCH_Y
         drawing.pcell(cell, "cmim", {"w": f"{UNIT:g}u", "l": f"{UNIT:g}u"}, x0, y0)
         left, right = sorted((x0 + local(column, TAB[0]), x0 + local(column, TAB[2])))
         drawing.box(cell, "TopMetal1", left, y0 + TAB[1], right, y0 + TAB[3])
-        via_x, via_y = x0 + local(column, TOPVIA[0]), y0 + TOPVIA[1]
-        drawing.square(cell, "TopVia1", via_x, via_y, 0.42)
+        via_x, via_y = x0 + local(column, TOPVIA_CENTRE[0]), y0 + TOPVIA_CENTRE[1]
+        drawing.square(cell, "TopVia1", via_x, via_y, TOPVIA)
         drawing.square(cell, "Metal5", via_x, via_y, ISLAND)
-        drawing.square(cell, "Via4", via_x, via_y, 0.19)
+        drawing.square(cell, "Via4", via_x, via_y, VIA)
         bottom_end = y0 + separator_y - VIA_END
         drawing.box(cell, "Metal4", via_x - STRIP / 2, bottom_end, via_x + STRIP / 2, via_y + VIA_END)
         top_track = track_y(row, top, "top")
-        drawing.square(cell, "Via3", via_x, top_track, 0.19)
+        drawing.square(cell, "Via3", via_x, top_track, VIA)
         drop_x = x0 + local(column, DROP_X)
         drop_y = track_y(row, bottom, "bottom")
         drawing.box(cell, "Metal4", drop_x - DROP_PAD[0] / 2, drop_y - DROP_PAD[1] / 2,
                     drop_x + DROP_PAD[0] / 2, drop_y + DROP_PAD[1] / 2)
-        drawing.square(cell, "Via4", drop_x, drop_y, 0.19)
-        drawing.square(cell, "Via3", drop_x, drop_y, 0.19)
+        drawing.square(cell, "Via4", drop_x, drop_y, VIA)
+        drawing.square(cell, "Via3", drop_x, drop_y, VIA)
         for net, x in ((top, via_x), (bottom, drop_x)):
             span = reach.setdefault((row, net), [x, x])
             span[0], span[1] = min(span[0], x), max(span[1], x)
@@ -421,7 +423,7 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
             start, stop = min(taps + span), max(taps + span)
             drawing.box(cell, "Metal3", start - VIA_END, y - TRACK / 2, stop + VIA_END, y + TRACK / 2)
             for tap in taps:
-                drawing.square(cell, "Via2", tap, y, 0.19)
+                drawing.square(cell, "Via2", tap, y, VIA)
 
     # EDGES AND PINS
     bottom_y = -PLATE_EDGE
@@ -432,7 +434,7 @@ def draw_array(drawing, cell_name, subcircuit, path, integrating, text, legend):
             drawing.box(cell, "Metal1", left, bottom_y, right, top_y)
             count = int((top_y - bottom_y) / RAIL_VIA_PITCH)
             for step in range(count):
-                drawing.square(cell, "Via1", (left + right) / 2, bottom_y + (step + 0.5) * RAIL_VIA_PITCH, 0.19)
+                drawing.square(cell, "Via1", (left + right) / 2, bottom_y + (step + 0.5) * RAIL_VIA_PITCH, VIA)
 
     box = cell.dbbox()
     cell.transform(pya.DTrans(-box.left, -box.bottom))
