@@ -205,7 +205,8 @@ by" names the bench or test that shows the case, or says plainly that nothing co
      - costs noise, settling and common-mode rejection
      - Mirrored switch columns, the crossed top plates in pairs between VSS lines, VSS on both sides of the
        virtual grounds and the references, and no logic or phase line over LOADG.
-     - make check-wiring (layout/wiring.py) on the extraction of 0ede69e: every pair within 1.14 %
+     - layout/pn_wiring.py on the extraction of 0ede69e: switch, plate, reference and output pairs within
+       1.14 %; tcp/tcn of the test logic 16 % (0.4 fF) and the OTA's ZP/ZN 14 % over the limit
    * - R29
      - Rails are 0.3 um wide, the VSS trunk doubles as shield and logic return, and the OTA has no guard ring.
      - costs supply noise and latch-up margin

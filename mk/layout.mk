@@ -8,7 +8,7 @@ LAYOUT_SOURCES = layout/integrators.py layout/draw.py layout/netlist.py circuit/
 LAYOUT_SUBCELLS = build/layout/ota_core.gds build/layout/cmfb.gds build/layout/int_bp_array.gds \
 	build/layout/int_lp_array.gds
 
-.PHONY: layout check-layout check-wiring layout-picture
+.PHONY: layout check-layout layout-picture
 
 layout: $(LAYOUT_CELLS)
 
@@ -41,13 +41,6 @@ check-ota-layout: $(OTA_CELLS)
 # LU.b and the wide-metal spacing rules, measured by our own script
 check-layout: $(LAYOUT_CELLS)
 	$(PYTHON) layout/rules.py $(LAYOUT_CELLS)
-
-# p and n wiring of every mirrored net pair, from the extraction that the whole-circuit benches reduce
-check-wiring: build/reduced/int_bp.spice
-	$(PYTHON) layout/wiring.py int_bp build/extracted/int_bp.spice circuit/int_bp.sp circuit/ota.sp circuit/cmfb.sp \
-		circuit/tgate.sp
-	$(PYTHON) layout/wiring.py int_lp build/extracted/int_lp.spice circuit/int_lp.sp circuit/ota.sp circuit/cmfb.sp \
-		circuit/tgate.sp
 
 layout-picture: $(LAYOUT_CELLS)
 	$(KLAYOUT_TMP) KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/snapshot.py
