@@ -661,7 +661,14 @@ def build(name, files):
         top_tracks[net] = y
         top_shields.append(y + 0.8)
         y += 1.6
-    for net in phases + [net for net in logic_nets if net not in phases]:
+    # the logic's own p and n nets on neighbouring tracks, so that they see alike surroundings
+    inner_logic = [net for net in logic_nets if net not in phases]
+    for net in list(inner_logic):
+        twin = net[:-1] + "n" if net.endswith("p") else None
+        if twin in inner_logic:
+            inner_logic.remove(twin)
+            inner_logic.insert(inner_logic.index(net) + 1, twin)
+    for net in phases + inner_logic:
         top_tracks[net] = y
         y += TRACK_PITCH
     logic_y = y + 1.2
