@@ -221,7 +221,7 @@ Area
 
 The two integrators are drawn with their OTAs, CMFBs, switches and capacitor arrays with dummy rings:
 0.083 mm2 for INT1 (int_bp, 265.7 by 311.7 um) and 0.053 mm2 for INT2 (int_lp, 199.4 by 263.9 um) (drawn
-layout of commit 0ede69e, integrators configuration, DRC and LVS passed). The capacitor arrays take 0.031 and
+layout of commit 51447af, integrators configuration, DRC and LVS passed). The capacitor arrays take 0.031 and
 0.020 mm2 of that and each OTA core 0.012 mm2, with its 6 pF Miller capacitors over its transistors. The arrays
 and the OTA are drawn as cells of their own with interdigitated units. The clock generator, bias and
 comparator are not drawn yet. The routed period counter takes a 140 um by 140 um die.

@@ -763,7 +763,7 @@ capacitor array in the middle (layout/array.py), the OTA core below it and the C
 (layout/ota.py). A switch column on each side of the array holds that side's switches, the n column a mirror
 image of the p column. The script reads the schematics with layout/netlist.py and stops when a device is
 missing, left undrawn or drawn twice, or when a sub-cell lacks a pin it expects. The figures below come from the
-layout of commit 0ede69e (signoff integrators configuration: DRC, LVS and extraction).
+layout of commit 51447af (signoff integrators configuration: DRC, LVS and extraction).
 
 ======= ================= ================= ================= ====================================
 cell    array (um)        OTA core (um)     CMFB (um)         cell (um)
@@ -790,14 +790,14 @@ int_lp  139.3 x 146.1     172 x 69.6        128.6 x 17.2      199.4 x 263.9, 0.0
   sub-cells' rails are tied to the rings at both ends, and the test logic's VSS goes up by its own Metal1 line
   to the block's VSS pin. With the worst sheet resistances of the kit's extraction rules (Metal1 135, Metal2 103
   mOhm a square), the longest supply path, from the VDD pin round the ring to the OTA's rail, is about 10 Ohm,
-  which drops 0.1 mV at 10 uA. This is a hand estimate; the extraction is capacitance only.
+  which drops 0.1 mV at 10 uA. This is a hand estimate, because the extraction is capacitance only.
 - The p/n comparison of the extraction (layout/pn_wiring.py) puts every pair of switch, plate, reference and
   output nets within 1.14 % (V2P 806.1 fF against V2N 815.3 fF in INT2). The virtual grounds carry 388.3 and
-  388.2 fF (INT1) and 362.0 fF each (INT2). Two pairs exceed 5 %: tcp and tcn inside the test logic (2.9 against
-  2.4 fF), whose row is not mirrored, and ZP and ZN inside the OTA core (69.1 against 79.7 fF). The largest
+  388.2 fF (INT1) and 362.0 fF each (INT2). Two pairs exceed 5 %: tcp and tcn inside the test logic (2.87 against
+  2.56 fF), whose row is not mirrored, and ZP and ZN inside the OTA core (69.1 against 79.7 fF). The largest
   coupling from a switching net onto an analog net is 1.9 fF (P2 to VCM).
 - int_lp meets its 0.06 mm2 goal. int_bp misses 0.07 mm2: its array, OTA core and CMFB stacked take 186.3 by
-  255.5 um (0.048 mm2) before any switch, bus or ring, and each column with its risers takes 36 um beside the
+  255.5 um (0.048 mm2) before any switch, bus or ring, and each column with its risers takes 33 um beside the
   array.
 - The step bench (integrator_ratio) and the whole-circuit benches were not run on this drawing.
 

@@ -198,15 +198,15 @@ by" names the bench or test that shows the case, or says plainly that nothing co
      - costs area
      - The integrators are redrawn by explicit placement round the drawn array, OTA and CMFB cells: 0.083 mm2
        (INT1) and 0.053 mm2 (INT2), 0.136 mm2 for both against the goal of 0.13.
-     - CELL.area_um2 of the integrators configuration (layout of 0ede69e); layout_area in signoff/pending
+     - CELL.area_um2 of the integrators configuration (layout of 51447af); layout_area in signoff/pending
        for INT1
    * - R28
      - p and n wiring differ by up to 60 %, and logic tracks cross LOADG.
      - costs noise, settling and common-mode rejection
      - Mirrored switch columns, the crossed top plates in pairs between VSS lines, VSS on both sides of the
        virtual grounds and the references, and no logic or phase line over LOADG.
-     - layout/pn_wiring.py on the extraction of 0ede69e: switch, plate, reference and output pairs within
-       1.14 %; tcp/tcn of the test logic 16 % (0.4 fF) and the OTA's ZP/ZN 14 % over the limit
+     - layout/pn_wiring.py on the extraction of 51447af: switch, plate, reference and output pairs within
+       1.14 %; tcp/tcn of the test logic 11 % (0.3 fF) and the OTA's ZP/ZN 14 % over the limit
    * - R29
      - Rails are 0.3 um wide, the VSS trunk doubles as shield and logic return, and the OTA has no guard ring.
      - costs supply noise and latch-up margin
