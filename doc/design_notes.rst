@@ -708,8 +708,111 @@ Simulator settings of the whole circuit
   probe took 956 and 973 iterations a clock, with the first CMP rise at clock 20 and no wrong decision. Against
   the landed 2,101, 1,925 and 1,932 that is 49 to 50 % of the iterations.
 
+Capacitor arrays
+----------------
+
+- Each integrator's units sit in a cell of their own (layout/array.py), drawn from a character map in the
+  script: int_bp_array holds a core of 16 by 13 sites and int_lp_array 12 by 11, each inside a ring of dummy
+  units, on a pitch of 10.0 um by 11.3 um. The n half is the p half mirrored, C2p and C2n (C4p and C4n)
+  alternate along every row of the integrating capacitor, and the branches fill the rows between them, at most
+  two branches a row. The 25 (INT1) and 8 (INT2) units a side of the programmable corner's banks have sites in
+  the map already and are drawn as dummies until then. The script fails when a unit of the netlist has no site
+  or a site has no unit. The cells are 186.3 by 168.7 um (INT1) and 139.3 by 146.1 um (INT2).
+- Every branch's centroid lies within 0.31 um of its integrating capacitor's on each side (0.25 um for Cin, C1
+  and C3, 0.31 um for CQa and CQb), and so do the reserved banks, except the single reserved CQa unit (4.7 um).
+- Each unit's top plate leaves by a TopMetal1 tab into the row gap, drops through a Metal5 island to a Metal4
+  strip that reaches down to a VSS track, and lands on its net's Metal3 track under the row. The bottom plate
+  drops by stacked vias onto its track. Bottom-plate tracks lie below that VSS track and top-plate tracks
+  above it, p then n mirrored, so every p track has the neighbours of its n twin. The tracks join Metal2
+  trunks along the side edges, p nets on the left and n nets on the right, under the outer dummy columns.
+- With the virtual-ground tracks 0.22 um from the VSS tracks on their sides, vgn carried 529 fF to VSS and
+  702 fF in all (first cut of the cell, commit 22b8f01). Two empty tracks beside each virtual ground, one between top-plate
+  tracks and 0.6 um between the quiet trunks brought vgn to 329 fF, and the four top plates that join it while
+  it integrates (rip, r1n, rqan, rqbn) from 1,056 to 422 fF together.
+- Wiring of the arrays alone (``signoff extract`` on a configuration of the two cells, capacitance only, commit
+  6788a27). The figures include each unit's own plate-to-plate fringe (V1P to vgn 70 fF) and the coupling of
+  neighbouring C2p and C2n plates (V1P to V1N 240 fF):
+
+  ===== ====== ======= ======= ======
+  cell  p net  p fF    n fF    n net
+  ===== ====== ======= ======= ======
+  INT1  vgn    328.7   328.7   vgp
+  INT1  V1P    711.7   711.8   V1N
+  INT1  rip    111.7   111.6   rin
+  INT1  lip    234.6   234.7   lin
+  INT1  r1p    121.9   121.9   r1n
+  INT1  l1p    253.3   253.4   l1n
+  INT1  rqap   60.6    60.6    rqan
+  INT1  lqap   122.4   122.4   lqan
+  INT1  rqbp   127.6   127.6   rqbn
+  INT1  lqbp   257.4   257.4   lqbn
+  INT2  wgn    322.5   322.5   wgp
+  INT2  V2P    683.7   683.8   V2N
+  INT2  r3p    103.0   103.0   r3n
+  INT2  l3p    192.7   192.8   l3n
+  ===== ====== ======= ======= ======
+
+- From the couplings of each top plate to its own and to the opposite bottom plate, the extracted ratios
+  differ from the unit counts by +0.10 to +0.20 %. The step bench has not been run on the arrays.
+
 Drawn integrators
 -----------------
+
+The integrators are drawn by layout/integrators.py from explicit placements around three drawn cells: the
+capacitor array in the middle (layout/array.py), the OTA core below it and the CMFB below the OTA
+(layout/ota.py). A switch column on each side of the array holds that side's switches, the n column a mirror
+image of the p column. The script reads the schematics with layout/netlist.py and stops when a device is
+missing, left undrawn or drawn twice, or when a sub-cell lacks a pin it expects. The figures below come from the
+layout of commit 51447af (signoff integrators configuration: DRC, LVS and extraction).
+
+======= ================= ================= ================= ====================================
+cell    array (um)        OTA core (um)     CMFB (um)         cell (um)
+======= ================= ================= ================= ====================================
+int_bp  186.3 x 168.7     172 x 69.6        128.6 x 17.2      265.7 x 311.7, 0.083 mm2
+int_lp  139.3 x 146.1     172 x 69.6        128.6 x 17.2      199.4 x 263.9, 0.053 mm2
+======= ================= ================= ================= ====================================
+
+- A column holds, from its outer edge inwards: the phase and logic trunks (Metal2, 0.42 um pitch), a VSS trunk,
+  the signal trunks (VCM, the integrator's output, its inputs and references), the 2 um VSS rail on a substrate
+  tie strip, the NMOS switches, the PMOS switches in an NWell with the 2 um VDD rail on a well tie strip, and one
+  Metal2 riser a net out to the array's edge trunks. Each switch has a row of 4.8 um, its gates leave outwards on
+  Metal3 and its plate inwards. The rows start at the array's lower edge, and 8 rows (int_bp) and 2 rows
+  (int_lp) are left free for the select and park switches of the programmable corner.
+- The top-plate switches sit in the column of the virtual ground they close on, so the crossed branches (C1,
+  CQa and CQb in INT1, C3 in INT2) take their top plate across below the array, in mirrored pairs with a VSS
+  line between the pairs. Each virtual ground is one Metal4 riser from its switches and the array's trunk down
+  to one Metal4 line into the OTA's input, with Metal4 VSS on both sides. LOADG and LOADGATE are joined by one
+  wire just above the OTA's edge, between the two inputs.
+- The phases run in the columns' outer trunks, in a bus of Metal3 tracks above the array with the test logic's
+  row above it, and in a second bus below the CMFB for its own phases. No phase, test or logic line crosses a
+  virtual ground, a top plate, LOADG or the array. VREFP and VREFN have a VSS track on both sides in the bus.
+- VSS (Metal1 over a substrate tie ring) and VDD (Metal2) run round each cell 2 um wide. The column rails and the
+  sub-cells' rails are tied to the rings at both ends, and the test logic's VSS goes up by its own Metal1 line
+  to the block's VSS pin. With the worst sheet resistances of the kit's extraction rules (Metal1 135, Metal2 103
+  mOhm a square), the longest supply path, from the VDD pin round the ring to the OTA's rail, is about 10 Ohm,
+  which drops 0.1 mV at 10 uA. This is a hand estimate, because the extraction is capacitance only.
+- The p/n comparison of the extraction (layout/pn_wiring.py) puts every pair of switch, plate, reference and
+  output nets within 1.14 % (V2P 806.1 fF against V2N 815.3 fF in INT2). The virtual grounds carry 388.3 and
+  388.2 fF (INT1) and 362.0 fF each (INT2). Two pairs exceed 5 %: tcp and tcn inside the test logic (2.87 against
+  2.56 fF), whose row is not mirrored, and ZP and ZN inside the OTA core (69.1 against 79.7 fF). The largest
+  coupling from a switching net onto an analog net is 1.9 fF (P2 to VCM).
+- int_lp meets its 0.06 mm2 goal. int_bp misses 0.07 mm2: its array, OTA core and CMFB stacked take 186.3 by
+  255.5 um (0.048 mm2) before any switch, bus or ring, and each column with its risers takes 33 um beside the
+  array.
+- The step bench (integrator_ratio) and the whole-circuit benches were not run on this drawing.
+
+Failures met while drawing them:
+
+- The first LVS of int_bp found TEST shorted to two logic outputs. The vias of a NOR2's B input and of its Y
+  output sat 0.06 um apart, so their Metal2 stubs merged. Each pin's via now sits on the pin's own Metal1 where
+  every stub of the row keeps 0.42 um from the others.
+- With the switch rows hung from the array's upper edge, INT2's virtual grounds ran down most of the array's
+  side. The rows now start at its lower edge, which took wgn from 447.5 to 423.9 fF on the same array.
+- The crossing top plates in one stack left rqbp beside the array and rqbn between two other plates, 5.7 %
+  apart. VREFN lay beside the first phase track (20 fF to sn) and carried 19 % more wiring than VREFP. The pairs
+  between VSS lines, and the VSS tracks round the references, bring both within 0.5 %.
+
+The notes below concern the first drawing, a row placer with a channel router, which this one replaces.
 
 - Both integrators are drawn by one klayout.db script from their circuit files, so the layout follows the device
   sizes there. With the top-plate and virtual-ground tracks at the 0.8 um pitch of the other nets, the extracted
