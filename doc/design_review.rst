@@ -186,13 +186,23 @@ by" names the bench or test that shows the case, or says plainly that nothing co
      - The layout script placed OTA devices by names that no longer exist, so the OTA's interleaving was lost
        without a message (xm3 and xm4 centroids 188 um apart).
      - the drawn OTA is unmatched
-     - Not built yet: the OTA drawn as a cell of its own by explicit placement.
-     - nothing yet
+     - The OTA core and the CMFB are drawn as cells of their own by explicit placement (layout/ota.py): the
+       input pair as a cross-quad of 12 um fingers with end dummies, the loads, second-stage pairs and sense
+       pair interleaved with end dummies, a tie ring round each group, one rppd a nulling resistor. Both
+       integrators place the same cell. The script stops when a device it expects by name is missing, or when
+       a device of the netlist is left undrawn or drawn twice.
+     - ota configuration (DRC and LVS of ota_core and cmfb); ``make ota-cells`` on a copy of the netlist with
+       xm3 renamed stopped with "xm3: no such device in the netlist"
    * - R26
      - The arrays are concentric rings, not interdigitated, with branch centroids up to 10 um from C2's.
      - matching claimed and not drawn
-     - Not built yet: common-centroid arrays on a uniform pitch, with each branch's centroid offset printed.
-     - nothing yet; the datasheet's layout text still describes the present drawing
+     - The arrays are drawn from a map written in layout/array.py: a 10 by 11.3 um pitch, C2p and C2n (C4p
+       and C4n) checkerboarded, every branch spread over the rows with its n units the mirror of its p units, a
+       full dummy ring, and the programmable corner's sites drawn as dummies. The script maps each unit of the
+       netlist onto a site, stops when one is left over, and prints each branch's centroid offset from its
+       integrating capacitor.
+     - layout/array.py's printed offsets (Cin, C1 and C3 0.249 um, CQa and CQb 0.306 um, reserved groups of 8
+       0.306 um); tests/test_array_centroids.py; integrator_ratio per branch in the integrators configuration
    * - R27
      - INT1 and INT2 take 0.443 and 0.285 mm2, half of it empty.
      - costs area
