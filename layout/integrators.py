@@ -217,9 +217,9 @@ class ColumnPlan:
         self.pmos = self.well + 0.6
         self.vdd = self.pmos + 1.6                                      # VDD rail, left edge
         self.well_end = self.vdd + RAIL + 0.4
-        self.inner = self.well_end + 1.0                                # column's inner edge
-        self.risers = {net: self.inner + 1.2 + SIGNAL_PITCH * index for index, net in enumerate(risers)}
-        self.width = self.inner + 1.2 + SIGNAL_PITCH * len(risers)
+        self.inner = self.well_end + 0.2                                # column's inner edge
+        self.risers = {net: self.inner + 0.6 + SIGNAL_PITCH * index for index, net in enumerate(risers)}
+        self.width = self.inner + 0.6 + SIGNAL_PITCH * len(risers)
 
 
 def mos(block, frame, device, x, y, where):
@@ -661,14 +661,13 @@ def build(name, files):
         top_tracks[net] = y
         top_shields.append(y + 0.8)
         y += 1.6
-    # the logic's own p and n nets on neighbouring tracks, so that they see alike surroundings
+    # the logic's own p and n nets share one height, side by side, so that they see alike surroundings
     inner_logic = [net for net in logic_nets if net not in phases]
-    for net in list(inner_logic):
-        twin = net[:-1] + "n" if net.endswith("p") else None
-        if twin in inner_logic:
-            inner_logic.remove(twin)
-            inner_logic.insert(inner_logic.index(net) + 1, twin)
+    twins = {net[:-1] + "n": net for net in inner_logic if net.endswith("p") and net[:-1] + "n" in inner_logic}
     for net in phases + inner_logic:
+        if net in twins:
+            top_tracks[net] = top_tracks[twins[net]]
+            continue
         top_tracks[net] = y
         y += TRACK_PITCH
     logic_y = y + 1.2
@@ -888,6 +887,13 @@ def build(name, files):
         block.box("Metal2", x - LINE / 2, top_tracks[net] - 0.15, x + LINE / 2, y + 0.15)
         block.square("Via2", x, top_tracks[net], VIA)
         use(net, x)
+    for net, twin in twins.items():
+        spans = [users.get(key, []) for key in (net, twin)]
+        if not all(spans):
+            raise LayoutError(f"{name}: track {net} or {twin} has no users")
+        first, second = sorted(spans, key=min)
+        if max(first) + 1.0 > min(second):
+            raise LayoutError(f"{name}: {twin} and {net} overlap on their shared track")
     for net, level in top_tracks.items():
         xs = users.get(net, [])
         if not xs:
