@@ -217,7 +217,7 @@ class ColumnPlan:
         self.pmos = self.well + 0.6
         self.vdd = self.pmos + 1.6                                      # VDD rail, left edge
         self.well_end = self.vdd + RAIL + 0.4
-        self.inner = self.well_end + 0.2                                # column's inner edge
+        self.inner = self.vdd + 0.3                                     # row lines end here, over the VDD rail
         self.risers = {net: self.inner + 0.6 + SIGNAL_PITCH * index for index, net in enumerate(risers)}
         self.width = self.inner + 0.6 + SIGNAL_PITCH * len(risers)
 
@@ -744,6 +744,8 @@ def build(name, files):
         # into the array: each net at one of its own row levels where it can, the rest clear of those
         edge = array_box.left if sign > 0 else array_box.right
         taken = [level for key in inward + [output, "VSS"] for level in levels.get(key, [])]
+        # the risers start over the VDD rail, so every entry keeps clear of the rail ends' Metal3
+        taken += [end + 0.25 * step for end in (rails[sign][0], rails[sign][1] - RAIL) for step in range(-2, 11)]
         for key in inward + [output, "VSS", ground] + [mapping[net] for net in crossed]:
             net = mirror.get(key, key)
             candidates = [pin for pin in array_pins[net] if abs(pin[1].center().x - edge) < array_box.width() / 2]
@@ -933,11 +935,11 @@ def build(name, files):
         low, high = rails[sign]
         for y0 in (low, high - RAIL):
             frame.box("Metal1", -(left_outer - 0.2), y0, plan.vss + RAIL, y0 + RAIL)
-            frame.box("Metal3", -(left_outer - vdd_ring) - 0.6, y0, plan.vdd + RAIL, y0 + RAIL)
-            frame.box("Metal2", plan.vdd + 0.8, y0 + 0.25, plan.vdd + 1.2, y0 + RAIL - 0.25)
+            frame.box("Metal3", -(left_outer - vdd_ring) - 0.6, y0, plan.vdd + 0.55, y0 + RAIL)
+            frame.box("Metal2", plan.vdd + 0.1, y0 + 0.25, plan.vdd + 0.5, y0 + RAIL - 0.25)
             for dy in (0.5, 1.0, 1.5):
-                frame.square("Via1", plan.vdd + 1.0, y0 + dy, VIA)
-                frame.square("Via2", plan.vdd + 1.0, y0 + dy, VIA)
+                frame.square("Via1", plan.vdd + 0.3, y0 + dy, VIA)
+                frame.square("Via2", plan.vdd + 0.3, y0 + dy, VIA)
                 frame.square("Via2", -(left_outer - vdd_ring), y0 + dy, VIA)
 
     # logic supplies: VDD to the ring at both ends, VSS by its own line up to the block's VSS pin
