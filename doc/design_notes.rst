@@ -763,20 +763,22 @@ capacitor array in the middle (layout/array.py), the OTA core below it and the C
 (layout/ota.py). A switch column on each side of the array holds that side's switches, the n column a mirror
 image of the p column. The script reads the schematics with layout/netlist.py and stops when a device is
 missing, left undrawn or drawn twice, or when a sub-cell lacks a pin it expects. The figures below come from the
-layout of commit 51447af (signoff integrators configuration: DRC, LVS and extraction).
+layout of commit e306f74 (signoff integrators configuration: DRC, LVS and extraction) unless another commit is
+named.
 
 ======= ================= ================= ================= ====================================
 cell    array (um)        OTA core (um)     CMFB (um)         cell (um)
 ======= ================= ================= ================= ====================================
-int_bp  186.3 x 168.7     172 x 69.6        128.6 x 17.2      265.7 x 311.7, 0.083 mm2
+int_bp  186.3 x 168.7     172 x 69.6        128.6 x 17.2      258.3 x 311.3, 0.080 mm2
 int_lp  139.3 x 146.1     172 x 69.6        128.6 x 17.2      199.4 x 263.9, 0.053 mm2
 ======= ================= ================= ================= ====================================
 
 - A column holds, from its outer edge inwards: the phase and logic trunks (Metal2, 0.42 um pitch), a VSS trunk,
   the signal trunks (VCM, the integrator's output, its inputs and references), the 2 um VSS rail on a substrate
   tie strip, the NMOS switches, the PMOS switches in an NWell with the 2 um VDD rail on a well tie strip, and one
-  Metal2 riser a net out to the array's edge trunks. Each switch has a row of 4.8 um, its gates leave outwards on
-  Metal3 and its plate inwards. The rows start at the array's lower edge, and 8 rows (int_bp) and 2 rows
+  Metal2 riser a net out to the array's edge trunks. The risers start over the VDD rail's inner half, so the
+  rail's two ends reach the VDD ring by a via stack on its outer half, and every array entry keeps clear of
+  those ends. Each switch has a row of 4.8 um, its gates leave outwards on Metal3 and its plate inwards. The rows start at the array's lower edge, and 8 rows (int_bp) and 2 rows
   (int_lp) are left free for the select and park switches of the programmable corner.
 - The top-plate switches sit in the column of the virtual ground they close on, so the crossed branches (C1,
   CQa and CQb in INT1, C3 in INT2) take their top plate across below the array, in mirrored pairs with a VSS
@@ -792,14 +794,39 @@ int_lp  139.3 x 146.1     172 x 69.6        128.6 x 17.2      199.4 x 263.9, 0.0
   mOhm a square), the longest supply path, from the VDD pin round the ring to the OTA's rail, is about 10 Ohm,
   which drops 0.1 mV at 10 uA. This is a hand estimate, because the extraction is capacitance only.
 - The p/n comparison of the extraction (layout/pn_wiring.py) puts every pair of switch, plate, reference and
-  output nets within 1.14 % (V2P 806.1 fF against V2N 815.3 fF in INT2). The virtual grounds carry 388.3 and
-  388.2 fF (INT1) and 362.0 fF each (INT2). Two pairs exceed 5 %: tcp and tcn inside the test logic (2.87 against
-  2.56 fF), whose row is not mirrored, and ZP and ZN inside the OTA core (69.1 against 79.7 fF). The largest
-  coupling from a switching net onto an analog net is 1.9 fF (P2 to VCM).
-- int_lp meets its 0.06 mm2 goal. int_bp misses 0.07 mm2: its array, OTA core and CMFB stacked take 186.3 by
-  255.5 um (0.048 mm2) before any switch, bus or ring, and each column with its risers takes 33 um beside the
-  array.
+  output nets within 1.14 % (V2P 806.2 fF against V2N 815.4 fF in INT2). The virtual grounds carry 386.4 and
+  386.3 fF (INT1) and 362.5 fF each (INT2). The test logic's tcp and tcn share one track height, each between
+  its own two neighbouring cells, and carry 2.80 and 2.71 fF (3.3 %). One pair exceeds 5 %: ZP and ZN inside
+  the OTA core (69.1 against 79.7 fF). The largest coupling from a switching net onto an analog net was 1.9 fF
+  (P2 to VCM) on the layout of 51447af, and was not measured again.
+- int_lp meets its 0.06 mm2 goal (199.4 by 263.9 um, its width set by the OTA core). int_bp misses 0.07 mm2,
+  at 0.080 mm2. The attempts so far are listed below.
 - The step bench (integrator_ratio) and the whole-circuit benches were not run on this drawing.
+
+Area of int_bp, attempt by attempt (each passes DRC, LVS and extraction in the signoff integrators
+configuration and our own wide-metal and LU.b rules on both cells):
+
+======= ======== ===================== ==================================================================
+attempt commit   int_bp                what limited it
+======= ======== ===================== ==================================================================
+0       51447af  265.7 x 311.7, 0.0828 starting point, 32.9 um a column
+1       8c28cfd  262.9 x 311.3, 0.0818 risers 1.4 um closer to the switches, one track fewer above the
+                                       array; the risers still had to clear the VDD rail's ends
+2       e306f74  258.3 x 311.3, 0.0804 risers over the VDD rail; the column (29.2 um) is now its trunks,
+                                       switches and risers side by side
+======= ======== ===================== ==================================================================
+
+- A column of attempt 2 holds 16 phase and logic trunks with their VSS trunk (7.8 um), six signal trunks
+  (5.1 um), the switches with their two rails (7.3 um) and 14 risers (9.0 um). None of these can go
+  without another layer over the switches.
+- The goal cannot be met with these sub-cells in this floorplan. The array, OTA core and CMFB stacked take
+  255.5 um of height, and with the rings, the two buses, the crossing top plates and the logic row the cell is
+  311.3 um tall. At that height 0.07 mm2 allows 224.9 um of width, which leaves 19.3 um a side beside the array
+  for a column and the rings, against 29.2 + 5.6 um now.
+- The CMFB does not fit beside the OTA core. It is 128.6 um wide against about 43 um a side left by the core, and
+  turned by 90 degrees it would no longer be mirror-symmetric about the cell's axis.
+- Not tried: the logic row and phase bus in the columns' unused height (about 29 um above each column
+  in INT1), which would save at most the 28.6 um above the array (0.073 mm2 at the present width).
 
 Failures met while drawing them:
 
@@ -811,6 +838,8 @@ Failures met while drawing them:
 - The crossing top plates in one stack left rqbp beside the array and rqbn between two other plates, 5.7 %
   apart. VREFN lay beside the first phase track (20 fF to sn) and carried 19 % more wiring than VREFP. The pairs
   between VSS lines, and the VSS tracks round the references, bring both within 0.5 %.
+- With tcp and tcn on neighbouring tracks above the array, tcp carried 2.87 fF and tcn 2.56 fF (11 %), because
+  the stubs down to the lower track are longer. Both now share one height, each between its own two cells.
 
 The notes below concern the first drawing, a row placer with a channel router, which this one replaces.
 
