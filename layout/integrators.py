@@ -217,9 +217,9 @@ class ColumnPlan:
         self.pmos = self.well + 0.6
         self.vdd = self.pmos + 1.6                                      # VDD rail, left edge
         self.well_end = self.vdd + RAIL + 0.4
-        self.inner = self.well_end + 1.0                                # column's inner edge
-        self.risers = {net: self.inner + 1.2 + SIGNAL_PITCH * index for index, net in enumerate(risers)}
-        self.width = self.inner + 1.2 + SIGNAL_PITCH * len(risers)
+        self.inner = self.vdd + 0.3                                     # row lines end here, over the VDD rail
+        self.risers = {net: self.inner + 0.6 + SIGNAL_PITCH * index for index, net in enumerate(risers)}
+        self.width = self.inner + 0.6 + SIGNAL_PITCH * len(risers)
 
 
 def mos(block, frame, device, x, y, where):
@@ -661,14 +661,13 @@ def build(name, files):
         top_tracks[net] = y
         top_shields.append(y + 0.8)
         y += 1.6
-    # the logic's own p and n nets on neighbouring tracks, so that they see alike surroundings
+    # the logic's own p and n nets share one height, side by side, so that they see alike surroundings
     inner_logic = [net for net in logic_nets if net not in phases]
-    for net in list(inner_logic):
-        twin = net[:-1] + "n" if net.endswith("p") else None
-        if twin in inner_logic:
-            inner_logic.remove(twin)
-            inner_logic.insert(inner_logic.index(net) + 1, twin)
+    twins = {net[:-1] + "n": net for net in inner_logic if net.endswith("p") and net[:-1] + "n" in inner_logic}
     for net in phases + inner_logic:
+        if net in twins:
+            top_tracks[net] = top_tracks[twins[net]]
+            continue
         top_tracks[net] = y
         y += TRACK_PITCH
     logic_y = y + 1.2
@@ -745,6 +744,8 @@ def build(name, files):
         # into the array: each net at one of its own row levels where it can, the rest clear of those
         edge = array_box.left if sign > 0 else array_box.right
         taken = [level for key in inward + [output, "VSS"] for level in levels.get(key, [])]
+        # the risers start over the VDD rail, so every entry keeps clear of the rail ends' Metal3
+        taken += [end + 0.25 * step for end in (rails[sign][0], rails[sign][1] - RAIL) for step in range(-2, 11)]
         for key in inward + [output, "VSS", ground] + [mapping[net] for net in crossed]:
             net = mirror.get(key, key)
             candidates = [pin for pin in array_pins[net] if abs(pin[1].center().x - edge) < array_box.width() / 2]
@@ -888,6 +889,13 @@ def build(name, files):
         block.box("Metal2", x - LINE / 2, top_tracks[net] - 0.15, x + LINE / 2, y + 0.15)
         block.square("Via2", x, top_tracks[net], VIA)
         use(net, x)
+    for net, twin in twins.items():
+        spans = [users.get(key, []) for key in (net, twin)]
+        if not all(spans):
+            raise LayoutError(f"{name}: track {net} or {twin} has no users")
+        first, second = sorted(spans, key=min)
+        if max(first) + 1.0 > min(second):
+            raise LayoutError(f"{name}: {twin} and {net} overlap on their shared track")
     for net, level in top_tracks.items():
         xs = users.get(net, [])
         if not xs:
@@ -927,11 +935,11 @@ def build(name, files):
         low, high = rails[sign]
         for y0 in (low, high - RAIL):
             frame.box("Metal1", -(left_outer - 0.2), y0, plan.vss + RAIL, y0 + RAIL)
-            frame.box("Metal3", -(left_outer - vdd_ring) - 0.6, y0, plan.vdd + RAIL, y0 + RAIL)
-            frame.box("Metal2", plan.vdd + 0.8, y0 + 0.25, plan.vdd + 1.2, y0 + RAIL - 0.25)
+            frame.box("Metal3", -(left_outer - vdd_ring) - 0.6, y0, plan.vdd + 0.55, y0 + RAIL)
+            frame.box("Metal2", plan.vdd + 0.1, y0 + 0.25, plan.vdd + 0.5, y0 + RAIL - 0.25)
             for dy in (0.5, 1.0, 1.5):
-                frame.square("Via1", plan.vdd + 1.0, y0 + dy, VIA)
-                frame.square("Via2", plan.vdd + 1.0, y0 + dy, VIA)
+                frame.square("Via1", plan.vdd + 0.3, y0 + dy, VIA)
+                frame.square("Via2", plan.vdd + 0.3, y0 + dy, VIA)
                 frame.square("Via2", -(left_outer - vdd_ring), y0 + dy, VIA)
 
     # logic supplies: VDD to the ring at both ends, VSS by its own line up to the block's VSS pin
