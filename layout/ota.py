@@ -409,11 +409,12 @@ def capacitor(cell, device, x, y, top_tab, bottom_tab):
     return {top_net: (top_tab, y - 2.8), bottom_net: (bottom_tab, y - 2.8)}
 
 
-def resistor(cell, device, x, y, order, last_pin=None):
+def resistor(cell, device, x, y, order, mirror=False):
     """One rppd PCell, folded by its own bends, so that the extraction keeps one device; pins to Metal3 pads.
 
-    order names the nets of its pins from left to right, and bottom to top at one x. With last_pin the
-    resistor is placed so that its last pin lands there, to mirror another one."""
+    order names the nets of the PCell's pins from left to right in its own frame, and bottom to top at one x.
+    A mirrored PCell is flipped about the vertical line at x, so that it is the mirror image of one placed
+    at the cell's width less x."""
     if sorted(order) != sorted(device.nets[:2]):
         raise LayoutError(f"{device.name}: pins {order} for nets {device.nets[:2]}")
     width, length = device.um("w"), device.um("l")
@@ -426,15 +427,14 @@ def resistor(cell, device, x, y, order, last_pin=None):
     scratch.delete()
     if len(pins) != 2:
         raise LayoutError(f"{device.name}: the rppd PCell has {len(pins)} Metal1 pins")
-    if last_pin is not None:
-        x = last_pin - pins[-1].center().x
-    cell.drawing.pcell(cell.cell, "rppd", params, x, y)
+    transform = pya.DTrans(2 if mirror else 0, mirror, x, y)
+    cell.drawing.pcell(cell.cell, "rppd", params, x, y, 2 if mirror else 0, mirror)
     ends = {}
     for net, pin in zip(order, pins):
-        px, py = x + pin.center().x, y + pin.center().y
-        cell.via(net, px, py, "Metal1", "Metal3", width=0.46, height=0.46)
-        ends[net] = (px, py)
-    return ends, child.dbbox().moved(x, y)
+        centre = transform * pin.center()
+        cell.via(net, centre.x, centre.y, "Metal1", "Metal3", width=0.46, height=0.46)
+        ends[net] = (centre.x, centre.y)
+    return ends, transform * child.dbbox()
 
 
 def stack_rows(rows, y, row_gap=0.6):
@@ -522,7 +522,7 @@ def build_ota(drawing):
     # PASSIVES
     resistor_y = pair_low.y - 0.5     # pins between the pair's lowest track and the tail's
     left, _ = resistor(cell, pool.take("xrp"), 4.0, resistor_y, ["ZP", "OUTP"])
-    right, _ = resistor(cell, pool.take("xrn"), 0.0, resistor_y, ["OUTN", "ZN"], width - left["ZP"][0])
+    right, _ = resistor(cell, pool.take("xrn"), width - 4.0, resistor_y, ["ZN", "OUTN"], mirror=True)
     bias, _ = resistor(cell, pool.take("xrvbn"), 12.0, resistor_y, ["VBN", "IB"])
     ends = {}
     plates_y = height - PLATE_EDGE - plates["xcp"]
@@ -569,6 +569,13 @@ def build_ota(drawing):
     upper = [second_p] + loads
     rails(cell, width, height, band_top + 0.5, band_top + WELL_GAP,
           (tails + [sinks] + upper, tails + [sinks, sense] + upper))
+
+    # ZN's plate lies over the sense and bias circuits and their wiring, which load ZN by about 11 fF more than
+    # the pair and tail load ZP. A VSS Metal4 plate under the left edge of ZP's plate, on the VSS strap, makes
+    # up the difference.
+    cell.metal("Metal4", "VSS", 0.2, 3.5, 3.8, 50.0)
+    for index in range(6):
+        cell.via("VSS", RAIL / 2 + 0.2, 5.0 + 6.0 * index, "Metal3", "Metal4")
 
     for row in cell.rows:
         row.draw_tracks(cell)
