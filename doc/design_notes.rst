@@ -794,7 +794,8 @@ int_lp  139.3 x 146.1     172 x 69.6        128.6 x 17.2      199.4 x 263.9, 0.0
 - The p/n comparison of the extraction (layout/pn_wiring.py) puts every pair of switch, plate, reference and
   output nets within 1.14 % (V2P 806.1 fF against V2N 815.3 fF in INT2). The virtual grounds carry 388.3 and
   388.2 fF (INT1) and 362.0 fF each (INT2). Two pairs exceed 5 %: tcp and tcn inside the test logic (2.87 against
-  2.56 fF), whose row is not mirrored, and ZP and ZN inside the OTA core (69.1 against 79.7 fF). The largest
+  2.56 fF), whose row is not mirrored, and ZP and ZN inside the OTA core (69.1 against 79.7 fF), since balanced
+  in the OTA core itself (section "Drawn OTA and CMFB"). The largest
   coupling from a switching net onto an analog net is 1.9 fF (P2 to VCM).
 - int_lp meets its 0.06 mm2 goal. int_bp misses 0.07 mm2: its array, OTA core and CMFB stacked take 186.3 by
   255.5 um (0.048 mm2) before any switch, bus or ring, and each column with its risers takes 33 um beside the
@@ -958,17 +959,20 @@ cmfb     sides  OUTP on the left and OUTN on the right, on Metal2
 - The sense and bias circuits sit right of the pair, so X1 reaches the gate of xm13 through a second column on
   the right. X1 and X2 carry 115 and 117 fF of wiring, with 9 fF between them (extraction at tt).
 - A dummy's gate is tied to its own source strip in Metal1, so that no row needs a gate track for its rail.
+- The nulling resistors xrp and xrn are mirror images about the cell's axis, and so are their pins, the plate
+  tabs and the columns to OUTP and OUTN. A VSS Metal4 plate of 3.6 x 46.5 um under the left edge of xcp, on the
+  VSS strap, loads ZP as much as the sense and bias wiring under xcn loads ZN (see the failure note below).
 
 The margins of the stability bench, the least of the four phase configurations at each corner, on the schematic
 (``signoff sim signoff/biquad.toml stability --samples 0``, commit 9c40917) and on the extraction of both cells
-(``signoff run signoff/ota.toml``, layout of commit 71e7412):
+(``signoff run signoff/ota.toml``, layout of commit b18ca4b):
 
 ======= ================= ================= =================
 corner  differential deg  common mode deg   first stage deg
         schematic / drawn schematic / drawn schematic / drawn
 ======= ================= ================= =================
 tt      81.5 / 79.6       91.6 / 90.1       70.7 / 68.3
-ss_cold 91.6 / 89.6       96.3 / 94.2       73.9 / 71.3
+ss_cold 91.6 / 89.5       96.3 / 94.2       73.9 / 71.3
 ff_hot  71.1 / 69.5       86.6 / 85.1       67.6 / 65.3
 ======= ================= ================= =================
 
@@ -986,6 +990,26 @@ ff_hot  71.1 / 69.5       86.6 / 85.1       67.6 / 65.3
 - With X1 and X2 on neighbouring tracks along the 151 um load rows, they coupled by 44 fF, and the second X1
   column up to the loads gave X1 27 fF more wiring than X2. A VDD track now runs between them there, and the
   second column ends at the second stage.
+- ZP carried 69.1 fF and ZN 79.7 fF (-14 %) in both integrators, with the nulling resistors, their pins and the
+  plate tabs already mirrored (only xrn's PCell was shifted rather than flipped, which moved its pins by
+  0.04 um). The cause is what lies under each Miller capacitor's bottom plate, which is ZP or ZN. xcn covers
+  the sense and bias circuits, xm16 to xm18 in their NWell and the Metal2 and Metal3 wiring of SENSED, LOADG,
+  REFX and the second X1 column, which together load ZN by about 11 fF more than the pair, the tail and the
+  sinks load ZP under xcp. These circuits cannot move under the other plate, and a Metal4 shield under both
+  plates would add about 300 fF to each node (a hand estimate from the 0.08 fF/um2 that a trial strip of
+  Metal4 added to ZP). A VSS Metal4 plate of 3.6 x 46.5 um under the left edge of xcp, tied to the VSS strap,
+  now adds the missing load to ZP, and xrn is drawn as the flipped image of xrp. The p/n comparison
+  (``python3 layout/pn_wiring.py`` on the extraction of ``make build``, layout of commit b18ca4b) gives the
+  figures below. Of the other pairs only X1/X2 (-1.39 % to -1.30 %) and V2P/V2N in int_lp moved, each by about
+  0.1 fF and towards balance, and the stability margins moved by 0.1 deg at most. tcp and tcn in int_bp's test
+  logic (2.87 against 2.56 fF) are still over 5 %.
+
+  ============ ====================== ======================
+  integrator   ZP / ZN fF, before     ZP / ZN fF, after
+  ============ ====================== ======================
+  int_bp       69.1 / 79.7 (-14.3 %)  78.7 / 79.7 (-1.3 %)
+  int_lp       68.9 / 79.5 (-14.3 %)  78.4 / 79.5 (-1.4 %)
+  ============ ====================== ======================
 
 Model
 -----
