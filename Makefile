@@ -29,7 +29,7 @@ signoff: build
 	done; \
 	exit $$status
 
-check: build test check-layout check-ota-layout signoff
+check: build test check-layout check-ota-layout check-wiring signoff
 
 demo: build
 	$(SIGNOFF) sim signoff/biquad.toml response oscillation --corner tt

@@ -72,3 +72,10 @@ build/layout/int_bp_array.gds: layout/array.py layout/draw.py layout/netlist.py 
 	$(KLAYOUT_TMP) KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/array.py
 
 build/layout/int_lp_array.gds: build/layout/int_bp_array.gds
+
+# P AND N WIRING
+# Each p net's wiring capacitance against its n twin's, from the whole extraction of both integrators
+.PHONY: check-wiring
+
+check-wiring: $(REDUCED_CELLS)
+	$(PYTHON) layout/pn_wiring.py build/extracted/int_bp.spice build/extracted/int_lp.spice

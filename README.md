@@ -120,14 +120,15 @@ after the CLK edges.
 | command | what it does |
 |---|---|
 | `make demo` | runs the filter at tt: the 2 and 4 kHz gains, and the test-mode oscillation with its code (the oscillation bench takes about 30 minutes) |
-| `make check` | the test command: builds the layout and its reduced extraction, runs pytest and the layout rule script, then `signoff run` on each configuration in signoff/, all at once |
+| `make check` | the test command: builds the layout and its reduced extraction, runs pytest, the layout rule script and the p/n wiring comparison, then `signoff run` on each configuration in signoff/, all at once |
 | `make counter-bench` | the period counter's self-checking testbench in Icarus |
 | `make flow` | the period counter through the stock OpenROAD flow, with slack at the slow and fast corners |
 | `make counter-netlist` | after `make flow`, copies the routed counter's standard-cell SPICE netlist (flow/netlist_spice.py) into circuit/period_counter.spice, which the current bench simulates and the flow bench checks |
 | `make cpu-probe CORNER=ss_cold` | the oscillation bench's first 40 clocks at one corner, printing Newton iterations, accepted and rejected timepoints and CPU seconds a clock, outside CI (about 4 minutes) |
 | `make start-from-rest` | the start-from-rest bench at ss_cold and ff_hot with -10 and +10 mV ahead of the comparator, the four runs at once, outside CI (24 to 26 minutes a run on commit 9165ced) |
 | `make layout` | draws both integrators into build/layout with the kit's PCells |
-| `make check-layout` | our own measurement of LU.b and the wide-metal spacing rules on the drawn integrators |
+| `make check-layout` | our own measurement of LU.b and the wide-metal spacing rules on the drawn integrators (`make check-ota-layout` on the OTA and CMFB cells) |
+| `make check-wiring` | each p net's wiring capacitance against its n twin's in the extraction of both integrators (layout/pn_wiring.py, at most 5 % apart) |
 | `make reduced` | extracts both integrators and merges their parallel transistor units for the whole-circuit benches (build/reduced) |
 | `make crossings` | each block bench at ss_cold, ff_hot with 1.08 V, ss MOS with bcs passives and ff MOS with wcs passives, through benches/blocks/crossings.toml, outside CI (about an hour) |
 | `python3 -m model` | the model's design figures: gains, f0, Q, design test frequency and expected code |
