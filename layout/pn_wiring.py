@@ -1,9 +1,11 @@
 """Wiring capacitance of each p/n net pair in an extracted integrator, and their difference."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist  # noqa: E402
 
 LIMIT_PCT = 5.0
 
@@ -16,11 +18,10 @@ class WiringError(ValueError):
 
 
 def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not found:
-        raise WiringError(f"not a number: {text!r}")
-    return float(found.group(1)) * scale.get(found.group(2) or "", 1.0)
+    try:
+        return netlist.number(text)
+    except netlist.NetlistError as error:
+        raise WiringError(str(error)) from None
 
 
 def wiring(text):
