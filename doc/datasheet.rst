@@ -219,11 +219,23 @@ model's spectrum below (typical OTA figures of the noise bench at tt). The budge
 Area
 ----
 
-The two integrators are drawn with their OTAs, CMFBs, switches and capacitor arrays with dummy rings:
-0.083 mm2 for INT1 (int_bp, 265.7 by 311.7 um) and 0.053 mm2 for INT2 (int_lp, 199.4 by 263.9 um) (drawn
-layout of commit 51447af, integrators configuration, DRC and LVS passed). The capacitor arrays take 0.031 and
-0.020 mm2 of that and each OTA core 0.012 mm2, with its 6 pF Miller capacitors over its transistors. The arrays
-and the OTA are drawn as cells of their own with interdigitated units. The clock generator, bias and
-comparator are not drawn yet. The routed period counter takes a 140 um by 140 um die.
+The two integrators are drawn with their OTAs, CMFBs, switches and capacitor arrays: 0.0804 mm2 for INT1
+(int_bp, 258.3 by 311.3 um) and 0.0526 mm2 for INT2 (int_lp, 199.4 by 263.9 um), drawn layout of commit
+93c00d2 (integrators configuration, DRC and LVS passed). INT1 misses its area goal of 0.07 mm2 and INT2 meets
+its 0.06 mm2.
+
+Each integrator is mirror-symmetric about its vertical axis. The capacitor array sits in the middle, the
+switches of its p and n branches in a column on either side, and the OTA core and its CMFB below it, on the side
+of the virtual grounds. The arrays place 100 fF units on a 10 by 11.3 um pitch inside a ring of dummy units, with
+C2p and C2n (C4p and C4n) checkerboarded and each branch's n units the mirror image of its p units. Every branch
+is common centroid with its integrating capacitor: the layout script prints the offsets of the centroids, 0.25 um
+for Cin, C1 and C3 and 0.31 um for CQa and CQb. The arrays already hold the sites of the programmable corner's
+added units, drawn as dummies (25 a side in INT1, 8 in INT2).
+
+The OTA core (172 by 69.6 um) is one cell placed in both integrators. Its input pair is a cross-quad with end
+dummies, its loads and second-stage pairs are interleaved, each group has its own tie ring, and its 6 pF Miller
+capacitors lie over its transistors. The p and n wiring of every net pair of the extraction is within 3.3 % (our
+comparison, layout/pn_wiring.py). The clock generator, bias and comparator are not drawn yet. The routed period
+counter takes a 140 um by 140 um die.
 
 .. image:: integrators_layout.png

@@ -206,17 +206,20 @@ by" names the bench or test that shows the case, or says plainly that nothing co
    * - R27
      - INT1 and INT2 take 0.443 and 0.285 mm2, half of it empty.
      - costs area
-     - The integrators are redrawn by explicit placement round the drawn array, OTA and CMFB cells: 0.083 mm2
-       (INT1) and 0.053 mm2 (INT2), 0.136 mm2 for both against the goal of 0.13.
-     - CELL.area_um2 of the integrators configuration (layout of 51447af); layout_area in signoff/pending
+     - The integrators are redrawn by explicit placement round the drawn array, OTA and CMFB cells, with the
+       programmable corner's unit sites already in the arrays: 0.0804 mm2 (INT1) and 0.0526 mm2 (INT2), 0.133
+       mm2 for both against the goal of 0.13. INT2 meets its 0.06 mm2; INT1 misses its 0.07 mm2 after three
+       recorded drawings (0.0828, 0.0818 and 0.0804 mm2, design notes).
+     - CELL.area_um2 of the integrators configuration (layout of 93c00d2); layout_area in signoff/pending
        for INT1
    * - R28
      - p and n wiring differ by up to 60 %, and logic tracks cross LOADG.
      - costs noise, settling and common-mode rejection
      - Mirrored switch columns, the crossed top plates in pairs between VSS lines, VSS on both sides of the
        virtual grounds and the references, and no logic or phase line over LOADG.
-     - layout/pn_wiring.py on the extraction of 51447af: switch, plate, reference and output pairs within
-       1.14 %; tcp/tcn of the test logic 11 % (0.3 fF) and the OTA's ZP/ZN 14 % over the limit
+     - ``make check-wiring`` (layout/pn_wiring.py, part of ``make check``) on the extraction of 93c00d2: every
+       p/n pair within 3.25 % (tcp and tcn of the test logic), the virtual grounds 386.4 and 386.3 fF in INT1
+       and 362.5 fF each in INT2
    * - R29
      - Rails are 0.3 um wide, the VSS trunk doubles as shield and logic return, and the OTA has no guard ring.
      - costs supply noise and latch-up margin
@@ -239,8 +242,9 @@ by" names the bench or test that shows the case, or says plainly that nothing co
      - a margin row holds for a circuit that is not the drawn one
      - The OTA core and the CMFB are drawn as cells of their own (layout/ota.py), and signoff/ota.toml runs
        the stability bench on their extraction at tt, ss_cold and ff_hot.
-     - stability on the extraction (layout of 71e7412): least margins 69.5 deg differential, 85.1 deg common
-       mode, 65.3 deg first stage, at ff_hot
+     - stability on the extraction in the ota configuration and in the biquad configuration, where ota_core
+       and cmfb are leaf blocks with their layout (layout of b18ca4b, the same in 93c00d2): least margins 69.5
+       deg differential, 85.1 deg common mode, 65.3 deg first stage, at ff_hot
    * - R32
      - No transistor run showed a good part starting from rest with the comparator's offset budget.
      - the test's yield on good parts rests on the model alone

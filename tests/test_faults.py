@@ -27,7 +27,8 @@ def model_figure(folder, name):
 
 
 def patched_copy(patch, folder):
-    shutil.copytree(ROOT / "circuit", folder / "circuit")
+    for part in ("circuit", "layout"):
+        shutil.copytree(ROOT / part, folder / part)
     result = subprocess.run(["patch", "-p1", "-s", "-d", str(folder), "-i", str(patch)], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
