@@ -1,7 +1,7 @@
 """Reduce an extracted integrator netlist for the whole-circuit benches.
 
 Parallel transistor units of the same size between the same nets become one instance with m, and dummy
-capacitors with both plates on one net are dropped. A wiring capacitance between two nets that is smaller than
+capacitors with both plates on one net and dummy transistors with all four terminals on one net are dropped. A wiring capacitance between two nets that is smaller than
 the lumping threshold is moved to VSS at both of its nets; the rest is kept as extracted.
 """
 
@@ -74,6 +74,9 @@ def reduce(text, lump=0.0):
             continue
         if len(nets) != 4 or "w" not in params or "l" not in params:
             raise NetlistError(f"unreadable transistor: {line}")
+        if len(set(nets)) == 1:
+            dropped += 1
+            continue
         if spice_number(params.get("m", "1")) != 1:
             raise NetlistError(f"transistor with m already set: {line}")
         drain, gate, source, bulk = nets

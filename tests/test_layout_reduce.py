@@ -48,6 +48,14 @@ def test_shorted_dummy_capacitor_is_dropped_and_wiring_kept():
     assert dropped == 1 and "X5 A B cap_cmim" in out and "C1 A VSS 1.2f" in out and "X4" not in out
 
 
+def test_transistor_with_every_terminal_on_one_rail_is_dropped_and_others_stay():
+    text = (HEAD + unit("X1", "VSS", "VSS", "VSS") + unit("X2", "VSS", "VSS", "A") + unit("X3", "A", "VSS", "A")
+            + TAIL)
+    out, merged, dropped = reduce.reduce(text)
+    names = [line.split()[0] for line in transistors(out)]
+    assert dropped == 1 and names == ["X2", "X3"] and merged == 0
+
+
 def test_continuation_lines_are_read():
     text = HEAD + "X1 A B VSS VSS sg13_lv_nmos ad=0.3p pd=2u\n+ as=0.5p ps=3u w=1u l=4u\n" + unit(
         "X2", "A", "B", "VSS") + TAIL
