@@ -15,14 +15,15 @@ vsrc src 0 {vdd/2}
 rinp src inp 10k
 rinn src inn 10k
 
-* NEWTON TOLERANCE
-* Simulator control: a voltage tolerance of 10 uV, against the default 1 uV. With the guard below, trtol 14 and
-* the default charge tolerance, the run at ss_cold stopped on "timestep too small" at the CLK rise of clock 10,
-* after one Newton attempt diverged (rppd nodes past their vmax) and every retry started from it. With 10 uV it
-* ran through with every decision right, at 1,036 against 1,099 iterations a clock, where a charge tolerance of
-* 1 fC took 1,272 (design notes, simulator settings). 10 uV is a hundredth of the smallest input the latch must
-* decide.
-.option vntol=1e-5
+* NEWTON TOLERANCES
+* Simulator control: a voltage tolerance of 10 uV, against the default 1 uV, and a charge tolerance of 1 fC,
+* against the harness's default 10 fC. With the guard below, trtol 14 and 10 fC the run at ss_cold stopped on
+* "timestep too small" at the CLK rise of clock 10, after one Newton attempt diverged (rppd nodes past their
+* vmax) and every retry started from it; 10 uV removed that stop. On the redrawn integrators the run at ff_hot
+* stopped the same way 2 ns after the CLK fall of clock 79, on the rise of the comparator's clock CKC, and with
+* 1 fC it ran through with every decision right. 1 fC costs about a fifth more iterations (design notes,
+* simulator settings). 10 uV is a hundredth of the smallest input the latch must decide.
+.option vntol=1e-5 chgtol=1e-15
 
 * TIMESTEP GUARD
 * A simulator control, not a load: each guard node is driven by its own behavioural source, carries 1 pF to
