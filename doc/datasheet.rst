@@ -10,8 +10,8 @@ frequency, and the period counter returns the length of eight oscillation period
 
 Figures are labelled by their source: the Python model, the schematic (clock generator, bias, comparator and
 the whole-circuit harness, with wire-load estimates) or the extracted layout (both integrators, from their drawn
-layout). Transistor figures come from the CI run of commit e27026c (`signoff run signoff/biquad.toml`, clean
-clone, 2026-12-25) unless another run is named.
+layout, and the OTA core and CMFB in the stability figures). Transistor figures come from the CI run of commit
+6206168 (`signoff run signoff/biquad.toml`, clean clone, 2026-12-26) unless another run is named.
 
 Block diagram
 -------------
@@ -108,15 +108,16 @@ The lines come from the model (doc/plots.py), with ideal OTAs and with the typic
 ==================  ==============  ==============  ==============  ==============  =============
 Figure              Model (ideal)   tt              ss_cold         ff_hot          Limit
 ==================  ==============  ==============  ==============  ==============  =============
-Gain at 2 kHz (dB)  -0.286          -0.309          -0.307          -0.309          -0.76 to 0.24
-Gain at 4 kHz (dB)  -3.023          -3.049          -3.045          -3.050
-Gain step (dB)      -2.737          -2.741          -2.738          -2.741          -3.25 to -2.25
+Gain at 2 kHz (dB)  -0.286          -0.278          -0.278          -0.275          -0.76 to 0.24
+Gain at 4 kHz (dB)  -3.023          -3.010          -3.010          -3.008
+Gain step (dB)      -2.737          -2.733          -2.732          -2.733          -3.25 to -2.25
 ==================  ==============  ==============  ==============  ==============  =============
 
 The model bench characterises each OTA in its integrating phase at the corner (schematic) and runs the
 non-ideal model with those figures against its own 4 kHz run of the whole circuit (extracted integrators). Its
-row is held at tt in CI, where it gave 0.011 dB. The runs below are ``signoff sim signoff/biquad.toml model
---corner C --samples 0`` on commit 7ce156f, outside CI:
+row is held at tt in CI, where it gave -0.028 dB (model -3.040 dB, transistors -3.012 dB on the redrawn
+integrators). The runs below are ``signoff sim signoff/biquad.toml model --corner C --samples 0`` on commit
+7ce156f, with the former drawing of the integrators, outside CI:
 
 ==========================================  =============  =============  =============
 Model bench                                 tt             ss_cold        ff_hot
@@ -130,8 +131,8 @@ Slew, OTA1 / OTA2 (V/us)                    0.43 / 0.48    0.34 / 0.37    0.52 /
 Model minus transistors (dB, limit 0.3)     0.011          0.008          0.012
 ==========================================  =============  =============  =============
 
-Over eight fixed-seed mismatch samples at tt the gain step lies between -2.752 and -2.731 dB (mean and 3 sigma),
-and the sigma of the 4 kHz gain is 0.005 dB.
+Over eight fixed-seed mismatch samples at tt the gain step lies between -2.745 and -2.721 dB (mean and 3 sigma),
+and the sigma of the 4 kHz gain is 0.007 dB.
 
 Production test
 ---------------
@@ -167,7 +168,7 @@ next decisions are low either way. The design frequency and the expected code ar
 as the oscillation bench raises TEST 100 ns after CLK rises.
 
 The oscillation bench below runs the whole circuit (extracted integrators, schematic blocks) with the period
-counter in d_cosim, from TEST rising to done, in the CI run of e27026c. The bench takes the counter's CLK, CMP,
+counter in d_cosim, from TEST rising to done, in the CI run of 6206168. The bench takes the counter's CLK, CMP,
 TEST and RSTN through the bridge a quarter clock late, which keeps the part's order, so HOLD clears 8 decisions
 as on the part.
 
@@ -175,9 +176,9 @@ as on the part.
 Test mode, transistors     tt             ss_cold        ff_hot
 =========================  =============  =============  =============
 Expected code (model)      280            280            280
-Code returned              280            280            281
-Periods (clocks)           8 x 35         8 x 35         36, 7 x 35
-Frequency error (%)        0.00           0.00           -0.36
+Code returned              280            280            280
+Periods (clocks)           8 x 35         8 x 35         8 x 35
+Frequency error (%)        0.00           0.00           0.00
 =========================  =============  =============  =============
 
 Characteristics
@@ -196,19 +197,20 @@ differential noise, and that part is not estimated.
 ==============================================  ========  ========  ========  ===========  ==========
 Figure                                          tt        ss_cold   ff_hot    Limit        Source
 ==============================================  ========  ========  ========  ===========  ==========
-Supply current, whole circuit (uA)              14.27                         20           schematic
-THD at 2 kHz, 0.54 Vpp differential (dBc)       -69.87    -69.96    -70.09    -55          extracted
-Output noise, 100 Hz to 4 kHz (uVrms)           110.8     94.6      129.2     150          estimate
-Differential phase margin, least (deg)          81.5      91.6      71.1      60           schematic
-Common-mode phase margin, least (deg)           91.6      96.3      86.6      45           schematic
-First-stage common-mode loop margin (deg)       70.7      73.9      67.6      45           schematic
-Start-up from the supply ramp (us)              53.2      41.5      53.2      200          schematic
+Supply current, whole circuit (uA)              15.02                         20           schematic
+THD at 2 kHz, 0.54 Vpp differential (dBc)       -69.90    -70.22    -69.76    -55          extracted
+Output noise, 100 Hz to 4 kHz (uVrms)           110.7     94.5      129.1     150          estimate
+Differential phase margin, least (deg)          79.6      89.5      69.5      60           extracted
+Common-mode phase margin, least (deg)           90.1      94.2      85.1      45           extracted
+First-stage common-mode loop margin (deg)       68.3      71.3      65.3      45           extracted
+Start-up from the supply ramp (us)              49.3      45.4      49.3      200          schematic
 Comparator offset, mean and 3 sigma (mV)        5.9       5.4       7.3       10           schematic
 ==============================================  ========  ========  ========  ===========  ==========
 
 The supply current holds the bias reference's 1 uA and the routed period counter as the kit's standard cells,
 whose clock is gated off in normal mode. The phase margins are the least over every phase configuration (OTA1 in
-p2, OTA2 in p1, OTA2 in p2 holding V2 into the ADC's 2 pF, OTA1 holding V1).
+p2, OTA2 in p1, OTA2 in p2 holding V2 into the ADC's 2 pF, OTA1 holding V1), on the extraction of the drawn
+OTA core and CMFB.
 
 The noise estimate at tt splits into kT/C of the switched branches, OTA thermal noise and flicker noise as in the
 model's spectrum below (typical OTA figures of the noise bench at tt). The budget for the 150 uV limit is about

@@ -198,8 +198,10 @@ Oscillation bench on transistors
   The run at ss_cold with +10 mV stopped on "timestep too small" on VCM at the CLK rise of clock 10, the stop
   that the 10 uV voltage tolerance removed from the probe. A copy of the deck with a 1 fC charge tolerance in
   place of the default (``signoff sim`` on a copy of the configuration, same commit, 27 minutes) ran through and
-  is the row marked 1 fC. Every run that ran through returned the model's code, 280, for its offset. The stop
-  stays listed in signoff/pending as rest_ss_cold. The model's first rise is counted from TEST rising in clock 2.
+  is the row marked 1 fC. Every run that ran through returned the model's code, 280, for its offset. With the
+  test-mode benches at 1 fC (commit 6206168, redrawn integrators) the same start at ss_cold with +10 mV ran
+  through with eight periods of 35 clocks and code 280 (45 minutes beside a CI run); the other three starts were
+  not run again. The model's first rise is counted from TEST rising in clock 2.
 - The start-up bench stopped at ss_cold with "timestep too small" on VCM at a CLK edge under these settings,
   where the trapezoidal rule had run through. It converges with a voltage tolerance of 10 uV, a thousandth of
   its 10 mV settling window. The comparator's offset bench, which runs gear integration of its own, stopped in
@@ -707,6 +709,18 @@ Simulator settings of the whole circuit
   now take vntol = 10 uV, a hundredth of the smallest input the latch must decide. At tt and ff_hot the same
   probe took 956 and 973 iterations a clock, with the first CMP rise at clock 20 and no wrong decision. Against
   the landed 2,101, 1,925 and 1,932 that is 49 to 50 % of the iterations.
+- On the redrawn integrators (CI run of 93c00d2) the oscillation bench stopped at ff_hot on "timestep too
+  small" at 621.11 us, 2 ns after the CLK fall of clock 79. A rerun that saved every node from 620.5 us showed
+  the comparator's clock CKC and its buffers halfway through their 1.1 V rise at the last accepted point, before
+  the guard's latch window opens 10 ns after the CLK fall. Dropping the OTA's shorted dummy transistors from the
+  reduced netlist stopped at the same instant. A copy of the deck with a 1 fC charge tolerance ran through with
+  eight periods of 35 clocks and code 280 (29 minutes, four other runs on the cores), so the test-mode benches now
+  take 1 fC, the setting that also carried the start from rest at ss_cold with +10 mV past its stop.
+- The 40-clock probe at ss_cold on the redrawn integrators, side by side with 8befda5 (the last commit with the
+  former drawing) on one machine: at 10 fC, 1,088 Newton iterations and 3.98 s of CPU a clock against 1,036 and
+  3.89 s (commit 93c00d2); with 1 fC (commit 6206168), 1,312 iterations and 3.93 s against 1,036 and 3.29 s,
+  27 % more iterations and 19 % more CPU than the former drawing at 10 fC. The reduced extraction holds 7.9 pF of
+  wiring in INT1 against 9.7 pF, and the same 158 and 64 transistors once the shorted dummies are dropped.
 
 Capacitor arrays
 ----------------
@@ -796,12 +810,17 @@ int_lp  139.3 x 146.1     172 x 69.6        128.6 x 17.2      199.4 x 263.9, 0.0
 - The p/n comparison of the extraction (layout/pn_wiring.py) puts every pair of switch, plate, reference and
   output nets within 1.14 % (V2P 806.2 fF against V2N 815.4 fF in INT2). The virtual grounds carry 386.4 and
   386.3 fF (INT1) and 362.5 fF each (INT2). The test logic's tcp and tcn share one track height, each between
-  its own two neighbouring cells, and carry 2.80 and 2.71 fF (3.3 %). ZP and ZN inside the OTA core, 69.1 against
-  79.7 fF at first, are balanced in the OTA core itself (section "Drawn OTA and CMFB"). The largest coupling from a switching net onto an analog net was 1.9 fF
-  (P2 to VCM) on the layout of 51447af, and was not measured again.
+  its own two neighbouring cells, and carry 2.80 and 2.71 fF (3.3 %). ZP and ZN inside the OTA core, 69.1
+  against 79.7 fF at first, are balanced in the OTA core itself (section "Drawn OTA and CMFB"). The largest
+  coupling from a switching net onto an analog net was 1.9 fF (P2 to VCM) on the layout of 51447af, and was not
+  measured again.
 - int_lp meets its 0.06 mm2 goal (199.4 by 263.9 um, its width set by the OTA core). int_bp misses 0.07 mm2,
   at 0.080 mm2. The attempts so far are listed below.
-- The step bench (integrator_ratio) and the whole-circuit benches were not run on this drawing.
+- In the CI run of 6206168 the step row held on this drawing at every corner, with every branch between
+  -0.046 % (CQb at tt) and +0.608 % (CQa at ff_hot), against -0.82 to -0.05 % on the former drawing; the
+  couplings of each unit's top plate read as +0.10 to +0.20 % of a branch in the array's own extraction. The
+  whole-circuit benches met every row there (README), with the oscillation bench at ff_hot after the change of
+  the test-mode charge tolerance (simulator settings).
 
 Area of int_bp, attempt by attempt (each passes DRC, LVS and extraction in the signoff integrators
 configuration and our own wide-metal and LU.b rules on both cells):
@@ -840,6 +859,10 @@ Failures met while drawing them:
   between VSS lines, and the VSS tracks round the references, bring both within 0.5 %.
 - With tcp and tcn on neighbouring tracks above the array, tcp carried 2.87 fF and tcn 2.56 fF (11 %), because
   the stubs down to the lower track are longer. Both now share one height, each between its own two cells.
+- In the CI run of 93c00d2 the planted fault branches_at_estimate (10 units of Cin, C1 and C3) failed to build,
+  because the array script found 10 units in the netlist and 9 sites in the map, and a fault whose build fails
+  is no catch. The patch now also gives each tenth unit a reserved site of the map, as a designer who changed
+  the counts would, so the copy builds and function_tt catches it.
 
 The notes below concern the first drawing, a row placer with a channel router, which this one replaces.
 

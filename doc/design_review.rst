@@ -254,7 +254,8 @@ by" names the bench or test that shows the case, or says plainly that nothing co
        and +10 mV the loop started (first CMP rise at clocks 21, 23 and 17) and returned code 280, the model's
        for the same offset, with eight periods of 35 clocks and no stray CMP edge. At ss_cold with +10 mV the
        run stopped on "timestep too small" at clock 10, and a copy with a 1 fC charge tolerance gave clock 17
-       and code 280; the stop is listed in signoff/pending.
+       and code 280. With the test-mode benches at 1 fC, on the redrawn integrators (commit 6206168), the run at
+       ss_cold with +10 mV ran through with code 280.
    * - R33
      - Lesser items: the 150 fF on the decision store unexplained, no figure for the latch's decision ahead of
        the store clock, the noise estimate's ideal bias unstated, no requirement on VCM or on the ADC's track

@@ -16,11 +16,11 @@ from model.design import CLOCK_HZ  # noqa: E402
 from model.nonideal import NonidealBiquad  # noqa: E402
 
 # TRANSISTOR POINTS
-# Gains at 2 and 4 kHz of the response bench (extracted integrators), CI run of 2f3955b
+# Gains at 2 and 4 kHz of the response bench (extracted integrators), CI run of 6206168
 TRANSISTOR_GAINS_DB = {
-    "tt": (-0.30863, -3.04946),
-    "ss_cold": (-0.30712, -3.04523),
-    "ff_hot": (-0.30862, -3.05014),
+    "tt": (-0.277581, -3.01023),
+    "ss_cold": (-0.278209, -3.01001),
+    "ff_hot": (-0.275095, -3.00761),
 }
 MARKERS = {"tt": "o", "ss_cold": "v", "ff_hot": "^"}
 TONES_HZ = (2e3, 4e3)
