@@ -138,7 +138,7 @@ took 1,088 iterations and 3.98 s against 1,036 and 3.89 s (+5 % and +2 %, commit
 | `make flow` | the period counter through the stock OpenROAD flow, with slack at the slow and fast corners |
 | `make counter-netlist` | after `make flow`, copies the routed counter's standard-cell SPICE netlist (flow/netlist_spice.py) into circuit/period_counter.spice, which the current bench simulates and the flow bench checks |
 | `make cpu-probe CORNER=ss_cold` | the oscillation bench's first 40 clocks at one corner, printing Newton iterations, accepted and rejected timepoints and CPU seconds a clock, outside CI (about 4 minutes) |
-| `make start-from-rest` | the start-from-rest bench at ss_cold and ff_hot with -10 and +10 mV ahead of the comparator, the four runs at once, outside CI (24 to 26 minutes a run on commit 9165ced) |
+| `make start-from-rest` | the start-from-rest bench at ss_cold and ff_hot with -10 and +10 mV ahead of the comparator, the four runs at once, outside CI (24 to 26 minutes a run on commit 9165ced at 10 fC; 45 minutes for the ss_cold +10 mV run at 1 fC on 6206168 beside a CI run) |
 | `make layout` | draws the OTA core and CMFB (layout/ota.py), the capacitor arrays (layout/array.py, which prints each branch's centroid offset) and both integrators round them (layout/integrators.py) into build/layout with the kit's PCells |
 | `make check-layout` | our own measurement of LU.b and the wide-metal spacing rules on the drawn integrators (`make check-ota-layout` on the OTA and CMFB cells) |
 | `make check-wiring` | each p net's wiring capacitance against its n twin's in the extraction of both integrators (layout/pn_wiring.py, at most 5 % apart) |
