@@ -194,23 +194,26 @@ and ff_hot, the mirrors' devices added less than 0.01 uV, because a bias current
 alike and the differential output rejects it. Mismatch, which .noise does not hold, turns part of it into
 differential noise, and that part is not estimated.
 
-==============================================  ========  ========  ========  ===========  ==========
-Figure                                          tt        ss_cold   ff_hot    Limit        Source
-==============================================  ========  ========  ========  ===========  ==========
-Supply current, whole circuit (uA)              15.02                         20           schematic
-THD at 2 kHz, 0.54 Vpp differential (dBc)       -69.90    -70.22    -69.76    -55          extracted
-Output noise, 100 Hz to 4 kHz (uVrms)           110.7     94.5      129.1     150          estimate
-Differential phase margin, least (deg)          79.6      89.5      69.5      60           extracted
-Common-mode phase margin, least (deg)           90.1      94.2      85.1      45           extracted
-First-stage common-mode loop margin (deg)       68.3      71.3      65.3      45           extracted
-Start-up from the supply ramp (us)              49.3      45.4      49.3      200          schematic
-Comparator offset, mean and 3 sigma (mV)        5.9       5.4       7.3       10           schematic
-==============================================  ========  ========  ========  ===========  ==========
+======================================================  ========  ========  ========  ===========  ==========
+Figure                                                  tt        ss_cold   ff_hot    Limit        Source
+======================================================  ========  ========  ========  ===========  ==========
+Supply current, whole circuit (uA)                      15.02                         20           schematic
+THD at 2 kHz, 0.54 Vpp differential, upper bound (dBc)  -69.90    -70.22    -69.76    -55          extracted
+Output noise, 100 Hz to 4 kHz (uVrms)                   110.7     94.5      129.1     150          estimate
+Differential phase margin, least (deg)                  79.6      89.5      69.5      60           extracted
+Common-mode phase margin, least (deg)                   90.1      94.2      85.1      45           extracted
+First-stage common-mode loop margin (deg)               68.3      71.3      65.3      45           extracted
+Start-up from the start of a 20 us supply ramp (us)     49.3      45.4      49.3      200          schematic
+Comparator offset, mean and 3 sigma (mV)                5.9       5.4       7.3       10           schematic
+======================================================  ========  ========  ========  ===========  ==========
 
 The supply current holds the bias reference's 1 uA and the routed period counter as the kit's standard cells,
 whose clock is gated off in normal mode. The phase margins are the least over every phase configuration (OTA1 in
 p2, OTA2 in p1, OTA2 in p2 holding V2 into the ADC's 2 pF, OTA1 holding V1), on the extraction of the drawn
-OTA core and CMFB.
+OTA core and CMFB. The distortion bench reads 64 clocks from 0.35 ms, while the filter's start transient from
+the tone's onset is still in the record, so these THD figures are upper bounds set by that transient and not by
+the circuit's distortion. The start-up bench ramps VDD from 0 over 20 us and counts from 1 % of VDD. The
+start-up time depends on the supply ramp, and a faster ramp can take longer than these figures.
 
 The noise estimate at tt splits into kT/C of the switched branches, OTA thermal noise and flicker noise as in the
 model's spectrum below (typical OTA figures of the noise bench at tt). The budget for the 150 uV limit is about

@@ -65,6 +65,10 @@ nearest its limit, at the corner named.
 | stored decisions of the wrong sign for inputs of 1 mV and more, comparator bench | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
 | comparator input offset, mean and 3 sigma over fixed-seed mismatch samples | at least -10, at most 10 | 7.2962 | mV | ff_hot, 3sigma of 20 samples | -5.5758 | 7.2962 | met on the schematic |
 
+The distortion bench reads 64 clocks from 0.35 ms, while the filter's start transient from the tone's onset is
+still in the record, so these THD figures are upper bounds set by that transient and not by the circuit's
+distortion.
+
 The test-mode rows are measured at all three corners: eight periods of 35 clocks and code 280 at tt, ss_cold and
 ff_hot (3657.14 Hz against the model's 3657.14 Hz), with no stray CMP edge. The model bench gave -3.040 dB at
 4 kHz from the non-ideal model with the OTAs characterised at tt, against -3.012 dB from its own 4 kHz run of the
